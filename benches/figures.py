@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Post script of the cfamp benches: the figures of one ngspice run, or none.
+
+signoff runs a bench's deck, then this script in the project's root with $SIGNOFF_DIR set; the
+deck's output is $SIGNOFF_DIR/run.log. Each deck prints a line `cfamp bench: NAME`, its operating
+point as `out_dc = `, `inn_dc = `, `vcm_dc = `, and its raw figures as `fig_NAME = value`. This
+script prints the bench's figures as `NAME = value` only when the run is clean:
+
+  - no ngspice error line and no failed measure;
+  - no transient operating point: ngspice 45 falls back to one, silently, when Newton, gmin
+    stepping and source stepping all fail ("Warning: source stepping failed", then
+    "Note: Transient op started" and "Transient op finished successfully" or "Error: Transient
+    op failed, ..."); the amplifier is then linearised at a level that nothing holds;
+  - every expected line present once, and a finite number;
+  - the virtual ground where it belongs, |inn_dc - vcm_dc| <= 20 mV, and the output inside its
+    range, 0.25 V <= out_dc <= 0.85 V;
+  - the bench's own checks (a held output level, both step plateaus, ...).
+
+Otherwise it prints the reason and exits 1, and signoff takes the bench as failed.
+
+    python3 benches/figures.py                       # in signoff: reads $SIGNOFF_DIR/run.log
+    python3 benches/figures.py --log run.log         # by hand
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+INN_WINDOW = 0.020              # V, |inn_dc - vcm_dc|
+OUT_RANGE = (0.25, 0.85)        # V, out_dc
+DESIGNED_GAIN = 100.0           # Cin / Cfb as designed (sine bench)
+SWING = 0.100                   # V, output excursion of the swing and step benches
+SWING_TOL = 0.005               # V, how close the swing bench must hold each level
+STEP_TOL = 0.2                  # share of the 200 mV step that the plateaus may miss
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+# Lines after which a run is worthless. ngspice writes most errors at the start of a line, and
+# some (a failed measure, an aborted analysis) inside one.
+ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|doAnalyses:|"
+    r"DC solution failed|no such vector|is not available|can't evaluate|undefined parameter|"
+    r"unable to open|no such command|is not a valid .* line|failed!\s*$|^\s*\w+\s*=\s*failed\s*$|"
+    r"^Warning from checkvalid|IC on non-existent node|too (few|many) parameters", re.I)
+# The transient operating point that ngspice 45 takes when the ordinary one fails.
+FALLBACK = re.compile(r"transient op (started|finished|failed)|source stepping failed", re.I)
+BENCH_LINE = re.compile(r"^\s*cfamp bench:\s*(\w+)\s*$", re.M)
+
+
+class Refused(Exception):
+    """The run gives no figure; the message says why."""
+
+
+def openloop(f, op):
+    return {"a0_db": f["a0_db"]}
+
+
+def swing(f, op):
+    for side, want in (("hi", op["out_dc"] + SWING), ("lo", op["out_dc"] - SWING)):
+        got = f[f"out_{side}"]
+        if abs(got - want) > SWING_TOL:
+            raise Refused(f"the output was held at {got:.4f} V, not at {want:.4f} V (out_dc "
+                          f"{'+' if side == 'hi' else '-'} {SWING * 1e3:.0f} mV)")
+    gains = {k: f[k] for k in ("a_lo_db", "a_mid_db", "a_hi_db")}
+    return {"a_min_db": min(gains.values()), **gains}
+
+
+def closedloop(f, op):
+    if f["cin_ff"] <= 0 or f["cfb_ff"] <= 0:
+        raise Refused(f"reference capacitances not positive: cin {f['cin_ff']} fF, cfb {f['cfb_ff']} fF")
+    ideal = f["cin_ff"] / f["cfb_ff"]
+    out = {"gain_err_pct": 100.0 * abs(f["gain_1k"] / ideal - 1.0),
+           "gain_1k": f["gain_1k"], "gain_ref": ideal, "cin_ff": f["cin_ff"], "cfb_ff": f["cfb_ff"]}
+    if "f_hp_hz" in f:
+        out["f_hp_hz"] = f["f_hp_hz"]
+    return out
+
+
+def sine(f, op):
+    if not 0.95 <= f["in_amp_mv"] <= 1.05:
+        raise Refused(f"the input amplitude was {f['in_amp_mv']:.4g} mV, not 1 mV")
+    gain = f["out_amp_mv"] / f["in_amp_mv"]
+    return {"gain_err_pct": 100.0 * abs(gain / DESIGNED_GAIN - 1.0), "gain": gain,
+            "out_pp_mv": f["out_pp_mv"]}
+
+
+def step(f, op):
+    lo, hi = f["plateau_lo"], f["plateau_hi"]
+    if abs((hi - lo) - 2 * SWING) > STEP_TOL * 2 * SWING:
+        raise Refused(f"plateaus {lo:.4f} V and {hi:.4f} V: not a {2 * SWING * 1e3:.0f} mV step")
+    if abs((hi + lo) / 2 - op["out_dc"]) > STEP_TOL * SWING:
+        raise Refused(f"plateaus {lo:.4f} V and {hi:.4f} V are not centred on out_dc {op['out_dc']:.4f} V")
+    return {"t_settle_us": max(f["ts_rise_us"], f["ts_fall_us"]), "ts_rise_us": f["ts_rise_us"],
+            "ts_fall_us": f["ts_fall_us"], "plateau_lo": lo, "plateau_hi": hi}
+
+
+def noise(f, op):
+    if f["gain_mid"] <= 0:
+        raise Refused(f"mid-band gain {f['gain_mid']} is not positive")
+    return {"vn_in_uv": f["vn_out_uv"] / f["gain_mid"], "vn_out_uv": f["vn_out_uv"],
+            "gain_mid": f["gain_mid"]}
+
+
+def phase_margin(ph0, phc, which="the loop"):
+    """PM = 180 + phase of T at the crossover, the continuous phase counted from its value at the
+    sweep's low end, which must be near 0 (mod 360): a negative-feedback loop's T is positive."""
+    turns = round(ph0 / 360.0)
+    if abs(ph0 - 360.0 * turns) > 90.0:
+        raise Refused(f"{which}: T's phase at the low end of the sweep is {ph0:.1f} deg: "
+                      "the loop feeds back positively there")
+    return 180.0 + phc - 360.0 * turns
+
+
+def loop(f, op):
+    return {"pm_deg": phase_margin(f["ph0_deg"], f["phc_deg"]), "fc_hz": f["fc_hz"]}
+
+
+def boostloop(f, op):
+    out = {}
+    for x in "np":
+        out[f"pm_{x}_deg"] = phase_margin(f[f"ph0_{x}_deg"], f[f"phc_{x}_deg"], f"the boost_{x} loop")
+        out[f"fc_{x}_hz"] = f[f"fc_{x}_hz"]
+    return out
+
+
+def supply(f, op):
+    return {"idd_ua": f["idd_ua"]}
+
+
+# bench -> (raw figures the deck prints as fig_NAME, what turns them into the bench's figures)
+# Every raw figure must be there, except one in OPTIONAL whose own measure failed: its figure is
+# then left out (the closed loop's high-pass corner below the sweep must not void the gain error,
+# R8), and signoff fails that row as not measured.
+BENCHES = {
+    "openloop": (("a0_db",), openloop),
+    "swing": (("a_mid_db", "a_hi_db", "a_lo_db", "out_hi", "out_lo"), swing),
+    "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz"), closedloop),
+    "sine": (("in_amp_mv", "out_amp_mv", "out_pp_mv"), sine),
+    "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us"), step),
+    "noise": (("vn_out_uv", "gain_mid"), noise),
+    "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),
+    "boostloop": (("fc_n_hz", "ph0_n_deg", "phc_n_deg", "fc_p_hz", "ph0_p_deg", "phc_p_deg"), boostloop),
+    "supply": (("idd_ua",), supply),
+}
+OPTIONAL = {"closedloop": ("f_hp_hz",)}
+OP = ("out_dc", "inn_dc", "vcm_dc")
+
+
+def value(text, name):
+    """The one value printed as `name = number`; refused when absent, repeated or not a number."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", text)
+    if not found:
+        raise Refused(f"no line '{name} = ...'")
+    if len(found) > 1:
+        raise Refused(f"'{name}' printed {len(found)} times")
+    if not NUMBER.fullmatch(found[0]) or not math.isfinite(float(found[0])):
+        raise Refused(f"'{name} = {found[0]}' is not a number")
+    return float(found[0])
+
+
+def failed_measure(line, name):
+    """Whether the line is ngspice's report that the measure `name` failed."""
+    return bool(re.match(rf"(?i)\s*(error: measure\s+{name}\s|\.?meas\w*\s+\w+\s+{name}\s.*failed!|"
+                         rf"{name}\s*=\s*failed\s*$)", line))
+
+
+def figures(text, bench=None):
+    """{name: value} of a clean run's log text; raises Refused otherwise."""
+    if not text.strip():
+        raise Refused("the log is empty")
+    named = BENCH_LINE.findall(text)
+    if bench is None:
+        if len(named) != 1:
+            raise Refused("the log names no bench (a line 'cfamp bench: NAME')")
+        bench = named[0]
+    elif named and named != [bench]:
+        raise Refused(f"the log is that of bench {', '.join(named)}, not {bench}")
+    if bench not in BENCHES:
+        raise Refused(f"unknown bench {bench!r}")
+    for line in text.splitlines():
+        if FALLBACK.search(line):
+            raise Refused(f"the operating point fell back to a transient one: {line.strip()}")
+    optional = OPTIONAL.get(bench, ())
+    failed = set()
+    for line in text.splitlines():
+        own = next((n for n in optional if failed_measure(line, "fig_" + n)), None)
+        if own:
+            failed.add(own)
+        elif ERROR.search(line):
+            raise Refused(f"ngspice: {line.strip()[:160]}")
+    op = {name: value(text, name) for name in OP}
+    if abs(op["inn_dc"] - op["vcm_dc"]) > INN_WINDOW:
+        raise Refused(f"inn_dc - vcm_dc = {1e3 * (op['inn_dc'] - op['vcm_dc']):.1f} mV, "
+                      f"outside +-{1e3 * INN_WINDOW:.0f} mV: the loop does not hold inn")
+    if not OUT_RANGE[0] <= op["out_dc"] <= OUT_RANGE[1]:
+        raise Refused(f"out_dc = {op['out_dc']:.4f} V, outside {OUT_RANGE[0]}-{OUT_RANGE[1]} V")
+    raw, derive = BENCHES[bench]
+    return derive({name: value(text, "fig_" + name) for name in raw if name not in failed}, op)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
+    ap.add_argument("--bench", choices=sorted(BENCHES), help="default: the log's 'cfamp bench:' line")
+    a = ap.parse_args(argv)
+    path = a.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        try:
+            with open(path, errors="replace") as f:
+                text = f.read()
+        except OSError as e:
+            raise Refused(f"cannot read {path}: {e.strerror}") from None
+        found = figures(text, a.bench)
+    except Refused as e:
+        print(f"figures.py: no figures from {path}: {e}")
+        return 1
+    for name, v in found.items():
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

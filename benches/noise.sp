@@ -1,0 +1,40 @@
+* cfamp noise: integrated output noise from 10 Hz to 10 MHz over the mid-band gain
+* .noise at out; the bench resistors are noiseless (noisy=0) and the sources ideal, so every
+* noise source is the IP's. Sparse 1.3 solver: KLU breaks .noise. Mid-band gain = |out / vin|
+* at 1 kHz. figures.py prints vn_in_uv = vn_out_uv / gain_mid. Rows: noise (<= 40 uV rms),
+* noise_stretch (20).
+.include ../ip/cfamp.spice
+
+vdd  vdd  0    {vdd}
+vcm0 vcm0 0    0.44
+rcm  vcm0 vcm  1k noisy=0
+vin0 vin0 0    dc 0.44 ac 1
+rin  vin0 vin  10k noisy=0
+vrf  nref 0    {vdd}
+iref nref iref 2u
+rref nref iref 100meg noisy=0
+cl   out  0    1p
+xdut vdd 0 vin vcm iref out cfamp
+
+* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+.include nodeset.inc
+.options method=gear reltol=1e-4 abstol=1e-15 sparse
+
+.control
+echo "cfamp bench: noise"
+save v(out) v(vin) v(vcm) v(xdut.x1.inn)
+op
+let out_dc = v(out)
+let inn_dc = v(xdut.x1.inn)
+let vcm_dc = v(vcm)
+print out_dc inn_dc vcm_dc
+ac lin 1 1k 1k
+let fig_gain_mid = mag(v(out) / v(vin))
+print fig_gain_mid
+* .noise saves nothing under a save list
+save all
+noise v(out) vin0 dec 20 10 10meg
+let fig_vn_out_uv = onoise_total * 1e6
+print fig_vn_out_uv
+.endc
+.end

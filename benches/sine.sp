@@ -1,0 +1,49 @@
+* cfamp sine: the whole amplifier in a transient, 1 kHz sine of 1 mV in, 200 mV peak-to-peak out
+* Gain = amplitude of the 1 kHz component of out over that of vin (at the vin pin), each from
+* its Fourier integrals over four whole periods (1 ms to 5 ms, after the loop has settled; the
+* high-pass's start transient is under 0.5 % of the amplitude and nearly constant over a period,
+* and a constant has no 1 kHz component over whole periods). figures.py compares the gain with
+* the designed 100. Rows: main_tt, main (<= 2 %).
+.include ../ip/cfamp.spice
+
+vdd  vdd  0    {vdd}
+vcm0 vcm0 0    0.44
+rcm  vcm0 vcm  1k noisy=0
+vin0 vin0 0    dc 0.44 sin(0.44 1m 1k)
+rin  vin0 vin  10k noisy=0
+vrf  nref 0    {vdd}
+iref nref iref 2u
+rref nref iref 100meg noisy=0
+cl   out  0    1p
+xdut vdd 0 vin vcm iref out cfamp
+
+* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+.include nodeset.inc
+.options method=gear reltol=1e-4 abstol=1e-15
+
+.control
+echo "cfamp bench: sine"
+save v(out) v(vin) v(vcm) v(xdut.x1.inn)
+op
+let out_dc = v(out)
+let inn_dc = v(xdut.x1.inn)
+let vcm_dc = v(vcm)
+print out_dc inn_dc vcm_dc
+set odc = $&out_dc
+tran 0.5u 5m 0 1u
+let wt = 2 * pi * 1k * time
+let os = (v(out) - $odc) * sin(wt)
+let oc = (v(out) - $odc) * cos(wt)
+let is = (v(vin) - 0.44) * sin(wt)
+let ic = (v(vin) - 0.44) * cos(wt)
+meas tran ios integ os from=1m to=5m
+meas tran ioc integ oc from=1m to=5m
+meas tran iis integ is from=1m to=5m
+meas tran iic integ ic from=1m to=5m
+meas tran opp pp v(out) from=1m to=5m
+let fig_out_amp_mv = 2 / 4m * sqrt(ios^2 + ioc^2) * 1e3
+let fig_in_amp_mv = 2 / 4m * sqrt(iis^2 + iic^2) * 1e3
+let fig_out_pp_mv = opp * 1e3
+print fig_in_amp_mv fig_out_amp_mv fig_out_pp_mv
+.endc
+.end

@@ -1,0 +1,34 @@
+* cfamp supply: idle current into the vdd pin, the mean of i(vdd) over 10 us of transient after
+* the operating point. iref comes from its own source (vrf), so it is not counted.
+* Row: idd (<= 45 uA, tt).
+.include ../ip/cfamp.spice
+
+vdd  vdd  0    {vdd}
+vcm0 vcm0 0    0.44
+rcm  vcm0 vcm  1k noisy=0
+vin0 vin0 0    dc 0.44
+rin  vin0 vin  10k noisy=0
+vrf  nref 0    {vdd}
+iref nref iref 2u
+rref nref iref 100meg noisy=0
+cl   out  0    1p
+xdut vdd 0 vin vcm iref out cfamp
+
+* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+.include nodeset.inc
+.options method=gear reltol=1e-4 abstol=1e-15
+
+.control
+echo "cfamp bench: supply"
+save v(out) v(vcm) v(xdut.x1.inn) i(vdd)
+op
+let out_dc = v(out)
+let inn_dc = v(xdut.x1.inn)
+let vcm_dc = v(vcm)
+print out_dc inn_dc vcm_dc
+tran 10n 10u
+meas tran iavg avg i(vdd) from=0 to=10u
+let fig_idd_ua = -iavg * 1e6
+print fig_idd_ua
+.endc
+.end

@@ -1,0 +1,213 @@
+"""benches/figures.py: known figures from clean logs, and no figure from a bad run."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import figures  # noqa: E402
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def with_line(text, name, value):
+    """The log with the line `name = ...` printing value instead."""
+    new, n = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
+    assert n == 1
+    return new
+
+
+def printed(stdout):
+    """The figures that figures.py printed."""
+    return re.findall(r"(?m)^\w+ = .*$", stdout)
+
+
+def run(args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "figures.py"), *args],
+                          capture_output=True, text=True)
+
+
+# --- clean logs give exactly their figures -----------------------------------------------
+
+def test_clean_log_known_value_through_the_command(tmp_path):
+    (tmp_path / "run.log").write_text(read("figures_openloop.log"))
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "figures.py")],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stdout
+    assert done.stdout == "a0_db = 92.345\n"
+
+
+def test_step_worse_edge_in_both_orders():
+    text = read("figures_step.log")                   # rise 3.2 us, fall 4.5 us
+    f = figures.figures(text)
+    assert f["t_settle_us"] == pytest.approx(4.5)
+    assert (f["ts_rise_us"], f["ts_fall_us"]) == (pytest.approx(3.2), pytest.approx(4.5))
+    assert (f["plateau_lo"], f["plateau_hi"]) == (pytest.approx(0.3451), pytest.approx(0.5449))
+    swapped = with_line(with_line(text, "fig_ts_rise_us", "4.5"), "fig_ts_fall_us", "3.2")
+    assert figures.figures(swapped)["t_settle_us"] == pytest.approx(4.5)
+
+
+def test_step_one_sided_plateaus_refused():
+    # R5: a pulse that takes its first level as DC steps between DC and DC - 200 mV
+    text = with_line(with_line(read("figures_step.log"), "fig_plateau_hi", "0.445"),
+                     "fig_plateau_lo", "0.245")
+    with pytest.raises(figures.Refused, match="centred"):
+        figures.figures(text)
+
+
+def test_swing_least_gain_in_every_order():
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: swing")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n",
+                        "fig_a_mid_db = 0\nfig_out_hi = 0.552\nfig_a_hi_db = 0\n"
+                        "fig_out_lo = 0.352\nfig_a_lo_db = 0\n")
+    for order in ((70.0, 85.0, 90.0), (90.0, 70.0, 85.0), (85.0, 90.0, 70.0)):
+        text = base
+        for name, v in zip(("fig_a_lo_db", "fig_a_mid_db", "fig_a_hi_db"), order):
+            text = with_line(text, name, v)
+        f = figures.figures(text)
+        assert f["a_min_db"] == 70.0 and f["a_mid_db"] == order[1]
+    with pytest.raises(figures.Refused, match="held"):
+        figures.figures(with_line(base, "fig_out_hi", "0.5"))     # servo 52 mV short of +100
+
+
+def test_closedloop_gain_error_magnitude_both_signs():
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: closedloop")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n",
+                        "fig_gain_1k = 98.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20.2\nfig_f_hp_hz = 4.5\n")
+    f = figures.figures(base)                          # reference 2000 / 20.2 = 99.0099
+    assert f["gain_err_pct"] == pytest.approx(100 * (1 - 98.0 * 20.2 / 2000))    # 1.02 %
+    assert f["cfb_ff"] == 20.2 and f["f_hp_hz"] == 4.5
+    f = figures.figures(with_line(base, "fig_gain_1k", "100.0"))
+    assert f["gain_err_pct"] == pytest.approx(1.0)   # 1 % above the reference: still 1 %
+
+
+def test_closedloop_failed_high_pass_measure_leaves_the_gain_error():
+    # R8: a corner below the sweep fails the f_hp measure alone, as ngspice 45 reports it
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: closedloop")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n",
+                        "fig_gain_1k = 99.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20\n"
+                        "Error: measure  fig_f_hp_hz  when(WHEN) : out of interval\n"
+                        " meas ac fig_f_hp_hz when g=70.0 rise=1 failed!\n")
+    f = figures.figures(base)
+    assert "f_hp_hz" not in f and f["gain_err_pct"] == pytest.approx(1.0)
+    with pytest.raises(figures.Refused, match="no line 'fig_f_hp_hz"):      # absent, not failed
+        figures.figures(re.sub(r"(?m)^.*fig_f_hp_hz.*\n", "", base))
+    with pytest.raises(figures.Refused, match="ngspice"):                   # another measure failed
+        figures.figures(base.replace("fig_f_hp_hz", "fig_gain_1k"))
+
+
+def test_sine_gain_against_100():
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: sine")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n",
+                        "fig_in_amp_mv = 1.0\nfig_out_amp_mv = 98.5\nfig_out_pp_mv = 197.0\n")
+    f = figures.figures(base)
+    assert f["gain"] == pytest.approx(98.5) and f["gain_err_pct"] == pytest.approx(1.5)
+    with pytest.raises(figures.Refused, match="input amplitude"):
+        figures.figures(with_line(base, "fig_in_amp_mv", "2.0"))
+
+
+def test_noise_divides_by_the_gain():
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: noise")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n", "fig_vn_out_uv = 1500\nfig_gain_mid = 99.0\n")
+    assert figures.figures(base)["vn_in_uv"] == pytest.approx(1500 / 99.0)
+
+
+def test_boostloop_phase_margins_and_a_wrapped_phase():
+    f = figures.figures(read("figures_boostloop.log"))
+    assert f["pm_n_deg"] == pytest.approx(70.0)      # 180 - 110
+    assert f["pm_p_deg"] == pytest.approx(85.0)      # phase counted from 359 = -1 deg: 180 + 265 - 360
+    assert f["fc_n_hz"] == 4e6 and f["fc_p_hz"] == 5e6
+
+
+def test_positive_feedback_loop_refused():
+    text = with_line(read("figures_boostloop.log"), "fig_ph0_n_deg", "-179")
+    with pytest.raises(figures.Refused, match="positively"):
+        figures.figures(text)
+
+
+# --- bad runs give nothing ---------------------------------------------------------------
+
+def test_transient_op_fallback_fails():
+    done = run(["--log", os.path.join(CASES, "figures_fallback.log")])
+    assert done.returncode == 1
+    assert "transient" in done.stdout and printed(done.stdout) == []
+
+
+@pytest.mark.parametrize("bad", ["9.2345e+0l", "9.2345000000e+01,0.000000e+00", "nan", ""])
+def test_garbled_number_fails(bad):
+    text = with_line(read("figures_openloop.log"), "fig_a0_db", bad)
+    with pytest.raises(figures.Refused):
+        figures.figures(text)
+
+
+def test_missing_line_fails():
+    text = read("figures_openloop.log")
+    for name in ("fig_a0_db", "inn_dc"):
+        with pytest.raises(figures.Refused, match=f"no line '{name}"):
+            figures.figures(re.sub(rf"(?m)^{name} = .*\n", "", text))
+    with pytest.raises(figures.Refused, match="names no bench"):
+        figures.figures(text.replace("cfamp bench: openloop\n", ""))
+
+
+def test_repeated_line_fails():
+    text = read("figures_openloop.log") + "fig_a0_db = 9.0e+01\n"
+    with pytest.raises(figures.Refused, match="2 times"):
+        figures.figures(text)
+
+
+def test_error_and_failed_measure_fail():
+    text = read("figures_openloop.log")
+    for line in ("Error: measure  fc  when(WHEN) : out of interval",
+                 " meas ac fc when tmag=1 fall=1 failed!",
+                 "doAnalyses: TRAN:  Timestep too small; trouble with node \"out\""):
+        with pytest.raises(figures.Refused, match="ngspice"):
+            figures.figures(text.replace("Note: Simulation executed", line + "\nNote: Simulation executed"))
+
+
+def test_operating_point_windows():
+    text = read("figures_openloop.log")
+    with pytest.raises(figures.Refused, match="inn_dc - vcm_dc"):
+        figures.figures(with_line(text, "inn_dc", "0.4605"))         # 20.5 mV off
+    figures.figures(with_line(text, "inn_dc", "0.4595"))             # 19.5 mV: accepted
+    for out in ("0.249", "0.851"):
+        with pytest.raises(figures.Refused, match="out_dc"):
+            figures.figures(with_line(text, "out_dc", out))
+
+
+def test_empty_and_missing_log_fail(tmp_path):
+    empty = tmp_path / "run.log"
+    empty.write_text("")
+    for path in (empty, tmp_path / "absent.log"):
+        done = run(["--log", str(path)])
+        assert done.returncode == 1 and printed(done.stdout) == []
+
+
+def test_other_bench_log_fails():
+    with pytest.raises(figures.Refused, match="not step"):
+        figures.figures(read("figures_openloop.log"), "step")
+
+
+# --- planted case (R9): a deck that cannot converge prints no figure -----------------------
+
+def test_nonconverging_deck_prints_no_figure(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for this test"
+    deck = tmp_path / "nonconverge.sp"
+    shutil.copy(os.path.join(CASES, "figures_nonconverge.sp"), deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    log = tmp_path / "run.log"
+    with open(log, "w") as f:
+        subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, stdout=f, stderr=subprocess.STDOUT,
+                       env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)}, timeout=60)
+    assert "fig_a0_db = " in log.read_text()          # the deck did print its lines
+    done = run(["--log", str(log)])
+    assert done.returncode == 1 and printed(done.stdout) == []
+

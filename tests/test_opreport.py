@@ -1,0 +1,70 @@
+"""tools/opreport.py: device names from the netlist, values from the log, regions."""
+import os
+import pytest
+from tools import opreport
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_device_names_in_order_without_repeats():
+    names = opreport.device_names(read("op_netlist.spice"))
+    assert names == ["n.xdut.x1.xm1.nsg13_lv_nmos", "n.xdut.x1.xm2.nsg13_lv_pmos"]
+
+
+def test_netlist_without_devices_or_top_fails():
+    with pytest.raises(opreport.ReportError):
+        opreport.device_names(".subckt cfamp a b\nXC1 a b cap_cmim w=5u l=5u\n.ends cfamp\n")
+    with pytest.raises(opreport.ReportError):
+        opreport.device_names(".subckt other a b\n.ends other\n")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(opreport.ReportError):
+        opreport.device_names(".subckt cfamp a b\nx1 a b nosuchcell\n.ends cfamp\n")
+
+
+def test_values_and_regions_known_answer():
+    names = opreport.device_names(read("op_netlist.spice"))
+    dev, nodes = opreport.parse_values(read("op_values.log"), names)
+    n, p = dev[names[0]], dev[names[1]]
+    assert n["gm"] / n["ids"] == pytest.approx(25.0)       # 75 uS / 3 uA: weak inversion
+    assert opreport.region(n) == "sat weak"
+    assert p["gm"] / p["ids"] == pytest.approx(8.0)        # 16 uS / 2 uA: strong inversion
+    assert opreport.region(p) == "TRIODE strong"           # vsat < 0: below its Vdsat
+    assert nodes["inn"] == pytest.approx(0.44) and nodes["xn"] == pytest.approx(0.15)
+    text = opreport.table(dev, nodes)
+    assert "xdut.x1.xm2" in text and "TRIODE" in text
+
+
+def test_moderate_band_edges():
+    base = {"vgs": 0.5, "vds": 0.3, "vdss": 0.1, "vsat": 0.2}
+    assert opreport.region(dict(base, ids=1e-6, gm=10e-6)) == "sat moderate"
+    assert opreport.region(dict(base, ids=1e-6, gm=19.5e-6)) == "sat moderate"
+    assert opreport.region(dict(base, ids=1e-6, gm=20.5e-6)) == "sat weak"
+    assert opreport.region(dict(base, ids=1e-15, gm=0.0)) == "off"
+
+
+def test_missing_value_fails():
+    names = opreport.device_names(read("op_netlist.spice"))
+    log = read("op_values.log").replace("@n.xdut.x1.xm2.nsg13_lv_pmos[vsat] = -1.000000e-01\n", "")
+    with pytest.raises(opreport.ReportError):
+        opreport.parse_values(log, names)
+
+
+def test_garbled_value_fails():
+    names = opreport.device_names(read("op_netlist.spice"))
+    log = read("op_values.log").replace("= 7.500000e-05", "= nan-ish")
+    with pytest.raises((opreport.ReportError, ValueError)):
+        opreport.parse_values(log, names)
+
+
+def test_missing_node_fails():
+    names = opreport.device_names(read("op_netlist.spice"))
+    log = read("op_values.log").replace("v(xdut.gp) = 4.000000e-01\n", "")
+    with pytest.raises(opreport.ReportError):
+        opreport.parse_values(log, names)

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Operating-point report of the whole cfamp at one corner.
+
+For each MOS device: its current, gm/ID, Vgs, Vds, Vdsat, the saturation margin Vds - Vdsat
+(PSP's vsat, sign-normalised so that it is positive in saturation for both types), its
+region, and the nodes that decide headroom (inn, out, xn, xp, gn, gp).
+
+The device names come from walking the IP's netlist (ip/cfamp.spice and its includes); one
+ngspice run in the output folder solves the operating point and prints each device's parameters.
+Usage: python3 tools/opreport.py [--corner tt] [--out build/op]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from tools.corners import CORNERS, header  # noqa: E402
+
+PARAMS = ("ids", "gm", "vgs", "vds", "vdss", "vsat")
+# Nodes reported, as hierarchical names below the bench's instance xdut.
+NODES = {
+    "inn": "xdut.x1.inn",
+    "out": "out",
+    "xn": "xdut.x1.xcore.xn",
+    "xp": "xdut.x1.xcore.xp",
+    "gn": "xdut.gn",
+    "gp": "xdut.gp",
+    "vnpr": "xdut.x1.vnpr",
+    "servo_vg": "xdut.x1.xservo.vg",
+}
+
+BENCH = """\
+* bench sources as in benches/: vcm through 1 k, vin through 10 k, iref 2 uA with 100 Meg, 1 pF load
+vdd vdd 0 {vdd}
+vcm0 vcm0 0 0.44
+rcm vcm0 vcm 1k
+vin0 vin0 0 0.44
+rin vin0 vin 10k
+iref 0 iref 2u
+rref iref 0 100meg
+cload out 0 1p
+xdut vdd 0 vin vcm iref out cfamp
+.include {nodeset}
+.options method=gear reltol=1e-4 abstol=1e-15
+"""
+
+PRINT_LINE = re.compile(r"^@(n\.\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
+NODE_LINE = re.compile(r"^v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def subckts(text):
+    """{name: [instance lines]} of every .subckt in a netlist text (continuations joined)."""
+    text = re.sub(r"\n\+", " ", text)
+    blocks, cur = {}, None
+    for line in text.splitlines():
+        t = line.split("*", 1)[0].strip() if not line.lstrip().startswith("*") else ""
+        if not t:
+            continue
+        low = t.lower()
+        if low.startswith(".subckt"):
+            cur = low.split()[1]
+            blocks[cur] = []
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and low[0] == "x":
+            blocks[cur].append(low)
+    return blocks
+
+
+def device_names(text, top="cfamp", path="xdut"):
+    """ngspice names (n.PATH.xm1.nsg13_lv_pmos) of every kit MOS below instance PATH of TOP,
+    walking the hierarchy of the netlist text, in order."""
+    blocks = subckts(text)
+    if top not in blocks:
+        raise ReportError(f"no .subckt {top} in the netlist")
+    names = []
+
+    def walk(cell, prefix):
+        for inst in blocks[cell]:
+            words = [w for w in inst.split() if "=" not in w]
+            name, model = words[0], words[-1]
+            if model in KIT_MOS:
+                names.append(f"n.{prefix}.{name}.n{model}")
+            elif model in blocks:
+                walk(model, f"{prefix}.{name}")
+            elif not model.startswith("cap_"):
+                raise ReportError(f"{cell}: {name} instantiates unknown {model}")
+
+    walk(top, path)
+    if not names:
+        raise ReportError("no MOS device found in the netlist")
+    return names
+
+
+def netlist_text():
+    """ip/cfamp.spice with its .include files inlined (one level, as the IP is written)."""
+    ip = os.path.join(ROOT, "ip")
+    out = []
+    with open(os.path.join(ip, "cfamp.spice")) as f:
+        top = f.read()
+    for line in top.splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            with open(os.path.join(ip, m.group(1))) as g:
+                for sub in g.read().splitlines():
+                    n = re.match(r"\s*\.include\s+(\S+)", sub, re.I)
+                    if n:
+                        with open(os.path.join(ip, n.group(1))) as h:
+                            out.append(h.read())
+                    else:
+                        out.append(sub)
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def parse_values(log, names):
+    """{device: {param: value}} and {node: volts} from the second run's log; every
+    requested value must be there and be a number."""
+    dev = {n: {} for n in names}
+    nodes = {}
+    for line in log.splitlines():
+        m = PRINT_LINE.match(line.strip())
+        if m and m.group(1) in dev:
+            dev[m.group(1)][m.group(2)] = float(m.group(3))
+            continue
+        m = NODE_LINE.match(line.strip())
+        if m:
+            nodes[m.group(1)] = float(m.group(2))
+    for n, p in dev.items():
+        missing = [k for k in PARAMS if k not in p]
+        if missing:
+            raise ReportError(f"{n}: no value for {', '.join(missing)}")
+    for label, node in NODES.items():
+        if node.lower() not in nodes:
+            raise ReportError(f"node {label} ({node}) not printed")
+    return dev, {label: nodes[node.lower()] for label, node in NODES.items()}
+
+
+def region(p):
+    """Saturation and inversion level from gm/ID (weak above 20 /V, strong below 10 /V)."""
+    ids = abs(p["ids"])
+    if ids < 1e-12:
+        return "off"
+    gmid = p["gm"] / ids
+    inv = "weak" if gmid > 20 else "moderate" if gmid >= 10 else "strong"
+    return ("sat " if p["vsat"] > 0 else "TRIODE ") + inv
+
+
+def table(dev, nodes):
+    lines = [f"{'device':44s} {'ids/uA':>9s} {'gm/ID':>6s} {'vgs':>6s} {'vds':>6s} "
+             f"{'vdsat':>6s} {'margin':>7s}  region"]
+    for name, p in dev.items():
+        ids = abs(p["ids"])
+        gmid = p["gm"] / ids if ids > 0 else 0.0
+        short = name[2:].rsplit(".", 1)[0]          # n.x1.xcore.xm1.nsg13_lv_pmos -> x1.xcore.xm1
+        lines.append(f"{short:44s} {ids*1e6:9.4f} {gmid:6.1f} {p['vgs']:6.3f} {p['vds']:6.3f} "
+                     f"{p['vdss']:6.3f} {p['vsat']:7.3f}  {region(p)}")
+    lines.append("")
+    lines.append("  ".join(f"{k} = {v:.4f}" for k, v in nodes.items()))
+    return "\n".join(lines)
+
+
+def run(deck, out):
+    path = os.path.join(out, deck[0])
+    with open(path, "w") as f:
+        f.write(deck[1])
+    r = subprocess.run(["ngspice", "-b", deck[0]], cwd=out, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    if r.returncode != 0 or "rror" in log and "Error:" in log:
+        raise ReportError(f"ngspice failed on {deck[0]}:\n{log[-2000:]}")
+    return log
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "op"))
+    a = ap.parse_args(argv)
+    out = os.path.join(a.out, a.corner)
+    os.makedirs(out, exist_ok=True)
+    head = header(a.corner, out)
+    bench = BENCH.replace("{nodeset}", os.path.join(ROOT, "benches", "nodeset.inc"))
+    names = device_names(netlist_text())
+    prints = "\n".join(f"print @{n}[{p}]" for n in names for p in PARAMS)
+    nodes = "\n".join(f"print v({n})" for n in NODES.values())
+    log = run(("op.sp", f"op report\n{head}{bench}.control\nop\n{prints}\n{nodes}\n.endc\n.end\n"), out)
+    if "transient op" in log.lower() or "gmin stepping failed" in log.lower() and "source stepping failed" in log.lower():
+        raise ReportError("the operating point fell back to a transient one; no report")
+    dev, nodev = parse_values(log, names)
+    print(f"cfamp operating point, corner {a.corner} (schematic)")
+    print(table(dev, nodev))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
