@@ -23,7 +23,7 @@ row, a cell or a fault of the specification.
 | R12 | gain-error budget omitted the coupling across Cfb | closedloop against fbnet's whole in-out transcapacitance; a0 at five corners | done on the schematic; extracted coupling open |
 | R13 | headroom was checked cold only | `make op CORNER=...` (tools/opreport.py: saturation margins, nodes xn, xp, out): every signal-path device >= 37 mV at tt (schematic) | done at tt; the corners' report waits for their operating point |
 | R14 | the boosters cannot reach 10-30 MHz | boostloop prints each booster loop's crossover: 3.90 MHz (n), 4.14 MHz (p) at tt (schematic) | done at tt |
-| R15 | the first issue carries most of the effort | the work is split: whole circuit at tt first, corners, layout and model later | done |
+| R15 | the first step of the work carries most of the effort | the work is split: whole circuit at tt first, corners, layout and model later | done |
 
 ## Second review of the plan
 
