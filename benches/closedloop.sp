@@ -11,7 +11,9 @@
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
-vcm0 vcm0 0    0.44
+* vcm as a parameter: row f_hp_vcm moves it by +-20 mV (second review, case 2)
+.param vcm=0.44
+vcm0 vcm0 0    {vcm}
 rcm  vcm0 vcm  1k noisy=0
 vin0 vin0 0    dc 0.44 ac 1
 rin  vin0 vin  10k noisy=0

@@ -81,7 +81,8 @@ def sine(f, op):
         raise Refused(f"the input amplitude was {f['in_amp_mv']:.4g} mV, not 1 mV")
     gain = f["out_amp_mv"] / f["in_amp_mv"]
     return {"gain_err_pct": 100.0 * abs(gain / DESIGNED_GAIN - 1.0), "gain": gain,
-            "out_pp_mv": f["out_pp_mv"]}
+            "out_pp_mv": f["out_pp_mv"],
+            "dc_shift_mv": max(abs(f["dc_shift_a_mv"]), abs(f["dc_shift_b_mv"]))}
 
 
 def step(f, op):
@@ -124,7 +125,7 @@ def boostloop(f, op):
 
 
 def supply(f, op):
-    return {"idd_ua": f["idd_ua"]}
+    return {"idd_ua": f["idd_ua"], "ivcm_pa": f["ivcm_pa"]}
 
 
 # bench -> (raw figures the deck prints as fig_NAME, what turns them into the bench's figures)
@@ -135,12 +136,12 @@ BENCHES = {
     "openloop": (("a0_db",), openloop),
     "swing": (("a_mid_db", "a_hi_db", "a_lo_db", "out_hi", "out_lo"), swing),
     "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz"), closedloop),
-    "sine": (("in_amp_mv", "out_amp_mv", "out_pp_mv"), sine),
+    "sine": (("in_amp_mv", "out_amp_mv", "out_pp_mv", "dc_shift_a_mv", "dc_shift_b_mv"), sine),
     "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us"), step),
     "noise": (("vn_out_uv", "gain_mid"), noise),
     "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),
     "boostloop": (("fc_n_hz", "ph0_n_deg", "phc_n_deg", "fc_p_hz", "ph0_p_deg", "phc_p_deg"), boostloop),
-    "supply": (("idd_ua",), supply),
+    "supply": (("idd_ua", "ivcm_pa"), supply),
 }
 OPTIONAL = {"closedloop": ("f_hp_hz",)}
 OP = ("out_dc", "inn_dc", "vcm_dc")

@@ -3,7 +3,7 @@
 * its Fourier integrals over four whole periods (1 ms to 5 ms, after the loop has settled; the
 * high-pass's start transient is under 0.5 % of the amplitude and nearly constant over a period,
 * and a constant has no 1 kHz component over whole periods). figures.py compares the gain with
-* the designed 100. Rows: main_tt, main (<= 2 %).
+* the designed 100. Rows: main_tt, main (<= 2 %); dc_shift (below).
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -45,5 +45,15 @@ let fig_out_amp_mv = 2 / 4m * sqrt(ios^2 + ioc^2) * 1e3
 let fig_in_amp_mv = 2 / 4m * sqrt(iis^2 + iic^2) * 1e3
 let fig_out_pp_mv = opp * 1e3
 print fig_in_amp_mv fig_out_amp_mv fig_out_pp_mv
+* The output DC level under a sustained 200 mV swing (second review, case 1: a pseudo-resistor
+* that rectifies the swing moves the level over tens of ms, which 5 ms from the operating point
+* cannot show): the same sine for 200 ms, the mean of out over 10 ms windows at 50 ms and at
+* 190 ms against out_dc. Row dc_shift (the project's own).
+tran 5u 200m 0 10u
+meas tran dca avg v(out) from=50m to=60m
+meas tran dcb avg v(out) from=190m to=200m
+let fig_dc_shift_a_mv = (dca - $odc) * 1e3
+let fig_dc_shift_b_mv = (dcb - $odc) * 1e3
+print fig_dc_shift_a_mv fig_dc_shift_b_mv
 .endc
 .end

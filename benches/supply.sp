@@ -20,12 +20,15 @@ xdut vdd 0 vin vcm iref out cfamp
 
 .control
 echo "cfamp bench: supply"
-save v(out) v(vcm) v(xdut.x1.inn) i(vdd)
+save v(out) v(vcm) v(xdut.x1.inn) i(vdd) i(vcm0)
 op
 let out_dc = v(out)
 let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
+* the vcm pin's current, out of the IP into the reference (printed, no row)
+let fig_ivcm_pa = i(vcm0) * 1e12
+print fig_ivcm_pa
 tran 10n 10u
 meas tran iavg avg i(vdd) from=0 to=10u
 let fig_idd_ua = -iavg * 1e6

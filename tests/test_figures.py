@@ -107,11 +107,26 @@ def test_closedloop_failed_high_pass_measure_leaves_the_gain_error():
 def test_sine_gain_against_100():
     base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: sine")
     base = base.replace("fig_a0_db = 9.2345000000e+01\n",
-                        "fig_in_amp_mv = 1.0\nfig_out_amp_mv = 98.5\nfig_out_pp_mv = 197.0\n")
+                        "fig_in_amp_mv = 1.0\nfig_out_amp_mv = 98.5\nfig_out_pp_mv = 197.0\n"
+                        "fig_dc_shift_a_mv = 4.0\nfig_dc_shift_b_mv = -9.0\n")
     f = figures.figures(base)
     assert f["gain"] == pytest.approx(98.5) and f["gain_err_pct"] == pytest.approx(1.5)
+    assert f["dc_shift_mv"] == pytest.approx(9.0)          # the larger magnitude, either sign
+    swapped = with_line(with_line(base, "fig_dc_shift_a_mv", "-9.0"), "fig_dc_shift_b_mv", "4.0")
+    assert figures.figures(swapped)["dc_shift_mv"] == pytest.approx(9.0)
+    with pytest.raises(figures.Refused, match="fig_dc_shift_b_mv"):
+        figures.figures(re.sub(r"(?m)^fig_dc_shift_b_mv.*\n", "", base))
     with pytest.raises(figures.Refused, match="input amplitude"):
         figures.figures(with_line(base, "fig_in_amp_mv", "2.0"))
+
+
+def test_supply_current_and_vcm_pin():
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: supply")
+    base = base.replace("fig_a0_db = 9.2345000000e+01\n", "fig_idd_ua = 33.4\nfig_ivcm_pa = 2.1\n")
+    f = figures.figures(base)
+    assert f == {"idd_ua": pytest.approx(33.4), "ivcm_pa": pytest.approx(2.1)}
+    with pytest.raises(figures.Refused, match="fig_ivcm_pa"):
+        figures.figures(re.sub(r"(?m)^fig_ivcm_pa.*\n", "", base))
 
 
 def test_noise_divides_by_the_gain():

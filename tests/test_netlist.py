@@ -1,0 +1,48 @@
+"""The IP's netlist keeps two rules of the design reviews that no simulation shows.
+
+Second review, case 4: the kit's PMOS has no well-to-substrate junction, so a well on inn (or on
+fbnet's middle node) would leak into inn on silicon while every simulation passed; fbnet's wells
+sit on vcm and out. Design review R10: Cin is 100 separate units (own mismatch draws), each the
+size of Cfb.
+"""
+import os
+import re
+
+from tools import opreport
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def blocks():
+    return opreport.subckts(opreport.netlist_text())
+
+
+def pmos_wells(lines):
+    """(instance, well net) of each PMOS line: kit order drain, gate, source, well."""
+    out = []
+    for line in lines:
+        words = [w for w in line.split() if "=" not in w]
+        if words[-1].endswith("pmos"):
+            out.append((words[0], words[4]))
+    return out
+
+
+def test_no_well_on_inn_or_on_the_pseudo_resistors_middle():
+    b = blocks()
+    wells = pmos_wells(b["fbnet"])
+    assert wells, "fbnet has no PMOS"
+    assert all(w not in ("in", "mid") for _, w in wells), wells
+    # nor do the other blocks on inn (their port of that name)
+    for cell, port in (("servo", "inn"), ("ota", "inn")):
+        assert all(w != port for _, w in pmos_wells(b[cell])), cell
+
+
+def test_cin_is_a_hundred_units_of_cfbs_size():
+    b = blocks()
+    units = [line for line in b["cin"] if "cap_cmim" in line]
+    cfb = [line for line in b["fbnet"] if "cap_cmim" in line]
+    assert len(units) == 100 and len(cfb) == 1
+    size = re.compile(r"w=(\S+)\s+l=(\S+)")
+    assert {size.search(u).groups() for u in units} == {size.search(cfb[0]).groups()}
+    assert len({u.split()[0] for u in units}) == 100           # separate instances, no m=
+    assert not any(re.search(r"\bm\s*=", u) for u in units)

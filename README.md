@@ -52,7 +52,12 @@ with each open row in signoff/pending.
 | swing: least gain at out_dc and +-100 mV (judged at ss_cold) | >= 60 dB | 87.9 dB at tt | benches/swing.sp | schematic |
 | model: model against transistors | <= 0.3 pp | not built | - | - |
 
-At tt the output sits at 0.461 V (vcm 0.44 V, inn 0.4401 V). Open (signoff/pending): the noise
+At tt the output sits at 0.461 V (vcm 0.44 V, inn 0.4401 V); the vcm pin carries a net 2.1 pA
+out of the IP (supply bench, ivcm_pa; the OTA's inp gate and the servo pair's gate, less
+fbnet's replica current).
+The project's own rows, from the second review of the plan: dc_shift (the output DC level under
+a 200 ms, 200 mV p-p swing) 8.7 mV at tt (<= 15 mV; sine, schematic); f_hp_vcm (f_hp with vcm
+moved 20 mV either way) 3.98-4.07 Hz at tt (<= 10 Hz; closedloop, schematic). Open (signoff/pending): the noise
 row; the operating point at ss_cold, ff_cold and most ss_hot runs; f_hp 18.9 Hz at ff_hot;
 one mismatch sample of 20; the model, the layouts, the planted faults, the crossings and the
 reset mode.

@@ -150,3 +150,13 @@ corners' work.
 - One mismatch sample of 20 (sample 9) has out_dc at 0.13 V: the operating point was found by
   source stepping at a solution where the servo's low-pass node sits far from its diode
   (the low-pass resistor, ~1e13 ohm, is weak against the junction currents of its own devices).
+
+## Not built yet: reset mode, power-up and overload (second review, case 3)
+
+After power-up, or an input step that drives out to a rail, inn holds charge that only the
+pseudo-resistor (~12 fA at tt) and the servo (tau ~40 s) can remove: out can stay at a rail for
+seconds. The rule for the reset mode, when it is built: a reset input that pulls both
+pseudo-resistor gates (gl, gr in fbnet) to vss, which turns the thick-oxide devices fully on
+(Vsg ~0.44 V, ~1e4 times I_set), and that also clamps the servo's low-pass node to its diode;
+benches for power-up and for overload of both signs that run until out returns within 10 mV
+of out_dc, and print that time.

@@ -29,7 +29,7 @@ row, a cell or a fault of the specification.
 
 | case | finding | run or test that shows it | status |
 |---|---|---|---|
-| 1 | a fixed-gate pseudo-resistor rectifies the output swing and shifts out_dc | fbnet's gates follow vcm and out through replicas (odd-symmetric); sine and swing run about the settled operating point | fixed in the circuit |
-| 2 | bias had no vcm port for the pseudo-resistor's replica | the replicas sit in fbnet with their sources on vcm and out; vcm draws the replica's ~2 pA and the servo pair's gate current | fixed |
-| 3 | after power-up or overload, out can stay at a rail for seconds | not built: no reset input, no power-up or overload bench | open (pending: reset-mode, powerup-bench) |
-| 4 | wells of the pseudo-resistor on inn leak to the substrate, unmodelled | fbnet's wells are on vcm and out only; no well on inn or mid | fixed |
+| 1 | a fixed-gate pseudo-resistor rectifies the output swing and shifts out_dc | fbnet's gates follow vcm and out through replicas (odd-symmetric); the sine bench runs the 200 mV swing for 200 ms and prints the DC shift: 8.7 mV at tt (a start-up excursion that relaxes; 0.37 mV at ff_hot), row dc_shift (<= 15 mV, the project's own) | fixed; kept as row dc_shift |
+| 2 | bias had no vcm port for the pseudo-resistor's replica | the replicas sit in fbnet with their sources on vcm and out; closedloop with vcm at 0.42 and 0.46 V: f_hp 4.07 and 3.98 Hz against 4.02 Hz at 0.44 V (tt, schematic), row f_hp_vcm; the vcm pin carries a net 2.1 pA out of the IP at tt (supply bench, ivcm_pa, schematic: the OTA's inp gate, the servo pair's gate, less the replica's 1.8 pA) | fixed; kept as row f_hp_vcm |
+| 3 | after power-up or overload, out can stay at a rail for seconds | not built: no reset input, no power-up or overload bench; the rule is written in docs/design-notes.md (Not built yet) | not built yet (pending: reset-mode, powerup-bench) |
+| 4 | wells of the pseudo-resistor on inn leak to the substrate, unmodelled | fbnet's wells are on vcm and out only; tests/test_netlist.py fails if a PMOS well lands on inn or on fbnet's middle node. The current into inn (pA of gate tunnelling) is cancelled by the servo, not held to 7 fA | fixed |
