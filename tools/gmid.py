@@ -24,6 +24,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools.corners import kit_dir, prepare  # noqa: E402
+
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 COLUMNS = ("vgs", "id", "id_w", "gm_id", "gm_gds", "vdsat")
 
@@ -39,7 +42,7 @@ def deck(dev, length, corner, temp, w, vds, dvds, vmax, step, prefix):
     inst = f"@n.xm1.n{sub}[vdss]"
     lines = [
         f"* gm/ID sweep {sub} L={length}u corner={corner} T={temp}",
-        f".lib cornerMOSlv.lib mos_{corner}",
+        f".lib {os.path.join(kit_dir(), 'models', 'cornerMOSlv.lib')} mos_{corner}",
         f".temp {temp}",
         ".options reltol=1e-5 abstol=1e-15",
         f"XM1 d g 0 0 {sub} w={w}u l={length}u ng=1",
@@ -152,12 +155,7 @@ def main(argv=None):
     args = p.parse_args(argv)
     if shutil.which("ngspice") is None:
         raise GmidError("ngspice not on PATH")
-    os.makedirs(args.out, exist_ok=True)
-    init = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if os.path.isfile(init):
-        with open(init) as f, open(os.path.join(args.out, ".spiceinit"), "w") as g:
-            g.write(f.read() + "\nset num_threads=1\n")
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+    prepare(args.out)          # the kit's .spiceinit, one thread, PDK=ihp-sg13g2
     targets = [float(x) for x in args.at.split(",") if x]
     for dev in args.devices.split(","):
         for length in (float(x) for x in args.lengths.split(",")):

@@ -77,11 +77,12 @@ at once. At ss_cold and ff_cold the tt guess is too far and the run still falls 
 
 ## The core (ota, boost_n, boost_p, bias): first cut at tt
 
-Figures from the core's own decks (the core and bias alone, an ideal DC servo in the bench, the
-main loop closed with 2 pF / 20 fF / 10 fF / 1 pF; schematic), before the IP benches existed:
-A0 92.1 dB at tt (88.5-93.0 dB over the five corners); booster loops 3.9 MHz / 74.6 deg (n) and
-4.1 MHz / 91.3 deg (p) at tt; main loop 187 kHz / 89.8 deg; 1% settling 3.9 us; core and bias
-33.0 uA. The IP benches' figures are in the README's table.
+Figures from the IP benches at tt (`make`, signoff sim, schematic): A0 92.2 dB; booster loops
+3.90 MHz / 74.4 deg (n) and 4.14 MHz / 91.3 deg (p); main loop 187 kHz / 91.1 deg; 1% settling
+4.01 us; 33.4 uA into vdd. While sizing, the core and bias were also run alone in scratch decks
+outside the project (not kept; an ideal DC servo in the bench, the main loop closed with
+2 pF / 20 fF / 10 fF / 1 pF, schematic): A0 88.5-93.0 dB over the five corners, which the IP
+benches cannot show yet (no operating point at the cold corners).
 
 - **A0 was 85 dB at tt.** Cause: M6 at L = 1 um had gm/gds 21 and boost_n only 27 dB. Fix: NMOS
   cascodes 24u/2u, boost_n pair 2.8u/4u: 92.1 dB.
@@ -109,10 +110,20 @@ The input PMOS's gate current carries full shot noise in the kit's PSP model (a 
 integrated from 10 Hz it gives i_n/(2 pi Cfb sqrt(10 Hz)) at the output, 29 uV input-referred
 for 4.2 pA; the servo's sink carries the same current and adds as much again. The rest is the
 OTA's flicker noise (the output spectrum falls as f^-0.5 from 1 kHz to 100 kHz; about 51 uV
-integrated). Attempts (core decks and the noise bench, schematic, tt): first cut 64 uV (core
-alone); pair 24u/0.5u 55.5 uV (core alone); five pair sizes scanned in the circuit 55.5-59.3 uV
-(core alone, 84-93 uV at ff_hot); pair 12u/0.5u with the servo: 65 uV (noise bench, tt). The row
-stays pending with its best figure.
+integrated). One-device noise runs at the OTA's tt bias (scratch decks, schematic) put the
+flicker in the input pair: 0.42 uV/sqrt(Hz) at 1 kHz input-referred for the pair, against 0.06
+for the folding sinks, 0.11 for the top mirror and ~0.13 for each cascode pair.
+
+Why the row looks out of reach with a thin-oxide PMOS pair: the pair's flicker falls as
+1/sqrt(area) while its channel tunnelling (~0.18 pA/um2 at this bias), and so the shot noise of
+the gate and of the servo's sink, grows as sqrt(area); with the figures above the sum is least
+near 15 um2 a device, at ~46 uV before any thermal noise, and the gate-overlap part of the
+tunnelling (~0.24 pA per um of width) only adds to it.
+
+Attempts (schematic, tt): first cut 64 uV and pair 24u/0.5u 55.5 uV (core alone, scratch decks,
+not kept); five pair sizes scanned in the circuit, 55.5-59.3 uV (core alone, 84-93 uV at ff_hot;
+scratch decks, not kept); pair 12u/0.5u in the whole amplifier with the servo: 65.0 uV (noise
+bench, `make`). The row stays pending with its best figure, 65.0 uV in the IP.
 
 ## Open at the cold corners: the operating point
 
