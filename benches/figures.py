@@ -27,6 +27,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from tools.corners import fell_back  # noqa: E402
+
 INN_WINDOW = 0.020              # V, |inn_dc - vcm_dc|
 OUT_RANGE = (0.25, 0.85)        # V, out_dc
 DESIGNED_GAIN = 100.0           # Cin / Cfb as designed (sine bench)
@@ -42,8 +45,6 @@ ERROR = re.compile(
     r"DC solution failed|no such vector|is not available|can't evaluate|undefined parameter|"
     r"unable to open|no such command|is not a valid .* line|failed!\s*$|^\s*\w+\s*=\s*failed\s*$|"
     r"^Warning from checkvalid|IC on non-existent node|too (few|many) parameters", re.I)
-# The transient operating point that ngspice 45 takes when the ordinary one fails.
-FALLBACK = re.compile(r"transient op (started|finished|failed)|source stepping failed", re.I)
 BENCH_LINE = re.compile(r"^\s*cfamp bench:\s*(\w+)\s*$", re.M)
 
 
@@ -178,9 +179,9 @@ def figures(text, bench=None):
         raise Refused(f"the log is that of bench {', '.join(named)}, not {bench}")
     if bench not in BENCHES:
         raise Refused(f"unknown bench {bench!r}")
-    for line in text.splitlines():
-        if FALLBACK.search(line):
-            raise Refused(f"the operating point fell back to a transient one: {line.strip()}")
+    fallback = fell_back(text)
+    if fallback:
+        raise Refused(f"the operating point fell back to a transient one: {fallback}")
     optional = OPTIONAL.get(bench, ())
     failed = set()
     for line in text.splitlines():

@@ -5,12 +5,10 @@ fbnet's middle node) would leak into inn on silicon while every simulation passe
 sit on vcm and out. Design review R10: Cin is 100 separate units (own mismatch draws), each the
 size of Cfb.
 """
-import os
 import re
 
 from tools import opreport
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def blocks():

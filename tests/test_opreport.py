@@ -68,3 +68,12 @@ def test_missing_node_fails():
     log = read("op_values.log").replace("v(xdut.gp) = 4.000000e-01\n", "")
     with pytest.raises(opreport.ReportError):
         opreport.parse_values(log, names)
+
+
+def test_fallback_lines_found_and_normal_runs_pass():
+    from tools.corners import fell_back
+    assert fell_back("x\nWarning: source stepping failed\nNote: Transient op started\n") \
+        == "Warning: source stepping failed"
+    assert fell_back("Note: Transient op finished successfully") is not None
+    assert fell_back("Warning: True gmin stepping failed\nNote: Source stepping completed\n") is None
+    assert fell_back("") is None

@@ -5,6 +5,7 @@ tools/ simulate exactly the corners that sign-off judges. signoff writes its own
 the benches; this one serves the studies, the gm/ID tables and the operating-point report.
 """
 import os
+import re
 import shutil
 import tomllib
 
@@ -22,6 +23,16 @@ def load_corners(path=LIMITS):
 
 
 CORNERS = load_corners()
+
+# The transient operating point that ngspice 45 takes, silently, when Newton, gmin stepping and
+# source stepping all fail ("Warning: source stepping failed", "Note: Transient op started",
+# then "... finished successfully" or "Error: Transient op failed"): a level that nothing holds.
+FALLBACK = re.compile(r"transient op (started|finished|failed)|source stepping failed", re.I)
+
+
+def fell_back(log):
+    """The first line of an ngspice log that shows the transient-op fallback, or None."""
+    return next((line.strip() for line in log.splitlines() if FALLBACK.search(line)), None)
 
 # process -> section names of the kit's corner libraries
 _MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}

@@ -27,7 +27,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import CORNERS, header  # noqa: E402
+from tools.corners import CORNERS, fell_back, header  # noqa: E402
 
 PROBES = {
     "ig_pair": ("vs1 s1 0 0.95\nvg1 g1 0 0.44\nvd1 d1 0 0.15\n"
@@ -73,7 +73,7 @@ def parse(log):
     missing = [k for k in PROBES if k not in vals]
     if missing:
         raise StudyError("no value for " + ", ".join(missing))
-    if re.search(r"transient op|^error", log, re.I | re.M):
+    if fell_back(log) or re.search(r"^error", log, re.I | re.M):
         raise StudyError("ngspice error or transient-op fallback in the study's log")
     return vals
 

@@ -22,7 +22,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import header  # noqa: E402
+from tools.corners import fell_back, header  # noqa: E402
 
 SOURCES = """\
 vdd  vdd  0    {vdd}
@@ -84,7 +84,7 @@ def operating_point(out, name, title, netlist):
     log = r.stdout + r.stderr
     with open(os.path.join(out, name + ".log"), "w") as f:
         f.write(log)
-    if "transient op" in log.lower() or not os.path.isfile(os.path.join(out, name + ".ic")):
+    if fell_back(log) or not os.path.isfile(os.path.join(out, name + ".ic")):
         raise NodesetError(f"{title}: no operating point (transient-op fallback or no solution)")
     with open(os.path.join(out, name + ".ic")) as f:
         return parse_ic(f.read())

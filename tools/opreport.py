@@ -17,7 +17,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import CORNERS, header  # noqa: E402
+from tools.corners import CORNERS, fell_back, header  # noqa: E402
 
 PARAMS = ("ids", "gm", "vgs", "vds", "vdss", "vsat")
 # Nodes reported, as hierarchical names below the bench's instance xdut.
@@ -195,7 +195,7 @@ def main(argv=None):
     prints = "\n".join(f"print @{n}[{p}]" for n in names for p in PARAMS)
     nodes = "\n".join(f"print v({n})" for n in NODES.values())
     log = run(("op.sp", f"op report\n{head}{bench}.control\nop\n{prints}\n{nodes}\n.endc\n.end\n"), out)
-    if "transient op" in log.lower() or "gmin stepping failed" in log.lower() and "source stepping failed" in log.lower():
+    if fell_back(log):
         raise ReportError("the operating point fell back to a transient one; no report")
     dev, nodev = parse_values(log, names)
     print(f"cfamp operating point, corner {a.corner} (schematic)")
