@@ -20,7 +20,11 @@ vrf  nref 0    {vdd}
 iref nref iref 2u
 rref nref iref 100meg noisy=0
 cl   out  0    1p
-xdut vdd 0 vin vcm iref out out gn gn_b gp gp_b cfamp_open
+* control inputs low: run
+vct  ct0  0    0
+rrst ct0  rst  10k noisy=0
+racq ct0  acq  10k noisy=0
+xdut vdd 0 vin vcm iref rst acq out out gn gn_b gp gp_b cfamp_open
 * the probes: + on the cascode gate, - on the booster's output
 vtn  gn   gn_b dc 0 ac 0
 itn  0    gn_b dc 0 ac 0

@@ -21,7 +21,11 @@ vrf  nref 0    {vdd}
 iref nref iref 2u
 rref nref iref 100meg noisy=0
 cl   out  0    1p
-xdut vdd 0 vin vcm iref out cfamp
+* control inputs low: run
+vct  ct0  0    0
+rrst ct0  rst  10k noisy=0
+racq ct0  acq  10k noisy=0
+xdut vdd 0 vin vcm iref rst acq out cfamp
 
 * reference cin: bottom plate driven, top plate held at inn_dc; i(vrb) is its current
 vra  ra   0    dc 0.44 ac 1
@@ -32,7 +36,8 @@ vfi  fi   0    dc 0.44
 vfo  fo   0    dc 0.44 ac 1
 vfc  fc   0    dc 0.44
 vfn  fn   0    dc 0.3
-xfr  fi fo fc 0 fn fbnet
+vfr  fr   0    {vdd}
+xfr  fi fo fc 0 fn fr fbnet
 
 * starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
 .include nodeset.inc
@@ -60,6 +65,7 @@ let fig_gain_1k = mag(v(out) / v(vin))
 let fig_cin_ff = imag(i(vrb)) / (2 * pi * real(frequency)) * 1e15
 let fig_cfb_ff = imag(i(vfi)) / (2 * pi * real(frequency)) * 1e15
 print fig_gain_1k fig_cin_ff fig_cfb_ff
+set g1k = $&fig_gain_1k
 let g3db = fig_gain_1k / sqrt(2)
 set g3 = $&g3db
 ac dec 50 1e-4 10meg
@@ -67,5 +73,9 @@ let g = mag(v(out) / v(vin))
 * measured under its own name and used by no other line: a corner below the sweep fails this
 * measure alone and leaves the gain error standing (R8)
 meas ac fig_f_hp_hz when g=$g3 rise=1
+* peaking of the second-order high-pass (fbnet and the servo) below 1 kHz
+meas ac gpk max g from=1 to=1k
+let fig_peak_pct = (gpk / $g1k - 1) * 100
+print fig_peak_pct
 .endc
 .end

@@ -74,6 +74,7 @@ def closedloop(f, op):
            "gain_1k": f["gain_1k"], "gain_ref": ideal, "cin_ff": f["cin_ff"], "cfb_ff": f["cfb_ff"]}
     if "f_hp_hz" in f:
         out["f_hp_hz"] = f["f_hp_hz"]
+    out["peak_pct"] = f["peak_pct"]
     return out
 
 
@@ -136,7 +137,7 @@ def supply(f, op):
 BENCHES = {
     "openloop": (("a0_db",), openloop),
     "swing": (("a_mid_db", "a_hi_db", "a_lo_db", "out_hi", "out_lo"), swing),
-    "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz"), closedloop),
+    "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz", "peak_pct"), closedloop),
     "sine": (("in_amp_mv", "out_amp_mv", "out_pp_mv", "dc_shift_a_mv", "dc_shift_b_mv"), sine),
     "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us"), step),
     "noise": (("vn_out_uv", "gain_mid"), noise),

@@ -21,7 +21,11 @@ iref nref iref 2u
 rref nref iref 100meg noisy=0
 cl   out  0    1p
 
-xdut vdd 0 vin vcm iref out oa gn gn gp gp cfamp_open
+* control inputs low: run
+vct  ct0  0    0
+rrst ct0  rst  10k noisy=0
+racq ct0  acq  10k noisy=0
+xdut vdd 0 vin vcm iref rst acq out oa gn gn gp gp cfamp_open
 
 * the probe
 vt   out  oa   dc 0 ac 0

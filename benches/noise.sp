@@ -14,7 +14,11 @@ vrf  nref 0    {vdd}
 iref nref iref 2u
 rref nref iref 100meg noisy=0
 cl   out  0    1p
-xdut vdd 0 vin vcm iref out cfamp
+* control inputs low: run
+vct  ct0  0    0
+rrst ct0  rst  10k noisy=0
+racq ct0  acq  10k noisy=0
+xdut vdd 0 vin vcm iref rst acq out cfamp
 
 * starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
 .include nodeset.inc

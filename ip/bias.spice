@@ -27,6 +27,10 @@ XMCP vcp  vcp  vdd  vdd  sg13_lv_pmos w=1.2u l=4u
 XMN3 vpd  iref vss  vss  sg13_lv_nmos w=2.1u l=8u
 XMPT vrp  vpd  vdd  vdd  sg13_lv_pmos w=2u l=2u
 XMPC vpd  vcp  vrp  vrp  sg13_lv_pmos w=12u l=1u
-* inb: sinks ~200 nA for pbias (a tenth of the unit width)
-XMN4 inb  iref vss  vss  sg13_lv_nmos w=0.46u l=8u
+* inb: 200 nA for pbias, five diode units in series (a narrow device here spread 2.8x)
+XMN4 inb  iref n4a  vss  sg13_lv_nmos w=2.3u l=8u
+XMN5 n4a  iref n4b  vss  sg13_lv_nmos w=2.3u l=8u
+XMN6 n4b  iref n4c  vss  sg13_lv_nmos w=2.3u l=8u
+XMN7 n4c  iref n4d  vss  sg13_lv_nmos w=2.3u l=8u
+XMN8 n4d  iref vss  vss  sg13_lv_nmos w=2.3u l=8u
 .ends bias

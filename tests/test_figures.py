@@ -81,10 +81,11 @@ def test_swing_least_gain_in_every_order():
 def test_closedloop_gain_error_magnitude_both_signs():
     base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: closedloop")
     base = base.replace("fig_a0_db = 9.2345000000e+01\n",
-                        "fig_gain_1k = 98.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20.2\nfig_f_hp_hz = 4.5\n")
+                        "fig_gain_1k = 98.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20.2\nfig_f_hp_hz = 4.5\n"
+                        "fig_peak_pct = 0.4\n")
     f = figures.figures(base)                          # reference 2000 / 20.2 = 99.0099
     assert f["gain_err_pct"] == pytest.approx(100 * (1 - 98.0 * 20.2 / 2000))    # 1.02 %
-    assert f["cfb_ff"] == 20.2 and f["f_hp_hz"] == 4.5
+    assert f["cfb_ff"] == 20.2 and f["f_hp_hz"] == 4.5 and f["peak_pct"] == 0.4
     f = figures.figures(with_line(base, "fig_gain_1k", "100.0"))
     assert f["gain_err_pct"] == pytest.approx(1.0)   # 1 % above the reference: still 1 %
 
@@ -93,7 +94,7 @@ def test_closedloop_failed_high_pass_measure_leaves_the_gain_error():
     # R8: a corner below the sweep fails the f_hp measure alone, as ngspice 45 reports it
     base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: closedloop")
     base = base.replace("fig_a0_db = 9.2345000000e+01\n",
-                        "fig_gain_1k = 99.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20\n"
+                        "fig_gain_1k = 99.0\nfig_cin_ff = 2000\nfig_cfb_ff = 20\nfig_peak_pct = 0.1\n"
                         "Error: measure  fig_f_hp_hz  when(WHEN) : out of interval\n"
                         " meas ac fig_f_hp_hz when g=70.0 rise=1 failed!\n")
     f = figures.figures(base)

@@ -1,18 +1,9 @@
 #!/usr/bin/env python3
-"""Write benches/nodeset.inc and benches/nodeset_open.inc: the operating point of cfamp at tt as
-.nodeset lines, the starting guess of every bench's operating point.
+"""Write benches/nodeset.inc and benches/nodeset_open.inc: the operating point of cfamp as .nodeset
+lines, the starting guess of every bench's operating point, one set a supply voltage.
 
-Why: inn is held at DC only by fA-level devices (fbnet's pseudo-resistor) and by the servo, so
-the DC loop through the OTA (A0 ~ 4e4) and the servo sees a nearly singular Jacobian; from
-ngspice's default guess, gmin and source stepping fail and the run falls back to a transient
-operating point (which the benches refuse). From a guess near the solution Newton converges at
-once. The guess is found in three runs at tt, with the bench sources of benches/:
-  1. cfamp without fbnet (the servo alone closes the DC loop; converges by source stepping);
-  2. fbnet, bias and pbias alone, with inn and out held at step 1's levels: fbnet's nodes;
-  3. the whole cfamp from the merged guess: must converge without a fallback; its node
-     voltages are written out.
-The files are generated: do not edit them by hand; rerun `make nodeset` after a circuit change.
-Usage: python3 tools/nodeset.py [--corner tt] [--out build/nodeset]
+Generated: do not edit the files by hand; rerun `make nodeset` after a circuit change.
+Usage: python3 tools/nodeset.py [--corners tt,ss_cold,ff_cold] [--out build/nodeset]
 """
 import argparse
 import os
@@ -22,7 +13,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import fell_back, header  # noqa: E402
+from tools.corners import CORNERS, fell_back, header  # noqa: E402
 
 SOURCES = """\
 vdd  vdd  0    {vdd}
@@ -34,6 +25,9 @@ vrf  nref 0    {vdd}
 iref nref iref 2u
 rref nref iref 100meg
 cl   out  0    1p
+vct  ct0  0    0
+rrst ct0  rst  10k
+racq ct0  acq  10k
 """
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15\n"
 IC = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
@@ -43,15 +37,15 @@ class NodesetError(RuntimeError):
     pass
 
 
-def ip_text(drop=None):
-    """ip/cfamp.spice with absolute includes, optionally without the instance line `drop`."""
+def ip_text(drop=()):
+    """ip/cfamp.spice with absolute includes, without the instance lines named in `drop`."""
     lines = []
     with open(os.path.join(ROOT, "ip", "cfamp.spice")) as f:
         for line in f:
             m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
             if m:
                 line = f".include {os.path.join(ROOT, 'ip', m.group(1))}\n"
-            elif drop and line.split()[:1] == [drop]:
+            elif line.split()[:1] and line.split()[0] in drop:
                 line = "* (left out for this step) " + line
             lines.append(line)
     return "".join(lines)
@@ -90,57 +84,169 @@ def operating_point(out, name, title, netlist):
         return parse_ic(f.read())
 
 
+# blocks of cfamp_open left out in each step, and nodes held by bench sources
+BIAS_ONLY = ("xcore", "xcin", "xfb", "xservo")
+BLOCKS_ONLY = ("xcore", "xcin")
+CORE_ONLY = ("xpbias", "xctl", "xcin", "xfb", "xservo")
+HOLD = "vhi xdut.x1.inn 0 0.44\nvho out 0 0.44\nvhx xdut.x1.xservo.vx 0 0.44\n"
+HELD = ("xdut.x1.inn", "out", "xdut.x1.xservo.vx")
+VG = "xdut.x1.xservo.vg"
+AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx")
+DUT = "xdut vdd 0 vin vcm iref rst acq out cfamp\n"
+
+
+def sets(nodes, held=()):
+    """.nodeset lines of the amplifier's nodes, less those that a bench source holds."""
+    return "".join(f".nodeset v({k})={v:.9g}\n" for k, v in nodes.items()
+                   if (k.startswith("xdut.") or k == "out") and k not in held)
+
+
+def sink_balance(out, head, guess):
+    """The servo's gate voltage at which its sink takes all the current that leaks into inn,
+    with inn and out held at vcm: where the current in inn's source changes sign."""
+    deck = (f"sweep of vg\n{head}.include nocin.spice\n{SOURCES}{DUT}{HOLD}vhg {VG} 0 0.3\n"
+            f"{sets(guess, HELD + (VG,))}{OPTIONS}.control\nset wr_singlescale\ndc vhg 0.1 0.7 2m\n"
+            "wrdata sweep.txt i(vhi)\n.endc\n.end\n")
+    with open(os.path.join(out, "sweep.sp"), "w") as f:
+        f.write(deck)
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=out, capture_output=True, text=True)
+    rows = []
+    try:
+        with open(os.path.join(out, "sweep.txt")) as f:
+            rows = [tuple(map(float, line.split()[:2])) for line in f if line.strip()]
+    except (OSError, ValueError):
+        pass
+    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
+        if i0 * i1 < 0:
+            return v0 - i0 * (v1 - v0) / (i1 - i0)
+    raise NodesetError("the servo's sink does not cancel the current into inn between 0.1 and 0.7 V")
+
+
 def solve(corner, out):
+    """The whole amplifier's operating point at one corner, from block-level guesses:
+    0. bias, pbias and ctl alone (gmin stepping; the core's cascode gates, left open, tied down);
+    1. with fbnet and the servo, from step 0 and their nodes at vcm, inn, out and the
+       integrator's input vx held at vcm;
+    2. bias and the core alone, inn and out held;
+    3. the whole, inn and out held, the servo's gate at the vg where its sink cancels the
+       leakage (two recipes, below: the first whose step 4 converges is kept);
+    Cin is left out of all but the last step: its hundred 55 mohm series resistors,
+    against the pA nodes, defeat gmin stepping, and it carries no DC;
+    4. the whole, free, from the merged guess: must converge with no fallback."""
+    os.makedirs(out, exist_ok=True)
     head = header(corner, out, include_ip=False)
-    with open(os.path.join(out, "noffb.spice"), "w") as f:
-        f.write(ip_text(drop="xfb"))
-    for name in ("step1", "step2", "step3"):
+    for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY), ("nocin", ("xcin",)),
+                       ("full", ())):
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(ip_text(drop))
+    for name in ("step0", "step1", "step2", "step3", "step4"):
         if os.path.exists(os.path.join(out, name + ".ic")):
             os.remove(os.path.join(out, name + ".ic"))
-    guess = operating_point(out, "step1", "step 1: the servo alone closes the DC loop",
-                            f"{head}.include noffb.spice\n{SOURCES}"
-                            "xdut vdd 0 vin vcm iref out cfamp\n"
-                            ".nodeset v(xdut.x1.inn)=0.44 v(out)=0.44\n")
-    fb = operating_point(out, "step2", "step 2: fbnet with inn and out held",
-                         f"{head}.include noffb.spice\nvdd vdd 0 {{vdd}}\nvcm vcm 0 0.44\n"
-                         f"vi inn 0 {guess['xdut.x1.inn']}\nvo out 0 {guess['out']}\n"
-                         "iref 0 iref 2u\nxbias vdd 0 iref vbp vcp vbn vcn vrn vrp inb bias\n"
-                         "xpbias vdd 0 inb vnpr pbias\nxfb inn out vcm 0 vnpr fbnet\n")
-    guess.update({"xdut.x1." + k: v for k, v in fb.items() if k.startswith("xfb.")})
-    sets = "".join(f".nodeset v({k})={v:.6g}\n" for k, v in guess.items())
-    return operating_point(out, "step3", "step 3: the whole amplifier from the merged guess",
-                           f"{head}.include {os.path.join(ROOT, 'ip', 'cfamp.spice')}\n"
-                           f"{SOURCES}xdut vdd 0 vin vcm iref out cfamp\n{sets}")
+    guess = operating_point(out, "step0", "step 0: bias, pbias, ctl",
+                            f"{head}.include biasonly.spice\n{SOURCES}{DUT}{HOLD}"
+                            "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n")
+    # rough levels of the nodes that step 0 leaves out: replica gates a diode's drop below
+    # vcm, the integrator's tail a PMOS drop above it
+    near_vcm = {**{k: 0.44 for k in AT_VCM}, **{f"xdut.x1.{n}": v for n, v in (("xfb.gl", 0.24),
+        ("xfb.gr", 0.24), ("xservo.gl", 0.24), ("xservo.gr", 0.24), ("xservo.t", 0.85),
+        ("xservo.d1", 0.45))}}
+    guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet, servo",
+                            f"{head}.include blocks.spice\n{SOURCES}{DUT}{HOLD}vhg {VG} 0 0.35\n"
+                            "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
+                            f"{sets({**guess, **near_vcm}, HELD + (VG,))}")
+    # step 1 first: step 2 leaves pbias out, and its inb floats
+    guess = {**operating_point(out, "step2", "step 2: bias and core",
+                               f"{head}.include coreonly.spice\n{SOURCES}{DUT}{HOLD}"), **guess}
+    guess = {k: v for k, v in guess.items() if k.startswith("xdut.") or k == "out"}
+    vg = sink_balance(out, head, guess)
+    held = (f"{head}.include nocin.spice\n{SOURCES}{DUT}{HOLD}")
+    tried = []
+    for recipe in ("op", "sweep"):
+        try:
+            nodes = dict(guess)
+            nodes.update(step3(out, recipe, held, vg, guess))
+            # the pseudo-resistors' inner nodes carry fA, below abstol: Newton takes any level
+            # there as converged, so they are put back at vcm, where they sit by symmetry
+            nodes.update({k: 0.44 for k in AT_VCM})
+            return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
+                                   f"{head}.include full.spice\n{SOURCES}{DUT}{sets(nodes)}")
+        except NodesetError as e:
+            tried.append(f"{recipe}: {e}")
+    raise NodesetError("; ".join(tried))
 
 
-def write(nodes, corner, path, open_top):
-    """Nodes of the amplifier only (under xdut, and out), named for cfamp or cfamp_open."""
-    lines = [f"* generated by tools/nodeset.py from the operating point at {corner}: do not edit",
-             "* starting guess of the benches' operating point (see the generator's docstring)"]
+def step3(out, recipe, held, vg, guess):
+    """The whole amplifier with inn and out held and the servo's gate at vg: by a plain op, or by
+    continuation (a sweep of vg from 0.1 V, whose first point may take ngspice's transient
+    fallback, in steps of about 2 mV that end on vg); only step 4 is the result."""
+    others = sets(guess, HELD + (VG,))
+    if recipe == "op":
+        return operating_point(out, "step3", "step 3: the whole, inn, out and vg held",
+                               f"{held}vhg {VG} 0 {vg:.9f}\n{others}")
+    step = (vg - 0.1) / max(1, round((vg - 0.1) / 2e-3))
+    with open(os.path.join(out, "step3.sp"), "w") as f:
+        f.write(f"step 3: the whole, inn, out and vg held, vg swept\n{held}vhg {VG} 0 0.1\n"
+                f"{others}{OPTIONS}.control\ndc vhg 0.1 {vg:.9f} {step:.9f}\nwrnodev step3.ic\n"
+                ".endc\n.end\n")
+    r = subprocess.run(["ngspice", "-b", "step3.sp"], cwd=out, capture_output=True, text=True)
+    with open(os.path.join(out, "step3.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    try:
+        with open(os.path.join(out, "step3.ic")) as f:
+            return parse_ic(f.read())
+    except OSError:
+        raise NodesetError("step 3: the sweep of vg wrote no node voltages") from None
+
+
+def named(nodes, open_top):
+    """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open."""
     for k, v in sorted(nodes.items()):
         if k.startswith("xdut.x1."):
-            name = ("xdut." + k[len("xdut.x1."):]) if open_top else k
+            yield ("xdut." + k[len("xdut.x1."):]) if open_top else k, v
         elif k == "out":
-            name = k
+            yield k, v
         elif k in ("xdut.gn", "xdut.gp"):
-            name = k[len("xdut."):] if open_top else k
-        else:
-            continue
-        lines.append(f".nodeset v({name})={v:.6g}")
+            yield (k[len("xdut."):] if open_top else k), v
+
+
+def write(guesses, path, open_top):
+    """One .nodeset set a supply voltage, chosen in the deck by .if on vdd: {corner: nodes};
+    the corner's supply picks its set, tt's is the default."""
+    supplies = {c: CORNERS[c]["vdd"] for c in guesses}
+    lines = ["* generated by tools/nodeset.py: do not edit",
+             "* starting guess of the benches' operating point, one set a supply voltage"]
+    order = sorted((c for c in guesses if c != "tt"), key=lambda c: supplies[c])
+    for i, c in enumerate(order):
+        lo = abs(supplies[c] - CORNERS["tt"]["vdd"]) / 2
+        cond = (f"vdd < {supplies[c] + lo:.3g}" if supplies[c] < CORNERS["tt"]["vdd"]
+                else f"vdd > {supplies[c] - lo:.3g}")
+        lines.append(f"{'.if' if i == 0 else '.elseif'} ({cond})")
+        lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses[c], open_top)]
+    if order:
+        lines.append(".else")
+    lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses["tt"], open_top)]
+    if order:
+        lines.append(".endif")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
+    ap.add_argument("--corners", default="tt,ss_cold,ff_cold",
+                    help="one corner a supply voltage; tt is needed (default: tt,ss_cold,ff_cold)")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "nodeset"))
     a = ap.parse_args(argv)
-    os.makedirs(a.out, exist_ok=True)
-    nodes = solve(a.corner, a.out)
-    write(nodes, a.corner, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
-    write(nodes, a.corner, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
-    print(f"nodeset at {a.corner}: out = {nodes['out']:.4f} V, inn = {nodes['xdut.x1.inn']:.4f} V")
+    corners = a.corners.split(",")
+    if "tt" not in corners:
+        ap.error("tt is needed")
+    guesses = {}
+    for c in corners:
+        guesses[c] = solve(c, os.path.join(a.out, c))
+        print(f"nodeset at {c}: out = {guesses[c]['out']:.4f} V, "
+              f"inn = {guesses[c]['xdut.x1.inn']:.4f} V, vg = {guesses[c][VG]:.4f} V")
+    write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
+    write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
     return 0
 
 

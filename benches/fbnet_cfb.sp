@@ -1,0 +1,24 @@
+* fbnet cfb: in-out transcapacitance at 1 kHz, in held and out driven at the operating point
+* Im(Y)/(2 pi f) of i(vfi): the MIM, the wiring between in and out and the bridges through the
+* pseudo-resistor and the reset device, as closedloop's reference instance measures them.
+.include ../ip/fbnet.spice
+
+vfi  in   0    dc 0.44
+vfo  out  0    dc 0.44 ac 1
+vfc  vcm  0    dc 0.44
+* about pbias's vnpr at tt
+vfn  vnpr 0    dc 0.3
+* reset off
+vrs  rstb 0    {vdd}
+xdut in out vcm 0 vnpr rstb fbnet
+
+.options method=gear reltol=1e-4 abstol=1e-15
+
+.control
+echo "fbnet bench: cfb"
+op
+ac lin 1 1k 1k
+let cfb_ff = imag(i(vfi)) / (2 * pi * real(frequency)) * 1e15
+print cfb_ff
+.endc
+.end

@@ -171,3 +171,66 @@ pseudo-resistor gates (gl, gr in fbnet) to vss, which turns the thick-oxide devi
 (Vsg ~0.44 V, ~1e4 times I_set), and that also clamps the servo's low-pass node to its diode;
 benches for power-up and for overload of both signs that run until out returns within 10 mV
 of out_dc, and print that time.
+
+## Layout: core
+
+layout/core.py draws core with the primitives of layout/devices.py: each block in its own guard
+ring (islands), Metal1 strips from the diffusions to Metal2 tracks beside each row, Metal3
+spines between islands. Sinks at the bottom (M3/M4, A B B A A B over B A A B B A, dummies on
+separate active); cascodes M5 | M6 above them beside boost_n and its cap; the pair (A B B A,
+well on tail), M9 and M10 (each in a well on its source, 1.8 um apart) beside boost_p and its
+cap; tail and top mirror on top. inn leaves the pair to the left edge on Metal2 under a vss
+Metal3 shield; out leaves at the top, on the far side. No ng changed; drawn drains at the row
+ends differ from the kit's junction estimate. 61.6 x 53.2 um (3272 um2); a0 on the extracted
+core 89.7 / 90.0 / 87.0 dB at tt / ss_cold / ff_hot (signoff run signoff/core.toml).
+
+- **Via1 with its own 0.38 um pads on a 0.26 um gate bar reached the diffusion strips** (M1.b,
+  first test of the primitives). Fix: cuts without pads where a bar or track encloses them.
+- **First extraction: xnl shorted to vss.** The sinks' upper row was shifted by a fixed 0.6 um
+  so that its strips pass the lower row's on the way to the shared tracks; the dummy segments
+  at the row ends break the column pattern, and an upper vss strip fell on the lower row's
+  first xnl strip. Fix: the shift is searched until no upper strip comes within 0.45 um of a
+  lower strip of another net (2.45 um; both devices shift alike, the centroid holds).
+- **Then two vss strips landed 0.02 um apart on the vss track** (M1.b, V1.b): the search let
+  strips of one net be any distance apart. Fix: aligned, or 0.45 um apart.
+- **TM1.a on boost_p's cap tab**: two overlapping TopMetal1 rectangles left a 1.0 um step under
+  the 1.64 um minimum. Fix: one rectangle.
+- **Cnt.f at every finger after a rewrite of mos()**: the second contact-to-gate space was
+  dropped. Fix: restored; the primitives' test cells are rerun after each change.
+- **Dummies of the top mirror at its own 2u instead of 1u: vdd shorted to d1p, and NW.b.** The
+  wider tail island put the vdd spine on boost_p's d1p spine and its NWell 0.38 um from
+  boost_p's (0.62 needed). Fix: boost_p is placed from the tail island's width, and draw()
+  refuses two nets' spines or tracks that would touch, instead of leaving it to LVS.
+- Magic puts each tap ring's diffusion on one device whose source and drain are on the ring's
+  net (here the dummies: as up to 134 pm2, ps 0.6 mm). Harmless where that net is also the
+  device's body, as it is for every such device in core.
+
+## Layout: fbnet
+
+layout/fbnet.py draws fbnet with layout/devices.py's rows, taps and ring; the MIM is its own
+(one Vmim at the exit edge). XML over XMR, gates aligned, wells 2.0 um apart (vcm above, out
+below); XRL and XRR mirrored above and below them, XSL and XSR in a PWell pocket to the right,
+vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng changed.
+47.2 x 34.8 um (1641 um2); cfb_ff 20.19 fF extracted at tt (signoff run signoff/fbnet.toml).
+
+- **The kit's deck misses two wide lines too close** (M1.e, Mn.e, Mn.f, TM2.bR). It measures
+  metal against its own wide part with KLayout's two-layer separation, which reports nothing
+  when both lines are wide: two 0.4 um Metal1 lines 0.20 um apart over 2 um pass it; a 0.2 um
+  line beside a 0.4 um one is caught. Fix: layout/rules.py measures these rules edge to edge,
+  and LU.b, on every drawn cell.
+- **Via1 on in's 0.16 um Metal1 strip** (V1.c1, first DRC). Fix: each Via1 gets its own Metal1
+  landing, 0.29 x 0.21 um, end caps along the strip.
+- **LVS refused a 3.57 um MIM**: signoff compares a cmim's area, not w and l, within 1%
+  (12.745 against 12.96 um2). The MIM can shrink to 12.83 um2, 19.82 fF of model value.
+- **In-out wiring of 0.37 fF at the first cut** (Magic, parasitics "c"). Cause: Magic adds
+  TopMetal-to-Metal5 fringe over the bottom plate's 0.6 um rim wherever TopMetal comes near,
+  and the MIM layer does not shield TopMetal2 (the kit's full top plate alone: 0.14 fF; an exit
+  on TopMetal2: 0.30 fF, on TopMetal1: 0.17 fF); in's stack also sat beside the out well, which
+  Magic couples to metal as out. Fix: one Vmim at the exit edge, TopMetal1 of 1.64 um that
+  covers Magic's contact region (Vmim grown by 0.36 um; an edge on it adds 0.05 fF), in's island
+  6 um from the plate and 4 um above XML's row: 0.235 fF.
+- **cfb_ff is 20.19 fF, not 20.0 (open).** Outside the MIM: XMRS's in diffusion in the out well,
+  0.136 fF (0.102 um2, the least a contacted 0.3 um drain has; the schematic has it too), and
+  0.235 fF of wiring. LVS lets the MIM go only 0.2 fF under the schematic's 20.02 fF. Needs the schematic: XCFB at
+  3.565u x 3.565u with CFB_W = CFB_L = 3.565 gave 19.998 fF extracted (by hand,
+  build/h_fbnet/sim_alt), or the target moves to 20.19 fF.
