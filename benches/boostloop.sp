@@ -1,14 +1,4 @@
-* cfamp boostloop: phase margin and crossover of each booster loop (R4, R14)
-* cfamp_open brings out each booster's output (gn_b, gp_b) and the cascode gate that it drives
-* (gn, gp), which cfamp joins; here probes join them, so the loops are measured on the core as
-* listed (schematic now, the extracted core once drawn). Tian / Middlebrook double injection at
-* each break, the other loop closed through its own probe (0 V, no AC):
-*   1: vtX = 1 V AC:  Tv = -v(gX_b) / v(gX)
-*   2: itX = 1 A AC into gX_b:  i_x = -i(vtX), i_y = i_x - 1,  Ti = -i_y / i_x
-*   T = (Tv Ti - 1) / (Tv + Ti + 2); fc where |T| falls through 1; T's continuous phase at
-*   1 kHz and at fc, from which figures.py prints PM = 180 + phase(fc) (as in loop.sp).
-* The main loop stays closed (its crossover, ~250 kHz, lies well below the boosters' 3-6 MHz).
-* Rows: pm_boost_n, pm_boost_p (>= 60 deg); fc_n_hz, fc_p_hz printed (R14: 3-6 MHz target).
+* cfamp boostloop: phase margin and crossover of each booster loop
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -26,12 +16,13 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out out gn gn_b gp gp_b cfamp_open
 * the probes: + on the cascode gate, - on the booster's output
+* main loop closed: with out floating a booster loop reads wrong
 vtn  gn   gn_b dc 0 ac 0
 itn  0    gn_b dc 0 ac 0
 vtp  gp   gp_b dc 0 ac 0
 itp  0    gp_b dc 0 ac 0
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset_open.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 

@@ -1,17 +1,8 @@
-* cfamp closedloop: gain error at 1 kHz against Cin / Cfb, and the high-pass corner
-* The whole amplifier, AC from 1e-4 Hz (R2, R8: below the slowest pseudo-resistor corner) to
-* 10 MHz. Gain = |v(out) / v(vin)| at the vin pin. The reference is Cin over Cfb, each the
-* transcapacitance Im(Y)/(2 pi f) at 1 kHz of a separate instance of cin and of fbnet biased at
-* the amplifier's operating point (R3: fbnet's whole in-out capacitance, pseudo-resistor bridge
-* included). Under mismatch these instances draw their own capacitor mismatch, so gain_err_mc is
-* pessimistic by about sqrt(2) (R10).
-* f_hp: the lowest frequency where the gain rises through its 1 kHz value / sqrt(2).
-* Rows: gain_err (<= 2 %), gain_err_mc, f_hp (<= 10 Hz). figures.py computes gain_err_pct, and
-* prints the rest without f_hp_hz when that measure alone failed.
+* cfamp closedloop: gain at 1 kHz against Cin / Cfb, high-pass corner
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
-* vcm as a parameter: row f_hp_vcm moves it by +-20 mV (second review, case 2)
+* vcm a parameter: row f_hp_vcm moves it +-20 mV
 .param vcm=0.44
 vcm0 vcm0 0    {vcm}
 rcm  vcm0 vcm  1k noisy=0
@@ -27,11 +18,11 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out cfamp
 
-* reference cin: bottom plate driven, top plate held at inn_dc; i(vrb) is its current
+* reference cin: top plate driven, bottom plate at inn_dc; current i(vrb)
 vra  ra   0    dc 0.44 ac 1
 vrb  rb   0    dc 0.44
 xcr  ra rb cin
-* reference fbnet: out driven at out_dc, in held at inn_dc; i(vfi) is its current
+* reference fbnet: out driven at out_dc, in at inn_dc; current i(vfi)
 vfi  fi   0    dc 0.44
 vfo  fo   0    dc 0.44 ac 1
 vfc  fc   0    dc 0.44
@@ -39,7 +30,7 @@ vfn  fn   0    dc 0.3
 vfr  fr   0    {vdd}
 xfr  fi fo fc 0 fn fr fbnet
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 
@@ -70,10 +61,9 @@ let g3db = fig_gain_1k / sqrt(2)
 set g3 = $&g3db
 ac dec 50 1e-4 10meg
 let g = mag(v(out) / v(vin))
-* measured under its own name and used by no other line: a corner below the sweep fails this
-* measure alone and leaves the gain error standing (R8)
+* own name, used by no other line: a failed f_hp leaves the gain error standing
 meas ac fig_f_hp_hz when g=$g3 rise=1
-* peaking of the second-order high-pass (fbnet and the servo) below 1 kHz
+* high-pass peaking below 1 kHz
 meas ac gpk max g from=1 to=1k
 let fig_peak_pct = (gpk / $g1k - 1) * 100
 print fig_peak_pct

@@ -1,4 +1,4 @@
-* core a0: open-loop DC gain of the core, a0_db = 20 log |out / (inp - inn)| at 1 Hz
+* core a0: open-loop DC gain of the core at 1 Hz
 .include ../ip/bias.spice
 
 vdd  vdd  0    {vdd}

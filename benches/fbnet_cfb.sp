@@ -1,6 +1,4 @@
-* fbnet cfb: in-out transcapacitance at 1 kHz, in held and out driven at the operating point
-* Im(Y)/(2 pi f) of i(vfi): the MIM, the wiring between in and out and the bridges through the
-* pseudo-resistor and the reset device, as closedloop's reference instance measures them.
+* fbnet cfb: in-out transcapacitance at 1 kHz
 .include ../ip/fbnet.spice
 
 vfi  in   0    dc 0.44

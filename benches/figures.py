@@ -35,6 +35,7 @@ OUT_RANGE = (0.25, 0.85)        # V, out_dc
 DESIGNED_GAIN = 100.0           # Cin / Cfb as designed (sine bench)
 SWING = 0.100                   # V, output excursion of the swing and step benches
 SWING_TOL = 0.005               # V, how close the swing bench must hold each level
+RAIL_MIN = 0.25                 # V, least excursion of an overload from out_dc
 STEP_TOL = 0.2                  # share of the 200 mV step that the plateaus may miss
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -53,7 +54,7 @@ class Refused(Exception):
 
 
 def openloop(f, op):
-    return {"a0_db": f["a0_db"]}
+    return {"a0_db": f["a0_db"], "out_dc": op["out_dc"]}
 
 
 def swing(f, op):
@@ -126,6 +127,25 @@ def boostloop(f, op):
     return out
 
 
+def powerup(f, op):
+    return {"t_ready_ms": f["t_ready_ms"], "final_err_mv": 1e3 * abs(f["out_final"] - op["out_dc"]),
+            "step_rst_mv": f["step_rst_mv"], "step_acq_mv": f["step_acq_mv"],
+            "out_final": f["out_final"]}
+
+
+def overload(f, op):
+    """Worse of the two events; each must have reached its rail's side first."""
+    if f["out_lo"] > op["out_dc"] - RAIL_MIN or f["out_hi"] < op["out_dc"] + RAIL_MIN:
+        raise Refused(f"out went only to {f['out_lo']:.3f} V and {f['out_hi']:.3f} V: "
+                      f"not an overload (out_dc {op['out_dc']:.3f} V)")
+    return {"t_ready_ms": max(f["t_ready_lo_ms"], f["t_ready_hi_ms"]),
+            "final_err_mv": 1e3 * max(abs(f["final_lo"] - op["out_dc"]),
+                                      abs(f["final_hi"] - op["out_dc"])),
+            "step_rst_mv": max(f["step_rst_lo_mv"], f["step_rst_hi_mv"], key=abs),
+            "step_acq_mv": max(f["step_acq_lo_mv"], f["step_acq_hi_mv"], key=abs),
+            "out_lo": f["out_lo"], "out_hi": f["out_hi"]}
+
+
 def supply(f, op):
     return {"idd_ua": f["idd_ua"], "ivcm_pa": f["ivcm_pa"]}
 
@@ -144,6 +164,9 @@ BENCHES = {
     "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),
     "boostloop": (("fc_n_hz", "ph0_n_deg", "phc_n_deg", "fc_p_hz", "ph0_p_deg", "phc_p_deg"), boostloop),
     "supply": (("idd_ua", "ivcm_pa"), supply),
+    "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv"), powerup),
+    "overload": (("out_lo", "out_hi", "final_lo", "final_hi", "t_ready_lo_ms", "t_ready_hi_ms",
+                  "step_rst_lo_mv", "step_acq_lo_mv", "step_rst_hi_mv", "step_acq_hi_mv"), overload),
 }
 OPTIONAL = {"closedloop": ("f_hp_hz",)}
 OP = ("out_dc", "inn_dc", "vcm_dc")

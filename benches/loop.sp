@@ -1,14 +1,4 @@
-* cfamp loop: phase margin of the gain-100 loop, Tian / Middlebrook double injection at out
-* cfamp_open brings out the core's output (oa) apart from the rest of the net out (fbnet, servo,
-* wire load, 1 pF), which cfamp joins; here the probe vt (0 V DC) joins them. Two AC runs:
-*   1: vt = 1 V AC:  Tv = -v(oa) / v(out)
-*   2: it = 1 A AC into oa:  i_x = -i(vt) (oa -> out), i_y = i_x - 1 (from the core),
-*      Ti = -i_y / i_x
-*   T = (Tv Ti - 1) / (Tv + Ti + 2)  (Middlebrook's general feedback theorem; Tian's result),
-* exact for the loop through this node with both sides' impedances. The deck prints the
-* crossover fc (|T| falls through 1), T's continuous phase at 10 Hz and at fc; figures.py refuses
-* a loop whose low-frequency T is not positive (positive feedback) and prints
-* pm_deg = 180 + phase(fc), the phase taken from its low-frequency value. Row: pm (>= 60 deg).
+* cfamp loop: phase margin of the gain-100 loop
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -27,11 +17,11 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out oa gn gn gp gp cfamp_open
 
-* the probe
+* the probe: double injection at out (Tian / Middlebrook)
 vt   out  oa   dc 0 ac 0
 it   0    oa   dc 0 ac 0
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset_open.inc
 
 .options method=gear reltol=1e-4 abstol=1e-15

@@ -1,8 +1,4 @@
-* cfamp noise: integrated output noise from 10 Hz to 10 MHz over the mid-band gain
-* .noise at out; the bench resistors are noiseless (noisy=0) and the sources ideal, so every
-* noise source is the IP's. Sparse 1.3 solver: KLU breaks .noise. Mid-band gain = |out / vin|
-* at 1 kHz. figures.py prints vn_in_uv = vn_out_uv / gain_mid. Rows: noise (<= 40 uV rms),
-* noise_stretch (20).
+* cfamp noise: output noise 10 Hz-10 MHz over the mid-band gain
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -20,8 +16,9 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out cfamp
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
+* sparse: KLU breaks .noise
 .options method=gear reltol=1e-4 abstol=1e-15 sparse
 
 .control

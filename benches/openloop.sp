@@ -1,9 +1,4 @@
-* cfamp openloop: open-loop DC gain a0_db = 20 log |out / (inp - inn)| at 1 Hz
-* The whole amplifier in its gain-100 loop. inp is the vcm pin, inn the OTA's inverting input;
-* the ratio of the output to the OTA's own input difference is its open-loop gain with its real
-* load (fbnet, servo, 1 pF), whatever closes the loop. 1 Hz lies far below the dominant pole
-* (GBW / A0 ~ 300 Hz), so it is the DC gain at the output's own DC level (mid-output).
-* Row: a0 (>= 80 dB), a0_mc, a0_stretch.
+* cfamp openloop: open-loop DC gain at 1 Hz
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -21,7 +16,7 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out cfamp
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 

@@ -1,9 +1,4 @@
-* cfamp sine: the whole amplifier in a transient, 1 kHz sine of 1 mV in, 200 mV peak-to-peak out
-* Gain = amplitude of the 1 kHz component of out over that of vin (at the vin pin), each from
-* its Fourier integrals over four whole periods (1 ms to 5 ms, after the loop has settled; the
-* high-pass's start transient is under 0.5 % of the amplitude and nearly constant over a period,
-* and a constant has no 1 kHz component over whole periods). figures.py compares the gain with
-* the designed 100. Rows: main_tt, main (<= 2 %); dc_shift (below).
+* cfamp sine: 1 mV at 1 kHz in, 200 mV p-p out
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -21,7 +16,7 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out cfamp
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 
@@ -35,6 +30,7 @@ let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
 set odc = $&out_dc
 tran 0.5u 5m 0 1u
+* 1 kHz Fourier components over four whole periods, 1-5 ms
 let wt = 2 * pi * 1k * time
 let os = (v(out) - $odc) * sin(wt)
 let oc = (v(out) - $odc) * cos(wt)
@@ -49,10 +45,7 @@ let fig_out_amp_mv = 2 / 4m * sqrt(ios^2 + ioc^2) * 1e3
 let fig_in_amp_mv = 2 / 4m * sqrt(iis^2 + iic^2) * 1e3
 let fig_out_pp_mv = opp * 1e3
 print fig_in_amp_mv fig_out_amp_mv fig_out_pp_mv
-* The output DC level under a sustained 200 mV swing (second review, case 1: a pseudo-resistor
-* that rectifies the swing moves the level over tens of ms, which 5 ms from the operating point
-* cannot show): the same sine for 200 ms, the mean of out over 10 ms windows at 50 ms and at
-* 190 ms against out_dc. Row dc_shift (the project's own).
+* dc_shift: the same sine for 200 ms, mean of out at 50 and 190 ms against out_dc
 tran 5u 200m 0 10u
 meas tran dca avg v(out) from=50m to=60m
 meas tran dcb avg v(out) from=190m to=200m

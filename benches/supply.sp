@@ -1,6 +1,4 @@
-* cfamp supply: idle current into the vdd pin, the mean of i(vdd) over 10 us of transient after
-* the operating point. iref comes from its own source (vrf), so it is not counted.
-* Row: idd (<= 45 uA, tt).
+* cfamp supply: idle current into the vdd pin
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -18,7 +16,7 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out cfamp
 
-* starting guess of the operating point: cfamp's own at tt, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 
@@ -30,7 +28,7 @@ let out_dc = v(out)
 let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
-* the vcm pin's current, out of the IP into the reference (printed, no row)
+* vcm pin current, out of the IP (printed, no row)
 let fig_ivcm_pa = i(vcm0) * 1e12
 print fig_ivcm_pa
 tran 10n 10u

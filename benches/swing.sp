@@ -1,4 +1,4 @@
-* cfamp swing: least open-loop gain at the output DC level and 100 mV above and below it
+* cfamp swing: least open-loop gain at out_dc and +-100 mV
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -15,10 +15,10 @@ vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 xdut vdd 0 vin vcm iref rst acq out oa gn gn gp gp cfamp_open
-* the core's output moved from out by a DC shift: the servo keeps out, fbnet and inn where they are
+* DC shift of the core's output alone: servo, fbnet and inn stay put
 vsh  out  oa   dc 0
 
-* starting guess of the operating point, written by tools/nodeset.py
+* starting guess of the operating point (tools/nodeset.py)
 .include nodeset_open.inc
 .options method=gear reltol=1e-4 abstol=1e-15
 

@@ -1,5 +1,5 @@
-* core: ota + its two boosters.  gn_b/gn and gp_b/gp are separate ports, joined at the top,
-* so that a bench can break each booster loop between them.
+* core: ota and its two boosters
+* booster outputs and cascode gates are separate ports, joined at the top: benches break them
 .include ota.spice
 .include boost_n.spice
 .include boost_p.spice

@@ -1,6 +1,6 @@
 * ctl: reset and acquire inputs, held low when left open
 .subckt ctl vdd vss reset acquire rstb acqb
-* pull-downs, ~0.5 uA from a driven-high pin
+* pull-downs, ~2.3 uA from a pin driven high
 XPR  reset   vdd vss vss sg13_lv_nmos w=0.15u l=10u
 XPA  acquire vdd vss vss sg13_lv_nmos w=0.15u l=10u
 * inverters

@@ -42,7 +42,8 @@ def test_clean_log_known_value_through_the_command(tmp_path):
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "figures.py")],
                           capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stdout
-    assert done.stdout == "a0_db = 92.345\n"
+    out_dc = figures.value(read("figures_openloop.log"), "out_dc")
+    assert done.stdout == f"a0_db = 92.345\nout_dc = {out_dc:.6g}\n"
 
 
 def test_step_worse_edge_in_both_orders():
@@ -128,6 +129,44 @@ def test_supply_current_and_vcm_pin():
     assert f == {"idd_ua": pytest.approx(33.4), "ivcm_pa": pytest.approx(2.1)}
     with pytest.raises(figures.Refused, match="fig_ivcm_pa"):
         figures.figures(re.sub(r"(?m)^fig_ivcm_pa.*\n", "", base))
+
+
+def as_bench(name, lines):
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", f"cfamp bench: {name}")
+    return base.replace("fig_a0_db = 9.2345000000e+01\n", "".join(f"fig_{k} = {v}\n" for k, v in lines))
+
+
+def test_powerup_final_level_against_out_dc():
+    lines = [("out_final", "0.4321"), ("t_ready_ms", "75.0"), ("step_rst_mv", "-1.5"),
+             ("step_acq_mv", "0.2")]
+    f = figures.figures(as_bench("powerup", lines))
+    out_dc = figures.value(as_bench("powerup", lines), "out_dc")
+    assert f["t_ready_ms"] == pytest.approx(75.0)
+    assert f["final_err_mv"] == pytest.approx(1e3 * abs(0.4321 - out_dc))
+    with pytest.raises(figures.Refused, match="fig_step_acq_mv"):
+        figures.figures(as_bench("powerup", lines[:3]))
+
+
+def test_overload_worse_event_in_both_orders():
+    lines = dict(out_lo="0.13", out_hi="1.11", final_lo="0.44", final_hi="0.45",
+                 t_ready_lo_ms="12.0", t_ready_hi_ms="30.0", step_rst_lo_mv="-2.0",
+                 step_acq_lo_mv="0.1", step_rst_hi_mv="3.0", step_acq_hi_mv="-0.4")
+    f = figures.figures(as_bench("overload", lines.items()))
+    assert (f["t_ready_ms"], f["step_rst_mv"], f["step_acq_mv"]) == (
+        pytest.approx(30.0), pytest.approx(3.0), pytest.approx(-0.4))
+    swapped = {**lines, "t_ready_lo_ms": "30.0", "t_ready_hi_ms": "12.0",
+               "final_lo": "0.45", "final_hi": "0.44"}
+    g = figures.figures(as_bench("overload", swapped.items()))
+    assert g["t_ready_ms"] == pytest.approx(30.0)
+    assert g["final_err_mv"] == pytest.approx(f["final_err_mv"])
+
+
+def test_overload_that_misses_a_rail_refused():
+    lines = dict(out_lo="0.40", out_hi="1.11", final_lo="0.44", final_hi="0.44",
+                 t_ready_lo_ms="1", t_ready_hi_ms="1", step_rst_lo_mv="0", step_acq_lo_mv="0",
+                 step_rst_hi_mv="0", step_acq_hi_mv="0")
+    with pytest.raises(figures.Refused, match="not an overload"):
+        figures.figures(as_bench("overload", lines.items()))
 
 
 def test_noise_divides_by_the_gain():

@@ -40,7 +40,12 @@ def test_cin_is_a_hundred_units_of_cfbs_size():
     units = [line for line in b["cin"] if "cap_cmim" in line]
     cfb = [line for line in b["fbnet"] if "cap_cmim" in line]
     assert len(units) == 100 and len(cfb) == 1
-    size = re.compile(r"w=(\S+)\s+l=(\S+)")
-    assert {size.search(u).groups() for u in units} == {size.search(cfb[0]).groups()}
+    size = re.compile(r"w=([\d.]+)u\s+l=([\d.]+)u")
+    sizes = {size.search(u).groups() for u in units}
+    assert len(sizes) == 1
+    area = lambda wl: float(wl[0]) * float(wl[1])
+    # Cfb's MIM is drawn smaller than a Cin unit by its reset junction and wiring (0.37 fF of
+    # 20.0 fF extracted), so that a unit equals Cfb's whole in-out capacitance
+    assert 1.0 < area(sizes.pop()) / area(size.search(cfb[0]).groups()) < 1.03
     assert len({u.split()[0] for u in units}) == 100           # separate instances, no m=
     assert not any(re.search(r"\bm\s*=", u) for u in units)

@@ -90,6 +90,7 @@ BLOCKS_ONLY = ("xcore", "xcin")
 CORE_ONLY = ("xpbias", "xctl", "xcin", "xfb", "xservo")
 HOLD = "vhi xdut.x1.inn 0 0.44\nvho out 0 0.44\nvhx xdut.x1.xservo.vx 0 0.44\n"
 HELD = ("xdut.x1.inn", "out", "xdut.x1.xservo.vx")
+TIED = ("xdut.gn", "xdut.gp")
 VG = "xdut.x1.xservo.vg"
 AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx")
 DUT = "xdut vdd 0 vin vcm iref rst acq out cfamp\n"
@@ -154,9 +155,11 @@ def solve(corner, out):
                             f"{head}.include blocks.spice\n{SOURCES}{DUT}{HOLD}vhg {VG} 0 0.35\n"
                             "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
                             f"{sets({**guess, **near_vcm}, HELD + (VG,))}")
-    # step 1 first: step 2 leaves pbias out, and its inb floats
+    # step 1 wins but for the cascode gates, which it ties down; step 2 leaves pbias out, and
+    # its inb floats
     guess = {**operating_point(out, "step2", "step 2: bias and core",
-                               f"{head}.include coreonly.spice\n{SOURCES}{DUT}{HOLD}"), **guess}
+                               f"{head}.include coreonly.spice\n{SOURCES}{DUT}{HOLD}"),
+             **{k: v for k, v in guess.items() if k not in TIED}}
     guess = {k: v for k, v in guess.items() if k.startswith("xdut.") or k == "out"}
     vg = sink_balance(out, head, guess)
     held = (f"{head}.include nocin.spice\n{SOURCES}{DUT}{HOLD}")
@@ -198,11 +201,30 @@ def step3(out, recipe, held, vg, guess):
         raise NodesetError("step 3: the sweep of vg wrote no node voltages") from None
 
 
+# drawn cells: their extracted netlist is flat, its nets named by the schematic path with "_"
+DRAWN = ("xcore", "xfb")
+
+
+def extracted(name):
+    """The name of a node of a drawn cell in its extracted netlist (xcore.xota.tail ->
+    xcore.xota_tail), or None where the node is not a drawn cell's inner net."""
+    parts = name.split(".")
+    for i, p in enumerate(parts):
+        if p in DRAWN and len(parts) > i + 2:
+            return ".".join(parts[:i + 1] + ["_".join(parts[i + 1:])])
+    return None
+
+
 def named(nodes, open_top):
-    """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open."""
+    """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open; a drawn cell's
+    inner nets twice, as in its schematic and as in its extracted netlist (the name that the
+    netlist lacks is ignored by ngspice with a warning)."""
     for k, v in sorted(nodes.items()):
         if k.startswith("xdut.x1."):
-            yield ("xdut." + k[len("xdut.x1."):]) if open_top else k, v
+            name = ("xdut." + k[len("xdut.x1."):]) if open_top else k
+            yield name, v
+            if extracted(name) and not name.endswith(".1"):
+                yield extracted(name), v
         elif k == "out":
             yield k, v
         elif k in ("xdut.gn", "xdut.gp"):

@@ -42,7 +42,10 @@ rin vin0 vin 10k
 iref 0 iref 2u
 rref iref 0 100meg
 cload out 0 1p
-xdut vdd 0 vin vcm iref out cfamp
+vct ct0 0 0
+rrst ct0 rst 10k
+racq ct0 acq 10k
+xdut vdd 0 vin vcm iref rst acq out cfamp
 .include {nodeset}
 .options method=gear reltol=1e-4 abstol=1e-15
 """

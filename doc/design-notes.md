@@ -1,0 +1,544 @@
+# cfamp design notes
+
+Each note: what failed, its cause, its fix. Figures name the run that made them; all are from
+ngspice on the schematic with the kit's models unless a note says otherwise.
+
+## The node inn (study: `make inn`, tools/inn_study.py, five locked corners)
+
+Currents in fA, magnitudes (run: tools/inn_study.py, schematic devices):
+
+| probe | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gate current of one input PMOS (OTA's M2, 12u/0.5u ng=2) at the planned bias: gate 0.44 V, source 0.95 V, drain 0.15 V | 8562 | 1822 | 3238 | 21050 | 41520 |
+| the same device at its operating point in cfamp at tt (source 0.867 V, drain 0.25 V) | 4198 | 652 | 1595 | 10850 | 24020 |
+| hv NMOS sink fully off, drain on inn at 0.44 V (junction and channel floor) | 0.82 | 0.45 | 14.0 | 0.46 | 82.7 |
+| plain lv PMOS pseudo-resistor unit 0.15u/10u, gate on source, Vsd 10 mV | 9.96 | 0.118 | 34.7 | 12.4 | 1553 |
+| gate-overlap tunnelling of that lv unit at Vsg 0.1 V | 9.66 | 1.55 | 3.55 | 26.3 | 68.7 |
+| hv PMOS unit of fbnet, 0.3u/13.4u, Vsg 0, Vsd 10 mV | 0.151 | 0.011 | 4.18 | 0.015 | 17.7 |
+| hv PMOS unit of fbnet at Vsg 0.15 V, Vsd 10 mV | 4.47 | 0.041 | 56.9 | 0.40 | 310 |
+| lv NMOS 0.15u/10u off current, Vgs 0, Vds 0.44 V | 25030 | 136 | 36160 | 31990 | 1.54e6 |
+
+**No input-pair size meets the leakage budget.** The output sits at out_dc - vcm =
+I_inn/(2π·f_hp·Cfb); with f_hp = 5 Hz and Cfb = 20 fF, 30 mV allows 19 fA. The input PMOS's gate
+tunnelling alone is pA: 4.2 pA for the pair device at its operating point at tt, 24 pA at
+ff_hot; the first cut's 13u/0.3u passed 6.9 pA at the planned bias, and even W2u/L0.13u about
+0.7 pA (earlier one-device runs at the same bias). Cause: 2 nm oxide; the kit
+models the tunnelling. Fix: a servo block (ip/servo.spice) compares out with vcm and sinks the
+current from inn through a thick-oxide NMOS whose gate is low-passed (tau ~40 s at tt), so its
+conductance acts at DC only. The high-pass stays second-order with Q <= 0.7 while
+tau >= 2·K·Cfb/G² (K: the servo's transconductance, G: fbnet's conductance). The specification
+is unchanged.
+
+**A plain pseudo-resistor spreads 1.3e4 over the corners** (0.118 fA to 1553 fA for the lv unit
+above). Fix: the current-set pseudo-resistor of fbnet (replica diodes carrying 5 pA from sinks on
+pbias's vnpr).
+
+**Thin-oxide pseudo-resistor devices float.** The first fbnet used stacks of sixteen lv PMOS
+0.15u/10u units; the operating point never converged and inner nodes sat 40 mV below both ends.
+Cause: the lv PMOS's gate-overlap tunnelling (9.7 fA per unit at Vsg 0.1 V, tt; 69 fA at ff_hot)
+is as large as the whole set current (~34 fA), so the inner nodes are held by tunnelling, not by
+the channel. Fix: thick-oxide sg13_hv_pmos devices (no tunnelling in the model) for the
+pseudo-resistor, its replicas and the servo's low-pass, one device a side.
+
+**lv NMOS cannot sink pA.** 0.15u/10u passes 25 pA at Vgs = 0 at tt and 1.5 nA at ff_hot. Fix:
+the pA sinks (fbnet's replica sinks, pbias's vnpr diode, the servo's diode and sink) are
+sg13_hv_nmos.
+
+**Device terminals swapped in the pseudo-resistor.** A pseudo-resistor line was written as
+(a, b, gate, well) where the kit's order is (drain, gate, source, well); the device passed no
+current and the loop had no DC path. Fix: lines in kit order; the op report walks every device.
+
+**ngspice resolves fA nodes only to abstol.** With the default abstol (1e-12 A) a node held by
+1e-14 S settled 0.18 V away from its true level and the run still "converged". Fix: every deck
+sets abstol = 1e-15 A, and the servo's low-pass resistance stays near 1e13 ohm so that its node
+is resolved to ~5 mV; abstol 1e-16 A and below stop Newton.
+
+**Gate shot noise of the leakage.** PSP models the shot noise of the gate current (an input
+PMOS at 6.9 pA showed ~1.25e-15 A/√Hz at its gate). Through Cfb this gives an input-referred
+noise of about 25 uV·sqrt(I/3 pA) from 10 Hz up, and the servo's sink adds as much again: the
+input pair's gate area is set by the noise row as much as by the leakage.
+
+**The kit's cap_cmim on inn drifts in a transient.** With Cin's top plates (PLUS) on inn, as
+first planned, the sine bench's output drifted 50 mV/ms with no input and its 1 kHz gain read
+69 instead of 100; the AC gain was 99.6. Cause: the kit's cap_cmim holds a 55 mohm resistor in
+series at PLUS; a hundred of them on a node held by fA leave ngspice's roundoff (18 S against
+1e-13 S in one row) as ~1 pA of false current into inn (reproduced with an ideal amplifier and
+the kit's capacitors; none with ideal capacitors, none with the plates turned). Fix: Cin's top
+plates on vin, bottom plates on inn (tools/gen_cin.py); Cfb, one unit, keeps PLUS on inn. The
+drawn Cin's bottom plate adds its Metal5-to-substrate capacitance to inn (estimated in the wire
+load; to be extracted).
+
+**The operating point needs a starting guess.** From ngspice's default guess the whole
+amplifier fell back to a transient operating point (gmin and source stepping fail: the DC loop
+through the OTA and the servo is nearly singular at the fA node inn). Fix: tools/nodeset.py
+finds the operating point in three steps (servo alone, fbnet with its ends held, the whole) and
+writes benches/nodeset.inc, which every deck includes; at tt the whole amplifier then converges
+at once. At ss_cold and ff_cold the tt guess is too far and the run still falls back (open).
+
+## The core (ota, boost_n, boost_p, bias): first cut at tt
+
+Figures from the IP benches at tt (`make`, signoff sim, schematic): A0 92.2 dB; booster loops
+3.90 MHz / 74.4 deg (n) and 4.14 MHz / 91.3 deg (p); main loop 187 kHz / 91.1 deg; 1% settling
+4.01 us; 33.4 uA into vdd. While sizing, the core and bias were also run alone in scratch decks
+outside the project (not kept; an ideal DC servo in the bench, the main loop closed with
+2 pF / 20 fF / 10 fF / 1 pF, schematic): A0 88.5-93.0 dB over the five corners, which the IP
+benches cannot show yet (no operating point at the cold corners).
+
+- **A0 was 85 dB at tt.** Cause: M6 at L = 1 um had gm/gds 21 and boost_n only 27 dB. Fix: NMOS
+  cascodes 24u/2u, boost_n pair 2.8u/4u: 92.1 dB.
+- **Bias used triode devices.** The vcn/vcp level shifters sat at -38 and -2 mV of margin, the
+  replica cascode at -1 mV (Vds = vbn - vrn < Vdsat). Fix: single strong-inversion diodes, sinks
+  at gm/ID ~8.7. At ss_hot the window closes to 9 mV (corners open).
+- **boost_p's input device had 18 mV of margin.** Cause: Vgs,b - Vsg,pc too small. Fix: PMOS
+  cascodes 48u/1u (lower Vsg): 45 mV.
+- **Currents off their ratios** (tail 18.6 uA for 16, sinks 14.3 for 12): widths did not match
+  the commented unit counts. Fix: every mirror drawn in whole units.
+- **boost_p's tail in triode at ss_hot (-20 mV).** Fix: tail at L = 2 um (higher Vt, lower Vdsat).
+- **vrn overshoot** left the replica cascode 4 mV of margin. Fix: vcn diode 0.55u, M5 at the
+  replica's density.
+- **A wide single-finger PMOS misbehaves** (40 um, ng = 1: Vsg 0.55 V against 0.37 V with
+  fingers, more gate current). Rule: fingers of 6 um or less.
+- **A booster loop measured with the output floating reads wrong** (-3.5 dB at 1 kHz): the
+  booster loops are measured with the main loop closed, as the boostloop bench does.
+- **Two ngspice runs in one folder raced on .spiceinit** and one ran without models: one
+  folder per concurrent run.
+
+## Noise (row noise, limit 40 uV): open
+
+The input PMOS's gate current carries full shot noise in the kit's PSP model (a one-device run:
+~1.25e-15 A/sqrt(Hz) at 4.9 pA). A current noise i_n into inn reaches the output through Cfb:
+integrated from 10 Hz it gives i_n/(2 pi Cfb sqrt(10 Hz)) at the output, 29 uV input-referred
+for 4.2 pA; the servo's sink carries the same current and adds as much again. The rest is the
+OTA's flicker noise (the output spectrum falls as f^-0.5 from 1 kHz to 100 kHz; about 51 uV
+integrated). One-device noise runs at the OTA's tt bias (scratch decks, schematic) put the
+flicker in the input pair: 0.42 uV/sqrt(Hz) at 1 kHz input-referred for the pair, against 0.06
+for the folding sinks, 0.11 for the top mirror and ~0.13 for each cascode pair.
+
+Why the row looks out of reach with a thin-oxide PMOS pair: the pair's flicker falls as
+1/sqrt(area) while its channel tunnelling (~0.18 pA/um2 at this bias), and so the shot noise of
+the gate and of the servo's sink, grows as sqrt(area); with the figures above the sum is least
+near 15 um2 a device, at ~46 uV before any thermal noise, and the gate-overlap part of the
+tunnelling (~0.24 pA per um of width) only adds to it.
+
+Attempts (schematic, tt): first cut 64 uV and pair 24u/0.5u 55.5 uV (core alone, scratch decks,
+not kept); five pair sizes scanned in the circuit, 55.5-59.3 uV (core alone, 84-93 uV at ff_hot;
+scratch decks, not kept); pair 12u/0.5u in the whole amplifier with the servo: 65.0 uV (noise
+bench, `make`). The row stays pending with its best figure, 65.0 uV in the IP.
+
+## The servo: an integrator (figures: signoff sim of every bench at the five corners; core and fbnet extracted, the rest schematic)
+
+The first servo was proportional, its slow element two thick-oxide PMOS at Vsg = 0: a resistance
+set by leakage, ~9e12 ohm at tt and ~100 times more cold, so the cold operating point was lost
+and out sat 21-34 mV above vcm. Now it is a Miller integrator, symmetric about vcm: a pseudo-
+resistor R_int from out to vx (0.15u/60u, its gates on replicas of vcm and out like fbnet's, set
+by pbias's current, W/L 1/9 of fbnet's), C_int of 2 x 45x45 um MIM from vg to vx, a thick-oxide
+PMOS pair (100u/1u for offset, 44 nA tail) comparing vx with vcm, and vg on the hv sink at inn.
+At DC R_int carries nothing, so out = vx = vcm + the pair's offset, and fbnet sits at its centre
+(out_dc 0.4406 V at tt, 0.4404-0.4409 V over the corners; openloop).
+
+- **The servo's loop still scales with leakage.** The sink's gm is I_leak/nUT (0.65 pA at
+  ss_cold to 25 pA at ff_hot), so the servo's crossover gm_s/(2 pi (R_int/R_fb) C_int) moves
+  about 40 times over the corners, though R_int and fbnet's R_fb are both set by pbias. It
+  stays below the high-pass corner: peak_pct 0.09-0.18 % at the five corners (closedloop).
+  At ff_hot f_hp is 8.48 Hz, over the 2-8 Hz band; 7 % less replica current moved it only to
+  9.46 Hz (schematic), and a doubled R_int to 10.4 Hz: a leakage term sets it there (open).
+- **Junctions on vx shunt the integrator hot.** With the acquire switches' wells on vcm,
+  their vx junctions sit across the integrator's input at zero bias, comparable to R_int at
+  85 C: f_hp at ff_hot rose from 8.5 to 9.6 Hz (schematic). Fix: their wells on out, in
+  parallel with R_int.
+- **A swing at z reached vx through a single off switch.** Fix: a T-switch, its middle node
+  held at vcm in run. (The 16-18 mV dc_shift at the cold and hot corners that this was meant
+  to cure turned out to come from the drawn blocks: 4.4 mV on the schematic, 18.4 mV with core
+  and fbnet extracted, at ss_cold; open.)
+
+## pbias: thick oxide, one unit
+
+Every pA mirror is built of one hv unit, 0.3u/10u, so that its ratio holds in weak inversion;
+the reference is a 100-unit diode at 200 nA, one 0.3u/100u device gives 200 pA into the vnpr
+diode, 128 units, 1.6 pA a sink. The earlier lv mirrors gave 2-3.5 times their tt current at
+the fast corners (f_hp 18.9 Hz at ff_hot). The inb reference was five narrow lv NMOS in series
+whose current spread 164-237 nA over the corners; now five 2.3u/8u devices, 192-206 nA
+(bias alone, schematic).
+
+- **A stack of ten units for 200 pA left nine pA nodes** that defeated the operating-point
+  search. Fix: one device ten units long.
+
+## Reset and acquisition (powerup and overload benches)
+
+reset and acquire are top-cell inputs with lv pull-downs (about 2.3 uA from a pin held high);
+run is both low. reset turns on an hv PMOS across fbnet (XMRS, well on out; off by vdd in run)
+and, in pbias, 20 nA more into the vnpr diode, so that every replica sink runs 100 times its
+current and the replica gates reach their level in reset, not 170 ms later. acquire turns on
+three paths into the servo, each off by vdd in run and carrying nothing at balance: 0.2 nA more
+in the servo's replica sinks (R_int 125 times lower), a proportional path C_z (1.8 pF, 0.3
+C_int) from out to vx, and an integral path, a pseudo-resistor of 27 times R_int's W/L. A
+half-width dummy on vx, driven by acquire, takes back the switches' charge at release. The
+sequence: reset for 1 ms after the supply, acquire from 0.5 ms before reset falls to 50 ms
+after.
+
+Results (powerup: supply in 10 us, then the sequence; overload: a 20 mV step at vin drives out
+to each rail, then the sequence): t_ready 41 ms at tt, 179 ms ss_cold, 281 ms ss_hot, 36 ms
+ff_cold, 237 ms ff_hot; final level against out_dc 2.7, 10.2, 580, 0.01, 1.1 mV (powerup,
+extracted core and fbnet).
+
+- **Acquire by a 100x replica current alone did not settle.** The servo's pseudo-resistor
+  saturates at ~50 fA, which slews C_int at 8 mV/s; out ran to the rail during acquire (tt,
+  schematic). Fix: the proportional path C_z and the integral path.
+- **A switch across R_int alone rang.** An hv PMOS at Vsg 0.44 V conducts 2.4e-10 S at ss_cold
+  and 2.6e-7 S at ff_hot (0.3u/1u, one device): the integral gain spread 1000 times, and with
+  fbnet's pole at f_hp the loop oscillated at ~500 Hz (tt). Fix: a pseudo-resistor set by the
+  replicas in series with the switch.
+- **The switches' charge moved out by 6 mV after release** (30 uV on vg at tt; the loop from vg
+  to out has a gain near 140 at tt). Fix: the half-width dummy: 0.5 mV.
+- **A tail switched up in acquire kicked vg by 2.4 mV** through the pair's gate-to-well
+  capacitance (wells on t). Fix: a fixed 44 nA tail, which slews C_int at 7 V/s.
+- **At the hot corners the power-up leaves vg 0.1 V from balance** (0.30 against 0.20 V at
+  ss_hot); reset's release drives out to a rail and inn away from vcm, and the integral path's
+  pA current is what brings vg back. Open: ready_powerup at ss_hot, final_powerup at ss_cold
+  and ss_hot.
+- **The overload bench stopped with 'timestep too small' at the second step** on the extracted
+  blocks (tt, ss_hot). Fix: a 10 us step ceiling in its transient.
+
+## Operating point at every corner (tools/nodeset.py)
+
+Each bench starts from .nodeset lines, one set a supply voltage (1.08 V: ss_cold's; 1.32 V:
+ff_cold's; else tt's), chosen in the deck by .if on vdd; a drawn cell's inner nets are written
+twice, as in the schematic and as in the extracted netlist (xota_tail), the name that a netlist
+lacks being ignored. The sets come from a staged solve: bias, pbias and ctl alone; with fbnet and
+the servo, inn, out and vx held at vcm; bias and the core alone; the whole with the servo's gate
+held at the level where its sink cancels the current into inn (a sweep finds it); then the
+whole, free, which must converge with no fallback. Cin is left out until the last step: its
+hundred series resistors against the pA nodes defeat gmin stepping. No simulator option is
+used. Every bench at every corner and every mismatch sample converged (signoff sim).
+
+- **ff_cold failed after a pbias change, and the staged solve took 10 minutes.** The merge of
+  the steps let step 1's tied-down cascode gates (0 V) win over step 2's. Fix: those nodes come
+  from step 2; 7 s for three sets.
+- **With core and fbnet extracted, three corners lost their operating point**: the extracted
+  nets are flat (xota_tail), so the hierarchical guesses were ignored. Fix: both names.
+- **A crossing gets the set of its supply**: slow MOS at -20 C and 1.32 V takes ff_cold's set
+  and does not converge; from its own staged solve it does (crossings, below).
+
+## Crossings (run once, outside CI; schematic; benches of each block)
+
+| condition | core a0 | fbnet cfb_ff | out_dc / inn_dc | a0 | gain_err | f_hp | peak_pct | settle |
+|---|---|---|---|---|---|---|---|---|
+| slow MOS, worst passives, -20 C, 1.32 V | 91.0 dB | 21.68 fF | no operating point from the benches' guess | - | - | - | - | - |
+| fast MOS, best passives, 85 C, 1.08 V | 86.4 dB | 17.86 fF | 0.4409 / 0.4404 V | 89.0 dB | 0.39 % | 8.47 Hz | 0.0003 % | 4.99 us |
+| slow MOS, best passives, 27 C, 1.2 V | 89.7 dB | 17.88 fF | 0.4406 / 0.4399 V | 92.1 dB | 0.27 % | 4.18 Hz | 0.0002 % | 4.24 us |
+| fast MOS, worst passives, 27 C, 1.2 V | 89.5 dB | 21.67 fF | 0.4405 / 0.4403 V | 91.8 dB | 0.28 % | 2.87 Hz | 1.37 % | 4.02 us |
+
+Benches: core_a0 and fbnet_cfb alone; openloop, closedloop and step for the whole amplifier.
+The first condition converges from its own staged guess (a0 93.4 dB, gain error 0.23 %, f_hp
+5.44 Hz, settling 3.65 us). The second is over the project's f_hp band as ff_hot is; the fourth
+peaks at 7.6 Hz, 1.37 % over the 1 kHz gain. These are listed in signoff/pending, not rows.
+
+## Benches
+
+- **The swing bench could not hold the output 100 mV above its DC level.** A bench VCCS from
+  out into inn, even at zero gain, broke convergence; a plain current source failed above vcm,
+  where the servo shuts off and inn floats, so the output climbed almost vertically and secant
+  steps jumped to the rail. Fix: a 10 Gohm resistor from a bench source into inn (some DC
+  conductance on inn) and twelve fixed steps of the Illinois method, each echoed in the log.
+  At tt the gain 100 mV below the DC level is 87.9 dB against 92.2 dB at it (swing, schematic).
+- **The loop bench needed a break at out that cfamp did not expose.** Fix: cfamp_open brings out
+  the core's output (oa) beside out, as it does gn_b and gp_b; cfamp joins them.
+- **A failed f_hp measure would void the closed-loop run** (design review R8). Fix: measured under
+  its own name, used by no other line, the one optional figure of figures.py.
+- **A reversed loop could pass with a phase margin near 360 deg.** Fix: the decks print T's phase
+  at the low end of the sweep; figures.py refuses a loop that is not negative feedback there. At
+  ff_hot, where f_hp is 18.9 Hz, this refuses the main loop at 10 Hz (open with f_hp).
+- **ngspice idioms**: `$p1.tv` is not expanded (`{$p1}.tv` is); `.noise` saves nothing under a
+  save list (`save all` first); a vector divided by `frequency` is complex (`real(frequency)`).
+
+## Layout: core
+
+layout/core.py draws core with the primitives of layout/devices.py: each block in its own guard
+ring (islands), Metal1 strips from the diffusions to Metal2 tracks beside each row, Metal3
+spines between islands. Sinks at the bottom (M3/M4, A B B A A B over B A A B B A, dummies on
+separate active); cascodes M5 | M6 above them beside boost_n and its cap; the pair (A B B A,
+well on tail), M9 and M10 (each in a well on its source, 1.8 um apart) beside boost_p and its
+cap; tail and top mirror on top. inn leaves the pair to the left edge on Metal2 under a vss
+Metal3 shield; out leaves at the top, on the far side. No ng changed; drawn drains at the row
+ends differ from the kit's junction estimate. 61.6 x 53.2 um (3272 um2); a0 on the extracted
+core 89.7 / 90.0 / 87.0 dB at tt / ss_cold / ff_hot (signoff run signoff/core.toml).
+
+- **Via1 with its own 0.38 um pads on a 0.26 um gate bar reached the diffusion strips** (M1.b,
+  first test of the primitives). Fix: cuts without pads where a bar or track encloses them.
+- **First extraction: xnl shorted to vss.** The sinks' upper row was shifted by a fixed 0.6 um
+  so that its strips pass the lower row's on the way to the shared tracks; the dummy segments
+  at the row ends break the column pattern, and an upper vss strip fell on the lower row's
+  first xnl strip. Fix: the shift is searched until no upper strip comes within 0.45 um of a
+  lower strip of another net (2.45 um; both devices shift alike, the centroid holds).
+- **Then two vss strips landed 0.02 um apart on the vss track** (M1.b, V1.b): the search let
+  strips of one net be any distance apart. Fix: aligned, or 0.45 um apart.
+- **TM1.a on boost_p's cap tab**: two overlapping TopMetal1 rectangles left a 1.0 um step under
+  the 1.64 um minimum. Fix: one rectangle.
+- **Cnt.f at every finger after a rewrite of mos()**: the second contact-to-gate space was
+  dropped. Fix: restored; the primitives' test cells are rerun after each change.
+- **Dummies of the top mirror at its own 2u instead of 1u: vdd shorted to d1p, and NW.b.** The
+  wider tail island put the vdd spine on boost_p's d1p spine and its NWell 0.38 um from
+  boost_p's (0.62 needed). Fix: boost_p is placed from the tail island's width, and draw()
+  refuses two nets' spines or tracks that would touch, instead of leaving it to LVS.
+- Magic puts each tap ring's diffusion on one device whose source and drain are on the ring's
+  net (here the dummies: as up to 134 pm2, ps 0.6 mm). Harmless where that net is also the
+  device's body, as it is for every such device in core.
+
+## Layout: fbnet
+
+layout/fbnet.py draws fbnet with layout/devices.py's rows, taps and ring; the MIM is its own
+(one Vmim at the exit edge). XML over XMR, gates aligned, wells 2.0 um apart (vcm above, out
+below); XRL and XRR mirrored above and below them, XSL and XSR in a PWell pocket to the right,
+vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng changed.
+47.2 x 34.8 um (1641 um2); cfb_ff 20.19 fF extracted at tt (signoff run signoff/fbnet.toml).
+
+- **The kit's deck misses two wide lines too close** (M1.e, Mn.e, Mn.f, TM2.bR). It measures
+  metal against its own wide part with KLayout's two-layer separation, which reports nothing
+  when both lines are wide: two 0.4 um Metal1 lines 0.20 um apart over 2 um pass it; a 0.2 um
+  line beside a 0.4 um one is caught. Fix: layout/rules.py measures these rules edge to edge,
+  and LU.b, on every drawn cell.
+- **Via1 on in's 0.16 um Metal1 strip** (V1.c1, first DRC). Fix: each Via1 gets its own Metal1
+  landing, 0.29 x 0.21 um, end caps along the strip.
+- **LVS refused a 3.57 um MIM**: signoff compares a cmim's area, not w and l, within 1%
+  (12.745 against 12.96 um2). The MIM can shrink to 12.83 um2, 19.82 fF of model value.
+- **In-out wiring of 0.37 fF at the first cut** (Magic, parasitics "c"). Cause: Magic adds
+  TopMetal-to-Metal5 fringe over the bottom plate's 0.6 um rim wherever TopMetal comes near,
+  and the MIM layer does not shield TopMetal2 (the kit's full top plate alone: 0.14 fF; an exit
+  on TopMetal2: 0.30 fF, on TopMetal1: 0.17 fF); in's stack also sat beside the out well, which
+  Magic couples to metal as out. Fix: one Vmim at the exit edge, TopMetal1 of 1.64 um that
+  covers Magic's contact region (Vmim grown by 0.36 um; an edge on it adds 0.05 fF), in's island
+  6 um from the plate and 4 um above XML's row: 0.235 fF.
+- **cfb_ff was 20.19 fF, not 20.0.** Outside the MIM: XMRS's in diffusion in the out well,
+  0.136 fF (0.102 um2, the least a contacted 0.3 um drain has; the schematic has it too), and
+  0.235 fF of wiring. LVS lets the MIM go only 0.2 fF under the schematic's 20.02 fF. Needs the schematic: XCFB at
+  3.565u x 3.565u with CFB_W = CFB_L = 3.565 gave 19.998 fF extracted (by hand,
+  build/h_fbnet/sim_alt). Fix: XCFB at 3.565u in both; 19.998 fF extracted at tt (signoff run
+  signoff/fbnet.toml).
+
+## Sizing and benches (moved from the netlists' comments)
+
+The reasons behind the sizes and the benches' methods, condensed from the comments that the
+netlists and decks carried before they were cut to labels. Sources of the figures: "op" is the
+operating point of the whole cfamp on the schematic with reset and acquire held low, at tt unless
+a corner is named, made for this section with the op report's deck (tools/opreport.py itself
+still instantiates cfamp without its reset and acquire pins, so the deck was run with the two pins
+added); "gm/ID tables" are tools/gmid.py at tt, 27 C; "bench runs" are the decks run by ngspice
+on the schematic under the kit header of tools/corners.py, also made for this section (signoff
+sim, which simulates core and fbnet extracted, gives somewhat different figures).
+
+**ota**
+
+- Rows it serves: a0 (>= 80 dB, 84 dB aimed at), pm (>= 60 deg with a feedback factor of about
+  1/107), settle (< 8 us), noise (<= 40 uV) and swing (+-100 mV about 0.44 V). It draws 25.6 uA
+  from vdd: the tail's 15.7 uA and two cascode rows of 4.9 uA (op).
+- Pins: inp is M1's gate (drain on the mirror side), inn is M2's (drain on the output side, xn);
+  gn and gp drive the output-side cascodes M6 and M10 from boost_n and boost_p, which hold xn at
+  vrn and xp at vrp.
+- Tail M0: 16 bias PMOS units (4.4u/1u at 1 uA; gm/ID 19.1, Vdsat 124 mV, op), in weak to
+  moderate inversion for headroom when cold, where Vsd,tail = vdd - vcm - Vsg,in is least: 44 mV
+  of saturation margin at ss_cold (op).
+- Input pair M1, M2: 7.9 uA each, gm/ID 16.9, gm 133 uS, Vsg 0.43 V, 34 fF of Cgg on inn (op).
+  Its size is set by noise, and the noise by M2's gate tunnelling: the overlap and channel
+  currents put shot noise 2q|Ig| into inn, which integrated on Cin from 10 Hz is about 14 uV rms
+  input-referred per sqrt(pA) (sqrt(2q x 1 pA) / (2 pi Cin sqrt(10 Hz))). M2's gate current is
+  4.2 pA at tt (0.35 pA per um of width) and 12.7 pA net at ff_hot (op). Flicker noise falls as
+  1/(W L), the gate current grows with W and, through its channel part, with L. 12u/0.5u (6 um2)
+  gave the least worst-corner noise of the sizes tried: 84 uV at ff_hot, against 93 uV for
+  24u/0.5u, 85 uV for 8u/0.5u and 86 uV for 12u/0.3u (core alone, scratch decks, not kept; see
+  "Noise" above), and it halves the gate current into inn against 24u/0.5u.
+- Folding sinks M3, M4: 12.8 uA each (the pair's 7.9 plus a cascode row's 4.9), 12 bias NMOS
+  units (1.1u/8u at 1 uA; gm/ID 8.7, Vdsat 213 mV, Vgs 0.42 V, op). Vgs - Vdsat, about 0.2 V,
+  leaves a window for vrn in which both the sink and the bias replica cascode (Vds = vbn - vrn)
+  were meant to keep 30 mV of margin; the sinks keep 37-39 mV at tt and 23-33 mV at ss_cold
+  (op). L = 8u for gds (gm/gds 31, op) and for flicker noise (105 um2 of gate).
+- NMOS cascodes M5, M6: 4.9 uA, gm/ID 23, Vdsat 118 mV, ID/W 0.2 uA/um at L = 2u; M6's gm/gds is
+  25 at Vds 0.19 V (op), against 21 at L = 1u in the first cut (see "The core" above). The long L
+  also lowers Vt (Vgs 0.26 V with body, op), which leaves boost_n's input Vsg,b - Vgs,nc >=
+  Vdsat + 30 mV. M5 runs at the density of the bias replica XMRC (6u/2u at 1 uA), so that
+  xnl, vrn and xn lie close and M3, M4 see the same Vds. M6 keeps 72 mV of margin at tt but only
+  10 mV at ss_hot and 16 mV at ff_hot (op).
+- PMOS cascodes M9, M10: 4.9 uA, gm/ID 23 at L = 1u (ID/W 0.1 uA/um), Vsg 0.36 V in their own
+  wells (op): a small Vsg leaves boost_p (NMOS input) Vgs,b - Vsg,pc >= Vdsat + 30 mV. M10's
+  gm/gds is 325 (op).
+- Top mirror M7, M8: wide swing (gates on d9, below the cascode), gm/ID 10.3 at L = 2u (ID/W
+  0.6 uA/um), Vdsat 180 mV; xp = vrp, about vdd - 0.25 V (xp 0.954 V, op). The long L is for gds
+  and flicker noise.
+
+**boost_n**
+
+- Holds xn at vrn and drives M6's gate (gn_b, joined to gn at the top): PMOS input pair, NMOS
+  mirror load, PMOS tail of one bias unit on vbp, 1 uA. Rows: a0 (it multiplies the output
+  resistance looking down), pm_boost_n (>= 60 deg), and a loop crossover of 3-6 MHz aimed at.
+- Pair at L = 4u: at gm/ID 13 it has the Vsg of L = 2u and 1.5 times its gm/gds (151 against
+  100, gm/ID tables at |Vds| 0.27 V); M2's gds sets the booster's gain (gm/gds 149 at Vsd 0.27 V,
+  op). Well on vdd, not on t: the body effect lifts Vsg,b to 0.53 V, so that Vsg,b - Vgs,nc >=
+  Vdsat + 30 mV keeps M2 saturated with gn near 0.5 V (116 mV of margin at tt, 84 mV at ss_hot,
+  op).
+- Mirror load at L = 8u: gm/ID 7.8, V_A 7.7 V at Vds 0.5 V (op); about 3 um2 of gate each keeps
+  the mirror pole, gm3 over the two gates' 50 fF, near 12 MHz (op), above the crossover.
+- XC1 sets the crossover, the booster's gm over (Cc + Cgs of M6): 3.95 MHz with 74 deg of phase
+  margin at tt, 3.1-4.8 MHz over the five corners (boostloop, bench runs).
+
+**boost_p**
+
+- Holds xp at vrp and drives M10's gate (gp_b): NMOS input pair, PMOS mirror load, NMOS tail on
+  vbn, 1.5 uA. Rows: a0, pm_boost_p, and the same 3-6 MHz crossover: 4.17 MHz with 91 deg at tt,
+  3.1-5.7 MHz over the five corners (boostloop, bench runs).
+- Tail at L = 2u: a higher Vt than the 8u sinks and so a lower Vdsat (195 mV against 213 mV),
+  because its drain sits at xp - Vgs,b: 0.41 V at tt, 0.24 V at ss_hot, where it keeps 17 mV of
+  margin (op).
+- Pair at minimum L for the highest Vt (reverse short-channel effect) and minimum W for current
+  density: Vgs,b is 0.54 V with body (op), so that Vgs,b - Vsg,pc >= Vdsat + 30 mV keeps M2
+  saturated (45 mV of margin at tt, 35 mV at ff_hot, op) with gp near 0.6 V. Its gm/gds is only
+  13 (op), some 20 dB of boost, which is enough because the PMOS side (M10's gm/gds 325) does not
+  limit the output resistance.
+- Mirror load: gm/ID 10.5 at L = 2u (ID/W 0.7 uA/um), gm/gds 200-250 (op). The compensation
+  capacitor goes to vdd because M10's gate follows vdd.
+
+**bias**
+
+- Built from iref, 2 uA into an NMOS diode of two units (2.3u/8u at 1 uA, gm/ID 12.1, op). Every
+  device is saturated, with no triode level shifters: vcn and vcp are single strong-inversion
+  diodes whose Vgs equals the cascode's Vgs plus the replica node's voltage (the fix of "Bias
+  used triode devices" under "The core" above). The NMOS mirrors from iref into the vbp, vcp and
+  vrp branches are 2.1u wide, not the unit's 2.3u; they carry 0.96-0.99 uA (op).
+- vbp: the bias PMOS unit (4.4u/1u at 1 uA, gm/ID 19, Vdsat 124 mV) as a diode; the OTA's tail is
+  16 of these units, boost_n's tail one.
+- vbn, vrn: a replica of the OTA's sink and NMOS cascode at their densities (sink unit 1.1u/8u at
+  1 uA; cascode 6u/2u at 1 uA, about M5's 24u/2u at 4.9 uA); vbn on the cascode's drain (wide
+  swing), vrn its source, a replica of xn (vrn 0.251 V, xn 0.250 V, op). XMRC's Vds = vbn - vrn is
+  0.165 V against a Vdsat of 0.117 V (weak inversion, gm/ID 24). The window closes hot: 9 mV of
+  margin at ss_hot and triode at ff_hot (-53 mV), but only in the replica: at ff_hot the OTA's
+  sinks keep 39-57 mV (op).
+- vcn: NMOS diode in strong inversion (gm/ID 6.6), Vgs = Vgs,rc + vrn = 0.50 V (op); its width
+  sets vrn. vcp: PMOS diode in strong inversion (gm/ID 7.2), Vsg = Vsg,pc + (vdd - vrp) = 0.60 V
+  (op).
+- vrp: a quarter-size replica of the OTA's top mirror and PMOS cascode (2u/2u and 12u/1u against
+  8u/2u and 48u/1u) at about 1 uA against 4.9 uA, its top gate on the cascode's drain as in the
+  OTA: vrp 0.947 V against xp 0.954 V (op). Its cascode XMPC reaches triode at ff_hot (-5 mV, op).
+- inb: 200 nA for pbias from five units in series (198 nA, op). The single 0.46u/8u device that
+  the stack replaced gave 164-237 nA over the five corners, against 195-202 nA for the stack (bias
+  alone, inb held at 0.56 V, schematic, made for this section); the spread of 2.8x once quoted for
+  it has no recorded run.
+
+**core**
+
+- ota and both boosters. gn_b/gn and gp_b/gp are separate ports, joined at the top (cfamp), so
+  that the boostloop bench can break each booster loop between them.
+
+**cin**
+
+- Cin = 2 pF as 100 separate cap_cmim units of 20 fF (3.6u x 3.6u: 1.5 fF/um2 and 40 aF/um of
+  perimeter at typical), each its own mismatch draw; with Cfb it sets the gain -Cin/Cfb = -100.
+  The top plates (PLUS, with the kit's 55 mohm series resistor) are on the driven vin, the
+  bottom plates on inn: see "The kit's cap_cmim on inn drifts in a transient" under "The node
+  inn". The units are no longer Cfb's drawn size: fbnet's XCFB is 3.565u x 3.565u, sized for
+  20.0 fF with its wiring and reset junction once extracted (see "Layout: fbnet"); on the
+  schematic fbnet's in-out capacitance is 19.77 fF at tt (fbnet cfb, bench runs). The header
+  lines of cin come from tools/gen_cin.py.
+
+**ctl**
+
+- The pull-downs (lv NMOS 0.15u/10u, gate on vdd) draw 2.3 uA from a pin driven high at tt and
+  1.3-3.8 uA over the five corners (ctl alone, both pins at vdd, schematic, made for this
+  section); the comment had given ~0.5 uA. In run both pins are low and draw nothing.
+
+**openloop bench**
+
+- Rows a0 (>= 80 dB), a0_mc, a0_stretch. The whole amplifier in its gain-100 loop: inp is the
+  vcm pin and inn the OTA's inverting input, so out over the OTA's own input difference is its
+  open-loop gain with its real load (fbnet, servo, 1 pF), whatever closes the loop. 1 Hz lies
+  far below the dominant pole, near 0.5 kHz (the loop's 184 kHz crossover times about 107, over
+  A0 92.0 dB; loop and openloop, bench runs), so the figure is the DC gain at the output's own
+  DC level.
+
+**swing bench**
+
+- Row swing (>= 60 dB, judged at ss_cold): the least open-loop gain at out_dc and with the
+  core's output 100 mV above and below it. cfamp_open brings out the core's output oa; a DC
+  source between out and oa shifts oa alone, so that the servo keeps out, fbnet and inn where
+  they are. This replaced the current-source method described under "Benches" above. At tt:
+  92.0 dB at out_dc, 92.7 dB 100 mV above, 82.9 dB 100 mV below (bench runs).
+
+**closedloop bench**
+
+- Rows gain_err (<= 2 %), gain_err_mc, f_hp (<= 10 Hz), f_hp_vcm, f_hp_band and peak_pct. AC
+  from 1e-4 Hz, below the slowest pseudo-resistor corner, to 10 MHz; gain = |out / vin| at the
+  vin pin. The reference Cin / Cfb is the transcapacitance Im(Y)/(2 pi f) at 1 kHz of a separate
+  cin and a separate fbnet, each biased at the amplifier's operating point, so that Cfb holds
+  fbnet's whole in-out capacitance with the pseudo-resistor's bridge. Under mismatch these
+  instances draw their own capacitor mismatch, so gain_err_mc is pessimistic by about sqrt(2).
+- f_hp is the lowest frequency where the gain rises through its 1 kHz value over sqrt(2); it is
+  measured under its own name and used by no other line, so that a corner whose f_hp lies below
+  the sweep fails that measure alone and figures.py still prints the rest. vcm is a parameter so
+  that row f_hp_vcm can move it 20 mV either way: the pseudo-resistor's replicas must follow vcm.
+  peak_pct is the largest gain from 1 Hz to 1 kHz over the 1 kHz gain, for the second-order
+  high-pass of fbnet and the servo.
+- The reference cin's comment still said "bottom plate driven" after Cin's plates were turned;
+  the deck drives the top plate (PLUS) and holds the bottom plate at inn_dc.
+
+**sine bench**
+
+- Rows main_tt, main (<= 2 %) and dc_shift (<= 15 mV). 1 mV at 1 kHz in, 200 mV p-p out; the
+  gain is the 1 kHz component of out over that of vin, each from its Fourier integrals over four
+  whole periods (1 ms to 5 ms, after the loop has settled): what is left of the high-pass's start
+  transient is nearly constant over a period, and a constant has no 1 kHz component over whole
+  periods. figures.py compares the gain with the designed 100.
+- dc_shift: a pseudo-resistor that rectifies the swing moves the output's DC level over tens of
+  ms, which 5 ms cannot show; the same sine runs for 200 ms and the deck prints the mean of out
+  over 50-60 ms and 190-200 ms against out_dc.
+
+**step bench**
+
+- Row settle (<= 8 us). vin is a PWL that starts at its midpoint (0.44 V), so that the operating
+  point is the amplifier's own and both edges are full; it steps +1 mV at 2 us (out to DC -
+  100 mV), -2 mV at 20 us (to DC + 100 mV) and +2 mV at 40 us (back to DC - 100 mV), 10 ns edges
+  through 10 k. Each edge settles to the mean of the last 4 us of its plateau; the settling time
+  is the last time |out - plateau| falls through 1 % of the step, less the edge's start.
+  figures.py prints the worse edge and refuses plateaus that are not DC -+ 100 mV.
+
+**noise bench**
+
+- Rows noise (<= 40 uV) and noise_stretch (20 uV). .noise at out from 10 Hz to 10 MHz; the bench
+  resistors are noiseless (noisy=0) and the sources ideal, so every noise source is the IP's. The
+  mid-band gain is |out / vin| at 1 kHz, and figures.py prints vn_in_uv = vn_out_uv / gain_mid.
+  The deck uses the Sparse 1.3 solver because KLU breaks .noise.
+
+**loop bench**
+
+- Row pm (>= 60 deg). cfamp_open brings out the core's output (oa) apart from the rest of the net
+  out (fbnet, servo, wire load, 1 pF), which cfamp joins; the probe vt (0 V) joins them here.
+  Tian / Middlebrook double injection in two AC runs: vt = 1 V AC gives Tv = -v(oa) / v(out);
+  1 A AC into oa gives i_x = -i(vt), i_y = i_x - 1 and Ti = -i_y / i_x; then
+  T = (Tv Ti - 1) / (Tv + Ti + 2), exact for the loop through this node with both sides'
+  impedances. The deck prints the crossover (|T| falls through 1) and T's continuous phase at
+  10 Hz and at the crossover; figures.py refuses a loop whose low-frequency T is not positive
+  and prints pm = 180 deg plus the phase at the crossover, taken from its low-frequency value.
+
+**boostloop bench**
+
+- Rows pm_boost_n and pm_boost_p (>= 60 deg); the crossovers are printed against the 3-6 MHz
+  aim. Probes join each booster's output (gn_b, gp_b) to the cascode gate it drives (gn, gp),
+  which cfamp joins, so the loops are measured on the core as listed; double injection at each
+  break as in the loop bench, the other booster loop closed through its own probe. The main loop
+  stays closed: its crossover (184 kHz at tt, bench runs) lies well below 3 MHz, and a booster
+  loop read with out floating is wrong (see "The core" above).
+
+**supply bench**
+
+- Row idd (<= 45 uA at tt): the mean of i(vdd) over 10 us of transient after the operating
+  point. iref comes from its own source, so it is not counted. The deck also prints the vcm
+  pin's current out of the IP (ivcm_pa, no row).
+
+**core a0 bench**
+
+- Row a0 of the core's own configuration: the core and bias alone, open-loop gain at 1 Hz with a
+  1 pF and 20 fF load; the DC loop through 1 Gohm and 1 F opens above ~1.6e-10 Hz. pbias's
+  sink on inb is replaced by vdd.
+
+**fbnet cfb bench**
+
+- Im(Y)/(2 pi f) at 1 kHz of the current into in, in held and out driven at the operating point:
+  the MIM, the wiring between in and out, and the bridges through the pseudo-resistor and the
+  reset device, as the closedloop bench's reference instance measures them. 19.77 fF at tt on
+  the schematic (bench runs).
