@@ -37,8 +37,10 @@ test: setup unit rules signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs; the target fails after them if any failed
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@bad=""; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || bad="$$bad $$c"; done; \
+	test -z "$$bad" || { echo "signoff failed:$$bad"; exit 1; }
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

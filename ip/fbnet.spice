@@ -2,9 +2,14 @@
 .subckt fbnet in out vcm vss vnpr rstb
 * feedback capacitor: the whole in-out capacitance, reset junction and wiring with it, 20.0 fF
 XCFB in  out  cap_cmim w=3.565u l=3.565u
-* pseudo-resistor, W/L 1/45, deep weak inversion
-XML  mid gl   in   vcm  sg13_hv_pmos w=0.3u l=13.4u
-XMR  mid gr   out  out  sg13_hv_pmos w=0.3u l=13.4u
+* pseudo-resistor, W/L 1/89, deep weak inversion; long for its floor at Vsg 0 hot, which set f_hp
+XML  mid gl   in   vcm  sg13_hv_pmos w=0.3u l=26.8u
+XMR  mid gr   out  out  sg13_hv_pmos w=0.3u l=26.8u
+* mid balance: mid must swing at half of out or the pseudo-resistor rectifies (dc_shift); equal
+* caps to vcm and out swamp its strip's 0.2 fF to vss. Least MIM (MIM.f), 2.17 fF. mid on the
+* bottom plates: the model's 55 mOhm on a top plate, on mid's fA node, fails ngspice's op
+XCMV vcm  mid  cap_cmim w=1.15u l=1.15u
+XCMO out  mid  cap_cmim w=1.15u l=1.15u
 * replica diodes on vcm and out, W/L 3.3
 XRL  gl  gl   vcm  vcm  sg13_hv_pmos w=33u l=10u ng=3
 XRR  gr  gr   out  out  sg13_hv_pmos w=33u l=10u ng=3

@@ -6,14 +6,14 @@ XMP0  inb   inb  vdd  vdd  sg13_hv_pmos w=30u l=10u ng=100
 * one long device, 10 units' length: 200 pA into the vnpr diode (a stack of ten units left
 * nine pA nodes that defeated the operating-point search)
 XMP1  vnpr  inb  vdd  vdd  sg13_hv_pmos w=0.3u l=100u
-* vnpr diode, 128 units: 1.6 pA in each sink unit, f_hp 3-5 Hz (8.5 hot)
-XMN0  vnpr  vnpr vss  vss  sg13_hv_nmos w=38.4u l=10u ng=128
+* vnpr diode, 64 units: 3.1 pA in each sink unit, f_hp 3-6 Hz
+XMN0  vnpr  vnpr vss  vss  sg13_hv_nmos w=19.2u l=10u ng=64
 * acquire: 4 nA into its diode, 0.2 nA in each acquire sink unit
 XMPA  vnacq inb  vdd  vdd  sg13_hv_pmos w=0.6u l=10u ng=2
 XMNA  vnacq vnacq vss vss  sg13_hv_nmos w=6u l=10u ng=20
 * holds vnacq at vss in run (acqb high)
 XMNS  vnacq acqb vss  vss  sg13_hv_nmos w=0.3u l=1u
-* reset: 20 nA more into the vnpr diode, 100x in every sink; the switch held off by vdd in run
+* reset: 20 nA more into the vnpr diode, 100x in every sink; the switch off by vdd in run
 XMPR  pr    inb  vdd  vdd  sg13_hv_pmos w=3u l=10u ng=10
 XSPR  vnpr  rstb pr   vdd  sg13_hv_pmos w=0.3u l=1u
 .ends pbias

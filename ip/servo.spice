@@ -1,8 +1,8 @@
 * servo: integrator that sinks from inn the DC current that leaks into it
 .subckt servo vdd vss out vcm inn vbs vnpr vnacq acq acqb
-* integrator resistor out -> vx: pseudo-resistor, W/L 1/400, 9x fbnet's
-XIL  mid  gl   vx   vcm  sg13_hv_pmos w=0.15u l=60u
-XIR  mid  gr   out  out  sg13_hv_pmos w=0.15u l=60u
+* integrator resistor out -> vx: pseudo-resistor, W/L 1/1200, 13x fbnet's
+XIL  mid  gl   vx   vcm  sg13_hv_pmos w=0.15u l=180u
+XIR  mid  gr   out  out  sg13_hv_pmos w=0.15u l=180u
 * replica diodes on vcm and out, as fbnet's
 XJL  gl   gl   vcm  vcm  sg13_hv_pmos w=33u l=10u ng=3
 XJR  gr   gr   out  out  sg13_hv_pmos w=33u l=10u ng=3
@@ -25,17 +25,20 @@ XA3  d1   d1   vss  vss  sg13_hv_nmos w=2u l=10u ng=2
 XA4  vg   d1   vss  vss  sg13_hv_nmos w=2u l=10u ng=2
 * sink, 0.65 pA at ss_cold to 25 pA at ff_hot
 XMC  inn  vg   vss  vss  sg13_hv_nmos w=0.3u l=10u
-* acquire: proportional path out -> vx, 0.3 C_int; t-switch off by vdd in run
-* z2 held at vcm in run: a single switch let z's swing through to vx (16 mV dc_shift cold)
+* acquire paths meet at w; one switch from w to vx, its well on w
+* w held at vcm in run: no junction on vx sees the output swing, which it would rectify hot
+XCL  w    acq  vcm  vcm  sg13_hv_pmos w=0.3u l=1u
+XSB  w    acqb vx   w    sg13_hv_pmos w=0.3u l=1u
+* dummy, half width: the switch's charge on vx at release
+XDS  vx   acq  vx   w    sg13_hv_pmos w=0.15u l=1u
+* proportional path, 0.3 C_int; z floats in run
 XCZ  out  z    cap_cmim w=35u l=35u
-XSZ  z    acqb z2   vcm  sg13_hv_pmos w=0.3u l=1u
-XSZ2 z2   acqb vx   out  sg13_hv_pmos w=0.3u l=1u
-XCL  z2   acq  vcm  vcm  sg13_hv_pmos w=0.3u l=1u
-* acquire: integral path, 27x R_int's W/L; switch off by vdd in run
-XPL  m2   gl   sx   vcm  sg13_hv_pmos w=3u l=22u
+XSZ  z    acqb w    vcm  sg13_hv_pmos w=0.3u l=1u
+* integral path, 160x R_int's W/L
+XPL  m2   gl   w    vcm  sg13_hv_pmos w=3u l=22u
 XPR  m2   gr   out  out  sg13_hv_pmos w=3u l=22u
-XSI  sx   acqb vx   out  sg13_hv_pmos w=0.6u l=1u
-* dummy, half the switches' width: their charge on vx at release
-* wells on out: junctions from vx to vcm shunt the integrator at 85 C
-XDS  vx   acq  vx   out  sg13_hv_pmos w=0.45u l=1u
+* acquire: slew diodes out <-> w, off within ~0.3 V of balance; they take vg back after
+* a power-up or overload has left it far out, which the pA paths cannot
+XD1  w    w    out  out  sg13_hv_pmos w=1u l=1u
+XD2  out  out  w    w    sg13_hv_pmos w=1u l=1u
 .ends servo

@@ -1,16 +1,17 @@
 """fbnet drawn: Cfb, the current-set pseudo-resistor with its replicas and sinks, the reset."""
 import gdstk
 
-from layout.devices import (CNT, CNT_ACT, CNT_GATE, M1, M2, M5, MIM, NWELL, TGO, TM1, TV1, VIA,
+from layout.devices import (CNT, CNT_ACT, CNT_GATE, M1, M2, M5, MIM, NWELL, PAD, TGO, TM1, TV1, VIA,
                             VIA1, VMIM, label, mos, rect, ring, snap, stack, tap, wire)
 
 # sizes of ip/fbnet.spice
-ML_W, ML_L = 0.3, 13.4                  # XML, XMR
+ML_W, ML_L = 0.3, 26.8                  # XML, XMR
 RP_W, RP_L, RP_NG = 33.0, 10.0, 3       # XRL, XRR
 SK_W, SK_L = 0.3, 10.0                  # XSL, XSR
 RS_W, RS_L = 0.3, 1.0                   # XMRS
 # drawn MIM: with XMRS's in junction and Magic's plate fringe, 20.0 fF in-out at tt
 CFB_W, CFB_L = 3.565, 3.565
+CB = 1.15                               # XCMV, XCMO: the least MIM (MIM.a 1.14, MIM.f 1.30 um2)
 
 TV1_A, TV1_M5, TV1_D, TM1_A = 0.42, 0.1, 0.42, 1.64   # TV1.a, TV1.c, TV1.d, TM1.a
 MIM_C, MIM_D = 0.6, 0.36                # MIM.c: Metal5 around the MIM; MIM.d: MIM around Vmim
@@ -24,6 +25,8 @@ ISLAND = 6.0        # in's Metal5 island to the out plate, edge to edge: less fr
 ISLAND_X = 1.0      # in's stack outside the ring
 CFB_UP = 4.0        # Cfb and in's stack above XML's row, clear of the out well
 HEAD = 0.16, 0.42   # Metal1 of mos()'s gate heads, from the active's edge
+CB_GAP = 0.3        # mid's plate to the TopVia1 island of XCMV's or XCMO's top plate
+SK_RING = 0.45      # a sink's N+ to the ring's P+: pSD.d 0.18 past the ring's pSD
 
 
 def finger(row, net, k=0):
@@ -58,6 +61,28 @@ def cfb(cell, xs, ys):
     # TopMetal1 covers Magic's contact region (Vmim grown by 0.36) or its edges add fringe
     rect(cell, TM1, vx - h - TV1_D, ys - TM1_A / 2, xs + h + TV1_D, ys + TM1_A / 2)
     return plate
+
+
+def balance(cell, x, y, side, xt):
+    """A balance MIM on mid's drain at (x, y), away from the rows' gap on side (1 up, -1 down):
+    mid stacked up to a corner of the Metal5 plate, one Vmim, and TopMetal1 from it past the plate
+    and across to a TopVia1 and a stack down at xt, on the replica's source strip."""
+    h = TV1_A / 2
+    pad_via1(cell, x, y)
+    stack(cell, x, y, 2, 5)
+    e = CB / 2 + MIM_C
+    x1, y0 = x + PAD / 2, y - side * PAD / 2
+    mx, my = x1 - e, y0 + side * e
+    rect(cell, M5, x1 - 2 * e, y0, x1, y0 + side * 2 * e)
+    rect(cell, MIM, mx - CB / 2, my - CB / 2, mx + CB / 2, my + CB / 2)
+    rect(cell, VMIM, mx - h, my - h, mx + h, my + h)
+    yt = y0 + side * (2 * e + CB_GAP + h + TV1_M5)
+    rect(cell, TM1, mx - TM1_A / 2, my - side * (h + TV1_D), mx + TM1_A / 2, yt + side * TM1_A / 2)
+    t0, t1 = sorted((mx, xt))
+    rect(cell, TM1, t0 - TM1_A / 2, yt - TM1_A / 2, t1 + TM1_A / 2, yt + TM1_A / 2)
+    rect(cell, TV1, xt - h, yt - h, xt + h, yt + h)
+    rect(cell, M5, xt - h - TV1_M5, yt - h - TV1_M5, xt + h + TV1_M5, yt + h + TV1_M5)
+    stack(cell, xt, yt, 1, 5)
 
 
 def draw():
@@ -97,11 +122,6 @@ def draw():
             rect(c, M1, d0, y_ot + TIE - 0.1, d1, y_rr + 0.1)
         else:
             rect(c, M1, d0, y_rr + fw - 0.1, d1, y_rr + fw + HEAD[1])
-    # the last drain of each replica lies past its gate bar: join it
-    for row, y0, y1 in ((xrl, y_rl - HEAD[1], y_rl - HEAD[0]),
-                        (xrr, y_rr + fw + HEAD[0], y_rr + fw + HEAD[1])):
-        bx1 = row.bars[0][2]
-        rect(c, M1, bx1 - 0.3, y0, row.diffs[-1][2], y1)
 
     # gates: XML to XRL (gl), XMR to XRR (gr)
     xg = (x_ml + xml.x1) / 2
@@ -114,22 +134,28 @@ def draw():
     rect(c, NWELL, -NW_P, y_ot - NW_P, xrr.x1 + NW_P, y_rr + fw + NW_P)
     rect(c, NWELL, -NW_P, y_rr + fw, low.x1 + NW_P, y_lo + RS_W + NW_P)
 
-    # sinks in the PWell pocket right of the rows, gates (vnpr) facing each other
-    x_sk = low.x1 + NW_P + NW_N
+    # sinks in the PWell pocket right of the rows, past both rows' wells, gates (vnpr) facing
+    x_sk = max(low.x1, xml.x1) + NW_P + NW_N
     y_sl = y_rl - NW_P - NW_N - SK_W
     xsl = mos(c, "n", x_sk, y_sl, SK_W, [["gl", "vnpr", "vss"]], SK_L, gate_side="s", **hv)
     y_sr = y_rr + fw + NW_P + NW_N
     xsr = mos(c, "n", x_sk, y_sr, SK_W, [["gr", "vnpr", "vss"]], SK_L, gate_side="n", **hv)
     d0, d1 = finger(xsl, "gl")
-    rect(c, M1, d0, y_sl + SK_W - 0.1, d1, y_rl - 0.3)
+    rect(c, M1, d0, y_sl + SK_W - 0.1, d1, y_rl - HEAD[0])
     d0, d1 = finger(xsr, "gr")
-    rect(c, M1, d0, y_rr + fw + 0.3, d1, y_sr + 0.1)
+    rect(c, M1, d0, y_rr + fw + HEAD[0], d1, y_sr + 0.1)
     xv = (xsl.gates[0][1] + xsl.gates[0][2]) / 2
     rect(c, M1, xv - 0.15, y_sr + SK_W + HEAD[0], xv + 0.15, y_sl - HEAD[0])
 
-    # substrate ring around the devices
+    # each replica's gate bar on to its last drain, past the bar, and to its sink's drain
+    for row, sink, net, y0, y1 in ((xrl, xsl, "gl", y_rl - HEAD[1], y_rl - HEAD[0]),
+                                   (xrr, xsr, "gr", y_rr + fw + HEAD[0], y_rr + fw + HEAD[1])):
+        rect(c, M1, row.bars[0][2] - 0.3, y0, max(row.diffs[-1][2], finger(sink, net)[1]), y1)
+
+    # substrate ring around the devices: the replicas' wells or the sinks, whichever reach further
     rx0, ry0 = -NW_P - NW_N - TIE, y_ot - NW_P - NW_N - TIE
-    rx1, ry1 = xrl.x1 + NW_P + NW_N + TIE, y_vt + TIE + NW_P + NW_N + TIE
+    rx1 = max(xrl.x1 + NW_P + NW_N, xsl.x1 + SK_RING) + TIE
+    ry1 = y_vt + TIE + NW_P + NW_N + TIE
     ring(c, "p", rx0, ry0, rx1, ry1, TIE)
     for row, y in ((xsl, y_sl), (xsr, y_sr)):
         d0, d1 = finger(row, "vss")
@@ -139,6 +165,13 @@ def draw():
     # mid across the well gap, at the rows' right ends
     d0, d1 = finger(low, "mid")
     rect(c, M1, d0, y_lo + 0.1, d1, y_ml + 0.2)
+
+    # mid balance, mirrored about the gap's centre line as the rows are: mid on the bottom plates
+    # over its drains, XCMV's top plate to XRL's vcm strip nearest mid, XCMO's to XRR's out strip
+    xm, yg = (d0 + d1) / 2, (y_lo + RS_W + y_ml) / 2
+    for side, row, net in ((1, xrl, "vcm"), (-1, xrr, "out")):
+        xt = min(((d0 + d1) / 2 for n, d0, d1 in row.diffs if n == net), key=lambda x: abs(x - xm))
+        balance(c, xm, yg + side * (y_ml + ML_W / 2 - yg), side, xt)
 
     # in: XMRS's drain up the left edge to XML's source
     ix0, ix1 = finger(low, "in")
@@ -177,6 +210,7 @@ def draw():
     label(c, 1, 3.0, y_ot + 0.05, 4.0, y_ot + TIE - 0.05, "out")
     label(c, 1, 1.0, y_vt + 0.05, 2.0, y_vt + TIE - 0.05, "vcm")
     label(c, 1, rx0 + 0.05, 0.0, rx0 + TIE - 0.05, 1.0, "vss")
-    label(c, 1, xv - 0.1, y_sr + 1.0, xv + 0.1, y_sr + 1.5, "vnpr")
+    yv = (y_sr + SK_W + y_sl) / 2
+    label(c, 1, xv - 0.1, yv - 0.25, xv + 0.1, yv + 0.25, "vnpr")
     label(c, 1, rx0 + TIE + 0.45, rb[3] - 0.1, rx0 + TIE + 0.9, rb[3] + 0.1, "rstb")
     return lib

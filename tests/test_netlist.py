@@ -38,7 +38,7 @@ def test_no_well_on_inn_or_on_the_pseudo_resistors_middle():
 def test_cin_is_a_hundred_units_of_cfbs_size():
     b = blocks()
     units = [line for line in b["cin"] if "cap_cmim" in line]
-    cfb = [line for line in b["fbnet"] if "cap_cmim" in line]
+    cfb = [line for line in b["fbnet"] if line.lower().startswith("xcfb")]
     assert len(units) == 100 and len(cfb) == 1
     size = re.compile(r"w=([\d.]+)u\s+l=([\d.]+)u")
     sizes = {size.search(u).groups() for u in units}

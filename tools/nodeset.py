@@ -92,7 +92,8 @@ HOLD = "vhi xdut.x1.inn 0 0.44\nvho out 0 0.44\nvhx xdut.x1.xservo.vx 0 0.44\n"
 HELD = ("xdut.x1.inn", "out", "xdut.x1.xservo.vx")
 TIED = ("xdut.gn", "xdut.gp")
 VG = "xdut.x1.xservo.vg"
-AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx")
+AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx", "xdut.x1.xservo.w",
+          "xdut.x1.xservo.m2", "xdut.x1.xservo.z")
 DUT = "xdut vdd 0 vin vcm iref rst acq out cfamp\n"
 
 

@@ -2,7 +2,7 @@
 
 cfamp is the readout front end of a low-power sensor chip: a capacitive-feedback amplifier with
 a closed-loop gain of -Cin/Cfb = -100 (2 pF over 20 fF, the kit's cap_cmim), untrimmed, at
-1.08-1.32 V and -20 to 85 C, drawing about 33 uA. Its OTA is a folded cascode on sg13_lv MOS
+1.08-1.32 V and -20 to 85 C, drawing about 33 uA (33.5 uA at tt). Its OTA is a folded cascode on sg13_lv MOS
 with a PMOS input pair whose output cascodes are regulated by two booster amplifiers (the
 gain-boosting that sets it apart). A current-set pseudo-resistor across Cfb sets the high-pass
 corner, and an integrating servo cancels the input pair's gate current at DC. The pA parts
@@ -47,28 +47,29 @@ OPEN while signoff/pending has rows.
 
 | row | limit | min | max | bench | status |
 |---|---|---|---|---|---|
-| a0: open-loop DC gain | >= 80 dB | 88.5 (ss_hot) | 93.0 (ff_cold) | openloop | met |
-| gain_err at 1 kHz | <= 2 % | 0.24 | 0.40 (ss_hot) | closedloop | met |
-| main_tt / main: 1 kHz sine, gain against 100 | <= 2 % | 0.048 (tt) | 0.51 (ss_hot) | sine | met |
-| settle: 1 % of a 200 mV step | <= 8 us | 3.46 | 5.70 (ss_hot) | step | met |
-| noise, input-referred, 10 Hz-10 MHz | <= 40 uV | 48.9 (ss_cold) | **93.5 (ff_hot)** | noise | missed: out of reach, doc/attempts/ |
-| pm: gain-100 loop | >= 60 deg | 90.9 | 91.3 | loop | met |
-| pm_boost_n / pm_boost_p | >= 60 deg | 72.7 / 90.5 | 76.1 / 91.3 | boostloop | met |
-| idd | <= 45 uA | 32.0 | 35.2 (ff_cold) | supply | met |
-| swing: least gain at out_dc +-100 mV (judged at ss_cold) | >= 60 dB | 63.7 (ss_hot) | 92.1 | swing | met (91.3 at ss_cold) |
-| f_hp | <= 10 Hz | 2.68 (ss_hot) | 8.48 (ff_hot) | closedloop | met |
-| a0_mc, gain_err_mc (20 samples) | >= 80 dB, <= 2 % | 90.9 dB, 0.07 % | 92.8 dB, 1.27 % | openloop, closedloop | met |
+| a0: open-loop DC gain | >= 80 dB | 88.8 (ss_hot) | 93.0 (ff_cold) | openloop | met |
+| gain_err at 1 kHz | <= 2 % | 0.24 | 0.39 (ss_hot) | closedloop | met |
+| main_tt / main: 1 kHz sine, gain against 100 | <= 2 % | 0.074 | 0.72 (ff_hot) | sine | met (0.23 at tt) |
+| settle: 1 % of a 200 mV step | <= 8 us | 3.47 | 5.60 (ss_hot) | step | met |
+| noise, input-referred, 10 Hz-10 MHz | <= 40 uV | 49.0 (ss_cold) | **95.3 (ff_hot)** | noise | missed: out of reach, doc/attempts/ |
+| pm: gain-100 loop | >= 60 deg | 90.8 | 91.3 | loop | met |
+| pm_boost_n / pm_boost_p | >= 60 deg | 72.7 / 90.5 | 76.0 / 91.3 | boostloop | met |
+| idd | <= 45 uA | 32.0 | 35.2 (ff_cold) | supply | met (33.5 at tt) |
+| swing: least gain at out_dc +-100 mV (judged at ss_cold) | >= 60 dB | 65.2 (ss_hot) | 92.1 | swing | met (91.3 at ss_cold) |
+| f_hp | <= 10 Hz | 2.80 (ss_hot) | 5.85 (ff_hot) | closedloop | met |
+| a0_mc, gain_err_mc (20 samples at tt) | >= 80 dB, <= 2 % | 90.9 dB, 0.008 % | 92.8 dB, 1.33 % | openloop, closedloop | met |
 | model | <= 0.3 pp | - | - | - | not built |
-| project: f_hp_band, f_hp_vcm | 2-8 Hz | 2.67 | **8.52 (ff_hot)** | closedloop | missed at ff_hot |
-| project: peak_pct | <= 1 % | 0.09 | 0.18 | closedloop | met |
-| project: dc_shift, 200 ms of swing | <= 15 mV | 14.4 (tt) | **22.3 (ss_hot)** | sine | missed at ss_cold, ss_hot, ff_hot |
-| project: out_dc_mc (20 samples) | 0.41-0.47 V | 0.4368 | 0.4446 | openloop | met |
-| project: ready_powerup | <= 250 ms | 36 (ff_cold) | **281 (ss_hot)** | powerup | missed at ss_hot |
-| project: final_powerup | <= 5 mV | 0.01 | **580 (ss_hot)** | powerup | missed at ss_cold, ss_hot |
-| project: ready_overload, final_overload | <= 250 ms, <= 5 mV | see signoff/pending | | overload | |
+| project: f_hp_band; f_hp_vcm (vcm +-20 mV) | 2-8 Hz | 2.80; 2.80 | 5.85; 5.86 | closedloop | met |
+| project: peak_pct | <= 1 % | 0.001 | 0.38 (ff_cold) | closedloop | met |
+| project: dc_shift, 200 ms of swing | <= 15 mV | 5.7 | 9.0 (ff_cold) | sine | met |
+| project: out_dc_mc (20 samples at tt) | 0.41-0.47 V | 0.4378 | 0.4447 | openloop | met |
+| project: ready_powerup | <= 250 ms | 29 (ff_hot) | **274 (ss_cold)** | powerup | missed at ss_cold |
+| project: final_powerup | <= 5 mV | 0.09 | **261 (ss_hot)** | powerup | missed at ss_cold, ss_hot |
+| project: ready_overload | <= 250 ms | 17 (ff_hot) | 84 (ss_hot) | overload | met |
+| project: final_overload | <= 5 mV | 0.17 | **12.4 (ss_hot)** | overload | missed at ss_hot |
 
 The drawn blocks alone (`signoff run signoff/core.toml`, `signoff/fbnet.toml`; extracted):
-core a0 87.0-90.0 dB at tt, ss_cold, ff_hot; fbnet's Cfb 19.998 fF at tt. Both are DRC clean
+core a0 87.0-90.0 dB at tt, ss_cold, ff_hot; fbnet's Cfb 20.008 fF at tt. Both are DRC clean
 (the kit's KLayout deck, one thread) and LVS matched (netgen); layout/rules.py measures LU.b and
 the wide-metal spacing rules that the deck misses. Planted faults, each caught: Cfb drawn at
 twice its area (fails main_tt), Cfb's plates swapped (fails lvs), boost_n's inputs swapped

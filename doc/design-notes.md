@@ -123,39 +123,59 @@ tunnelling (~0.24 pA per um of width) only adds to it.
 Attempts (schematic, tt): first cut 64 uV and pair 24u/0.5u 55.5 uV (core alone, scratch decks,
 not kept); five pair sizes scanned in the circuit, 55.5-59.3 uV (core alone, 84-93 uV at ff_hot;
 scratch decks, not kept); pair 12u/0.5u in the whole amplifier with the servo: 65.0 uV (noise
-bench, `make`). The row stays pending with its best figure, 65.0 uV in the IP.
+bench, `make`). The row stays pending: 62.6 uV at tt, 95.3 uV at ff_hot with the IP as it stands
+(noise bench, core and fbnet extracted); the attempts are recorded in doc/attempts/.
 
 ## The servo: an integrator (figures: signoff sim of every bench at the five corners; core and fbnet extracted, the rest schematic)
 
 The first servo was proportional, its slow element two thick-oxide PMOS at Vsg = 0: a resistance
 set by leakage, ~9e12 ohm at tt and ~100 times more cold, so the cold operating point was lost
 and out sat 21-34 mV above vcm. Now it is a Miller integrator, symmetric about vcm: a pseudo-
-resistor R_int from out to vx (0.15u/60u, its gates on replicas of vcm and out like fbnet's, set
-by pbias's current, W/L 1/9 of fbnet's), C_int of 2 x 45x45 um MIM from vg to vx, a thick-oxide
+resistor R_int from out to vx (0.15u/180u, its gates on replicas of vcm and out like fbnet's, set
+by pbias's current, W/L 1/13 of fbnet's), C_int of 2 x 45x45 um MIM from vg to vx, a thick-oxide
 PMOS pair (100u/1u for offset, 44 nA tail) comparing vx with vcm, and vg on the hv sink at inn.
 At DC R_int carries nothing, so out = vx = vcm + the pair's offset, and fbnet sits at its centre
-(out_dc 0.4406 V at tt, 0.4404-0.4409 V over the corners; openloop).
+(out_dc 0.4406 V at tt, 0.4404-0.4449 V over the five corners, 0.4378-0.4447 V over 20 mismatch
+samples at tt; openloop, core and fbnet extracted).
 
 - **The servo's loop still scales with leakage.** The sink's gm is I_leak/nUT (0.65 pA at
   ss_cold to 25 pA at ff_hot), so the servo's crossover gm_s/(2 pi (R_int/R_fb) C_int) moves
   about 40 times over the corners, though R_int and fbnet's R_fb are both set by pbias. It
-  stays below the high-pass corner: peak_pct 0.09-0.18 % at the five corners (closedloop).
-  At ff_hot f_hp is 8.48 Hz, over the 2-8 Hz band; 7 % less replica current moved it only to
-  9.46 Hz (schematic), and a doubled R_int to 10.4 Hz: a leakage term sets it there (open).
-- **Junctions on vx shunt the integrator hot.** With the acquire switches' wells on vcm,
-  their vx junctions sit across the integrator's input at zero bias, comparable to R_int at
-  85 C: f_hp at ff_hot rose from 8.5 to 9.6 Hz (schematic). Fix: their wells on out, in
-  parallel with R_int.
-- **A swing at z reached vx through a single off switch.** Fix: a T-switch, its middle node
-  held at vcm in run. (The 16-18 mV dc_shift at the cold and hot corners that this was meant
-  to cure turned out to come from the drawn blocks: 4.4 mV on the schematic, 18.4 mV with core
-  and fbnet extracted, at ss_cold; open.)
+  stays below the high-pass corner: peak_pct at most 0.38 % (ff_cold) over the five corners
+  (closedloop, core and fbnet extracted).
+- **Every junction on vx rectified the output swing at the hot corners.** With the acquire
+  switches' wells on out, their vx diffusions form diodes from vx to out; at 85 C their
+  current is comparable to R_int's (~0.4 fA of channel current), and the 200 mV p-p swing
+  drove a net current into the integrator: dc_shift 20.6 mV at ss_hot, 15.1 without the dummy,
+  9.8 without the integral switch, 6.0 with no acquire device on vx (sine, ss_hot, schematic).
+  Fix: the acquire paths meet at a node w, held at vcm in run by an hv PMOS on acquire's level;
+  one 0.3u switch from w to vx and a 0.15u dummy, both with their wells on w: no junction on vx
+  sees the swing. dc_shift 4.1 / 5.6 / 2.6 mV at ss_cold / ss_hot / ff_hot (schematic, with
+  fbnet's mid balanced, below).
+- **The same junctions, with wells on vcm, shunt the integrator at 85 C**: f_hp at ff_hot 9.6 Hz
+  against 8.5 Hz with wells on out (closedloop, schematic); a slower servo did not help (C_int
+  ten times larger: 11.3 Hz), nor XMR's well on mid (10.9 Hz).
+- **f_hp at ff_hot was set by the pseudo-resistor's floor, not by its bias.** At ff_hot the
+  replica diodes need almost no Vsg for their pA (fbnet's gl sits 9 mV under vcm), so the
+  devices run at Vsg ~ 0, where a 0.3u/13.4u unit conducts ~18 fA at 10 mV (`make inn`): two in
+  series give ~7 Hz with Cfb by themselves, and 7 % less replica current moved f_hp only from
+  9.57 to 9.46 Hz. Fix: XML and XMR twice as long (0.3u/26.8u), which halves the floor, with
+  twice the replica current (pbias's vnpr diode 64 units) to keep f_hp at the other corners;
+  R_int three times as long (0.15u/180u), since with the doubled current the servo crossed
+  over too near f_hp at ff_cold (peak_pct 3.9 % with 0.15u/120u). f_hp 2.8-5.8 Hz and peak_pct
+  at most 0.12 % over the five corners (closedloop, schematic).
+- **fbnet's mid node must swing at half of out.** The drawn mid strip has 0.198 fF to the
+  substrate against 0.0375 fF to out and to vcm (Magic), so mid swung at about a third of out
+  and the pseudo-resistor rectified the swing: dc_shift 15.9 mV at ss_cold with fbnet alone
+  extracted, 4.0 with the core alone extracted; on the schematic a 0.2 fF mid-to-vss capacitor
+  alone gives 16.7 mV, and 0.2 fF more from mid to out brings it to 2.4 mV. Fix: two equal
+  least-size MIMs from mid to vcm and to out, which swamp the strip.
 
 ## pbias: thick oxide, one unit
 
 Every pA mirror is built of one hv unit, 0.3u/10u, so that its ratio holds in weak inversion;
 the reference is a 100-unit diode at 200 nA, one 0.3u/100u device gives 200 pA into the vnpr
-diode, 128 units, 1.6 pA a sink. The earlier lv mirrors gave 2-3.5 times their tt current at
+diode, 64 units, 3.1 pA a sink. The earlier lv mirrors gave 2-3.5 times their tt current at
 the fast corners (f_hp 18.9 Hz at ff_hot). The inb reference was five narrow lv NMOS in series
 whose current spread 164-237 nA over the corners; now five 2.3u/8u devices, 192-206 nA
 (bias alone, schematic).
@@ -169,17 +189,31 @@ reset and acquire are top-cell inputs with lv pull-downs (about 2.3 uA from a pi
 run is both low. reset turns on an hv PMOS across fbnet (XMRS, well on out; off by vdd in run)
 and, in pbias, 20 nA more into the vnpr diode, so that every replica sink runs 100 times its
 current and the replica gates reach their level in reset, not 170 ms later. acquire turns on
-three paths into the servo, each off by vdd in run and carrying nothing at balance: 0.2 nA more
-in the servo's replica sinks (R_int 125 times lower), a proportional path C_z (1.8 pF, 0.3
-C_int) from out to vx, and an integral path, a pseudo-resistor of 27 times R_int's W/L. A
-half-width dummy on vx, driven by acquire, takes back the switches' charge at release. The
-sequence: reset for 1 ms after the supply, acquire from 0.5 ms before reset falls to 50 ms
-after.
+paths into the servo, each carrying nothing at balance: 0.2 nA more in the servo's replica sinks
+(R_int 60 times lower); a proportional path C_z (1.8 pF, 0.3 C_int) and an integral path (a
+pseudo-resistor of 160 times R_int's W/L), which meet at a node w held at vcm in run and reach vx
+through one switch; and two slew diodes between out and w, off within ~0.3 V of balance, which
+take vg back when a power-up or an overload has left it far out. A half-width dummy on vx,
+driven by acquire, takes back the switch's charge at release. Every switch is an hv PMOS off by
+vdd in run. The sequence: reset for 1 ms after the supply, acquire from 0.5 ms before reset falls
+to 50 ms after.
 
-Results (powerup: supply in 10 us, then the sequence; overload: a 20 mV step at vin drives out
-to each rail, then the sequence): t_ready 41 ms at tt, 179 ms ss_cold, 281 ms ss_hot, 36 ms
-ff_cold, 237 ms ff_hot; final level against out_dc 2.7, 10.2, 580, 0.01, 1.1 mV (powerup,
-extracted core and fbnet).
+Results (signoff sim of the powerup and overload benches at the five corners; core and fbnet
+extracted, the rest schematic). powerup (supply in 10 us, then the sequence): t_ready 59 ms at
+tt, 274 ss_cold, 181 ss_hot, 38 ff_cold, 29 ff_hot; out at 290-300 ms against out_dc 4.7, 46,
+261, 0.26, 0.09 mV. overload (a 20 mV step at vin drives out to each rail, then the sequence):
+t_ready 62, 45, 83, 46, 17 ms; final level 4.8, 3.0, 12.4, 0.17, 0.93 mV. The step in out at the
+release of acquire is at most 0.32 mV; at the release of reset it is large where the servo's
+gate starts far from balance (625 mV at ss_hot, 862 mV at ff_hot, as out leaves for a rail).
+
+Attempts on the power-up rows (the same bench, the five corners):
+1. C_z 1.8 pF and a 3u/22u integral path, acquire 50 ms: met at tt, ff_cold, ff_hot;
+   ready 274 ms and final 46 mV at ss_cold (the acquisition rings, period ~40 ms), final
+   261 mV at ss_hot (kept).
+2. C_z equal to C_int and a ten times wider integral path (schematic): tt 4.7 ms, ff_hot 42 ms,
+   but ss_cold and ss_hot ended at the low rail (the proportional kick drove vg to 0).
+3. A 1u/22u integral path: ready 89-254 ms, final 6.5-871 mV (worse at four corners).
+4. Acquire 100 ms: ss_cold 82 ms but final 11 mV, tt final 5.1 mV, ss_hot unchanged.
 
 - **Acquire by a 100x replica current alone did not settle.** The servo's pseudo-resistor
   saturates at ~50 fA, which slews C_int at 8 mV/s; out ran to the rail during acquire (tt,
@@ -192,10 +226,18 @@ extracted core and fbnet).
   to out has a gain near 140 at tt). Fix: the half-width dummy: 0.5 mV.
 - **A tail switched up in acquire kicked vg by 2.4 mV** through the pair's gate-to-well
   capacitance (wells on t). Fix: a fixed 44 nA tail, which slews C_int at 7 V/s.
-- **At the hot corners the power-up leaves vg 0.1 V from balance** (0.30 against 0.20 V at
-  ss_hot); reset's release drives out to a rail and inn away from vcm, and the integral path's
-  pA current is what brings vg back. Open: ready_powerup at ss_hot, final_powerup at ss_cold
-  and ss_hot.
+- **At ff_hot the power-up ended with out at 0.23 V** after a reset release that left vg far
+  out: the pA paths could not bring vg back before acquire ended. Fix: the slew diodes
+  (ff_hot 29 ms, final 0.09 mV).
+- **At ss_hot the power-up still leaves vg far from balance** (0.46 against 0.20 V): nothing sets the integrator's state while the supply comes up and reset holds out at
+  inn. At reset's release the sink draws ~100 pA more than the leakage, out runs to its rail
+  within 0.1 ms and inn falls to 0.30 V; the proportional path takes back 0.19 V of vg at once,
+  but inn then returns only as fast as the small net current recharges Cin. Acquire during all
+  of reset does not help: with the reset switch at ~1e8 ohm the error that the servo sees in
+  reset is 14 mV, and the integral path's pA moves vg by 0.2 mV in 1 ms (ss_hot, schematic).
+  With the slew diodes vg is pulled to 0 within 0.2 ms, but inn, pulled to 0.32 V, comes back
+  only on the leakage (3 pA into 2 pF), and out ends at the low rail. Open: final_powerup at
+  ss_hot; the way out weighed is a leakage replica that presets vg in reset.
 - **The overload bench stopped with 'timestep too small' at the second step** on the extracted
   blocks (tt, ss_hot). Fix: a 10 us step ceiling in its transient.
 
@@ -290,7 +332,8 @@ layout/fbnet.py draws fbnet with layout/devices.py's rows, taps and ring; the MI
 (one Vmim at the exit edge). XML over XMR, gates aligned, wells 2.0 um apart (vcm above, out
 below); XRL and XRR mirrored above and below them, XSL and XSR in a PWell pocket to the right,
 vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng changed.
-47.2 x 34.8 um (1641 um2); cfb_ff 20.19 fF extracted at tt (signoff run signoff/fbnet.toml).
+56.3 x 34.8 um (1959 um2) with the 26.8 um pseudo-resistor; cfb_ff 20.008 fF extracted at tt
+(signoff run signoff/fbnet.toml).
 
 - **The kit's deck misses two wide lines too close** (M1.e, Mn.e, Mn.f, TM2.bR). It measures
   metal against its own wide part with KLayout's two-layer separation, which reports nothing
@@ -314,6 +357,34 @@ vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng c
   3.565u x 3.565u with CFB_W = CFB_L = 3.565 gave 19.998 fF extracted (by hand,
   build/h_fbnet/sim_alt). Fix: XCFB at 3.565u in both; 19.998 fF extracted at tt (signoff run
   signoff/fbnet.toml).
+- **mid's balance MIMs drawn** (XCMV vcm-mid, XCMO out-mid; 1.15 um, the least MIM.f allows,
+  2.17 fF). Each sits on one of mid's drains, the two mirrored about the gap's centre line as the
+  rows are; the top plates reach XRL's and XRR's second source strips on TopMetal1. Extracted on
+  mid, before / after (fF): out 0.0375 / 0.296, vcm 0.0375 / 0.296, gr 0.026 / 0.215, gl 0.026 /
+  0.215, vss 0.198 / 0.502, vnpr 0.026 / 0.080. dc_shift 18.6 / 7.7 mV at ss_cold, 15.1 / 5.1 at
+  tt (sine, core and fbnet extracted; 3.0 and 4.1 mV on the schematic). cfb_ff 20.008 fF: the
+  in-out wiring is unchanged (0.235 fF), 0.010 fF more comes through mid.
+- **The balance parts add 0.3 fF of mid to vss, whatever shields them.** Magic's fringe to the
+  substrate hardly sees a shield: a 1.64 x 3 um TopMetal1 strip keeps 0.18 of its 0.34 fF to
+  the substrate over a Metal5 plate 8 um wider on every side; a Metal4 shield under a Metal5
+  plate, or a well under TopMetal1, does as little. At tt each 0.1 fF from mid to vss moves
+  dc_shift by about 0.7 mV (netlist edits of the sine run); with none it is 1.3 mV. Larger MIMs
+  would dilute it; routing mid into XRL's well costs more, since Magic puts metal over a gate on
+  the substrate.
+- **mid on the MIMs' top plates broke the closedloop bench.** The kit's cap_cmim has 55 mOhm in
+  series with its top plate; on mid, a node held by fA, ngspice's gmin and source stepping fail,
+  and figures.py refuses the transient fallback (closedloop's reference fbnet has no nodeset;
+  fbnet_cfb fell back too). Fix: mid on the bottom plates, vcm and out on the top plates. The
+  top-plate drawing had given 2.8 / 6.0 mV at tt / ss_cold (mid 0.88 fF to each side).
+- **XML and XMR at 26.8u ran the sinks through the ring** (DRC Gat.f, Cnt.f, Cnt.j, CntB.* at
+  x 32.6-36 um; LVS vss shorted to vnpr). Cause: the pocket started at XMR's row and the ring at
+  the replicas' end, which held only while the rows were far shorter than the replicas; the
+  balance caps' TopMetal1 ran only rightward, to a source strip that now lies left of mid, so
+  their top plates floated. Fix: the pocket starts past both rows' wells, the ring clears the
+  replicas' wells or the sinks, whichever reach further, each sink's drain joins its replica's
+  bar wherever it lies, and each top plate goes to the source strip nearest mid. 56.3 x 34.8 um
+  (1959 um2; the sinks stand 9 um past the replicas); cfb_ff 20.008 fF; on mid (fF): out 0.292,
+  vcm 0.292, vss 0.522, gl and gr 0.204 (signoff run signoff/fbnet.toml).
 
 ## Sizing and benches (moved from the netlists' comments)
 
