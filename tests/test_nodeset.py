@@ -50,3 +50,12 @@ def test_one_set_a_supply(tmp_path):
     assert lines.index(".if (vdd < 1.14)") < lines.index(".nodeset v(out)=0.5613")
     assert lines.index(".elseif (vdd > 1.26)") < lines.index(".nodeset v(out)=0.3613")
     assert lines.index(".else") < lines.index(".nodeset v(out)=0.4613") < lines.index(".endif")
+
+
+def test_corner_at_another_supply():
+    name = nodeset.corner("ss_cold@1.32")
+    assert nodeset.CORNERS[name]["vdd"] == 1.32
+    assert nodeset.CORNERS[name]["temp"] == nodeset.CORNERS["ss_cold"]["temp"]
+    assert nodeset.CORNERS["ss_cold"]["vdd"] == 1.08
+    with pytest.raises(nodeset.NodesetError, match="unknown corner"):
+        nodeset.corner("nokit_cold@1.32")

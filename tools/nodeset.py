@@ -3,7 +3,7 @@
 lines, the starting guess of every bench's operating point, one set a supply voltage.
 
 Generated: do not edit the files by hand; rerun `make nodeset` after a circuit change.
-Usage: python3 tools/nodeset.py [--corners tt,ss_cold,ff_cold] [--out build/nodeset]
+Usage: python3 tools/nodeset.py [--corners tt,ss_cold,ss_cold@1.32] [--out build/nodeset]
 """
 import argparse
 import os
@@ -254,13 +254,26 @@ def write(guesses, path, open_top):
         f.write("\n".join(lines) + "\n")
 
 
+def corner(name):
+    """A corner of the limits, or CORNER@VDD: that corner at another supply, added to CORNERS."""
+    base, _, vdd = name.partition("@")
+    if base not in CORNERS:
+        raise NodesetError(f"unknown corner {base!r}")
+    if vdd:
+        CORNERS[name] = dict(CORNERS[base], vdd=float(vdd))
+    return name
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
-    ap.add_argument("--corners", default="tt,ss_cold,ff_cold",
-                    help="one corner a supply voltage; tt is needed (default: tt,ss_cold,ff_cold)")
+    # the high-supply set is solved slow and cold: from it fast and cold converges too, while
+    # slow and cold at 1.32 V (a crossing) does not converge from fast and cold's set
+    ap.add_argument("--corners", default="tt,ss_cold,ss_cold@1.32",
+                    help="one corner a supply voltage, CORNER@VDD for a corner at another supply; "
+                         "tt is needed (default: tt,ss_cold,ss_cold@1.32)")
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "nodeset"))
     a = ap.parse_args(argv)
-    corners = a.corners.split(",")
+    corners = [corner(c) for c in a.corners.split(",")]
     if "tt" not in corners:
         ap.error("tt is needed")
     guesses = {}

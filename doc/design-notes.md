@@ -214,6 +214,7 @@ Attempts on the power-up rows (the same bench, the five corners):
    but ss_cold and ss_hot ended at the low rail (the proportional kick drove vg to 0).
 3. A 1u/22u integral path: ready 89-254 ms, final 6.5-871 mV (worse at four corners).
 4. Acquire 100 ms: ss_cold 82 ms but final 11 mV, tt final 5.1 mV, ss_hot unchanged.
+5. C_z 3 pF (0.5 C_int): ss_cold final 237 mV, tt final 6.5 mV (worse).
 
 - **Acquire by a 100x replica current alone did not settle.** The servo's pseudo-resistor
   saturates at ~50 fA, which slews C_int at 8 mV/s; out ran to the rail during acquire (tt,
@@ -244,7 +245,7 @@ Attempts on the power-up rows (the same bench, the five corners):
 ## Operating point at every corner (tools/nodeset.py)
 
 Each bench starts from .nodeset lines, one set a supply voltage (1.08 V: ss_cold's; 1.32 V:
-ff_cold's; else tt's), chosen in the deck by .if on vdd; a drawn cell's inner nets are written
+slow MOS at -20 C and 1.32 V, a crossing; else tt's), chosen in the deck by .if on vdd; a drawn cell's inner nets are written
 twice, as in the schematic and as in the extracted netlist (xota_tail), the name that a netlist
 lacks being ignored. The sets come from a staged solve: bias, pbias and ctl alone; with fbnet and
 the servo, inn, out and vx held at vcm; bias and the core alone; the whole with the servo's gate
@@ -258,22 +259,27 @@ used. Every bench at every corner and every mismatch sample converged (signoff s
   from step 2; 7 s for three sets.
 - **With core and fbnet extracted, three corners lost their operating point**: the extracted
   nets are flat (xota_tail), so the hierarchical guesses were ignored. Fix: both names.
-- **A crossing gets the set of its supply**: slow MOS at -20 C and 1.32 V takes ff_cold's set
-  and does not converge; from its own staged solve it does (crossings, below).
+- **A crossing got the set of its supply**: slow MOS at -20 C and 1.32 V took ff_cold's set and
+  did not converge. Fix: the 1.32 V set is solved at that crossing; ff_cold and ff_hot converge
+  from it too (every bench, signoff sim).
 
 ## Crossings (run once, outside CI; schematic; benches of each block)
+
+Run with the design as it stands (pseudo-resistor 26.8 um, servo with its acquire paths):
 
 | condition | core a0 | fbnet cfb_ff | out_dc / inn_dc | a0 | gain_err | f_hp | peak_pct | settle |
 |---|---|---|---|---|---|---|---|---|
 | slow MOS, worst passives, -20 C, 1.32 V | 91.0 dB | 21.68 fF | no operating point from the benches' guess | - | - | - | - | - |
-| fast MOS, best passives, 85 C, 1.08 V | 86.4 dB | 17.86 fF | 0.4409 / 0.4404 V | 89.0 dB | 0.39 % | 8.47 Hz | 0.0003 % | 4.99 us |
-| slow MOS, best passives, 27 C, 1.2 V | 89.7 dB | 17.88 fF | 0.4406 / 0.4399 V | 92.1 dB | 0.27 % | 4.18 Hz | 0.0002 % | 4.24 us |
-| fast MOS, worst passives, 27 C, 1.2 V | 89.5 dB | 21.67 fF | 0.4405 / 0.4403 V | 91.8 dB | 0.28 % | 2.87 Hz | 1.37 % | 4.02 us |
+| fast MOS, best passives, 85 C, 1.08 V | 86.4 dB | 17.86 fF | 0.4427 / 0.4404 V | 88.7 dB | 0.41 % | 5.81 Hz | 0.000 % | 4.97 us |
+| slow MOS, best passives, 27 C, 1.2 V | 89.7 dB | 17.88 fF | 0.4406 / 0.4399 V | 92.1 dB | 0.28 % | 4.20 Hz | 0.000 % | 4.24 us |
+| fast MOS, worst passives, 27 C, 1.2 V | 89.5 dB | 21.67 fF | 0.4405 / 0.4403 V | 91.8 dB | 0.29 % | 2.58 Hz | 0.001 % | 4.02 us |
 
 Benches: core_a0 and fbnet_cfb alone; openloop, closedloop and step for the whole amplifier.
-The first condition converges from its own staged guess (a0 93.4 dB, gain error 0.23 %, f_hp
-5.44 Hz, settling 3.65 us). The second is over the project's f_hp band as ff_hot is; the fourth
-peaks at 7.6 Hz, 1.37 % over the 1 kHz gain. These are listed in signoff/pending, not rows.
+The first condition got ff_cold's starting guess (the set was chosen by vdd alone) and did not
+converge; the 1.32 V set is now solved there, and the crossings of slow-cold at 1.32 V and
+fast-hot at 1.08 V are project rows (cross_gain_err, cross_f_hp, and the core's a0_cross), run
+by signoff at every sign-off. Before the pseudo-resistor was lengthened, the second condition
+gave f_hp 8.47 Hz and the fourth peaked 1.37 % at 7.6 Hz; both are met now.
 
 ## Benches
 
