@@ -63,13 +63,15 @@ OPEN while signoff/pending has rows.
 | project: peak_pct | <= 1 % | 0.001 | 0.38 (ff_cold) | closedloop | met |
 | project: dc_shift, 200 ms of swing | <= 15 mV | 5.7 | 9.0 (ff_cold) | sine | met |
 | project: out_dc_mc (20 samples at tt) | 0.41-0.47 V | 0.4378 | 0.4447 | openloop | met |
+| project: cross_gain_err, cross_f_hp: slow-cold at 1.32 V, fast-hot at 1.08 V | <= 2 %, 2-8 Hz | 0.23 %, 5.18 Hz (ss_cold 1.32 V) | 0.40 %, 5.85 Hz (ff_hot 1.08 V) | closedloop | met |
 | project: ready_powerup | <= 250 ms | 29 (ff_hot) | **274 (ss_cold)** | powerup | missed at ss_cold |
 | project: final_powerup | <= 5 mV | 0.09 | **261 (ss_hot)** | powerup | missed at ss_cold, ss_hot |
 | project: ready_overload | <= 250 ms | 17 (ff_hot) | 84 (ss_hot) | overload | met |
 | project: final_overload | <= 5 mV | 0.17 | **12.4 (ss_hot)** | overload | missed at ss_hot |
 
 The drawn blocks alone (`signoff run signoff/core.toml`, `signoff/fbnet.toml`; extracted):
-core a0 87.0-90.0 dB at tt, ss_cold, ff_hot; fbnet's Cfb 20.008 fF at tt. Both are DRC clean
+core a0 87.0-90.0 dB at tt, ss_cold, ff_hot (86.6 dB at least at the crossings, row a0_cross);
+fbnet's Cfb 20.008 fF at tt. Both are DRC clean
 (the kit's KLayout deck, one thread) and LVS matched (netgen); layout/rules.py measures LU.b and
 the wide-metal spacing rules that the deck misses. Planted faults, each caught: Cfb drawn at
 twice its area (fails main_tt), Cfb's plates swapped (fails lvs), boost_n's inputs swapped
