@@ -6,10 +6,10 @@ XIR  mid  gr   out  out  sg13_hv_pmos w=0.15u l=180u
 * replica diodes on vcm and out, as fbnet's
 XJL  gl   gl   vcm  vcm  sg13_hv_pmos w=33u l=10u ng=3
 XJR  gr   gr   out  out  sg13_hv_pmos w=33u l=10u ng=3
-* replica sinks, one unit each: 2 pA
+* replica sinks, one unit each: 3.1 pA
 XKL  gl   vnpr vss  vss  sg13_hv_nmos w=0.3u l=10u
 XKR  gr   vnpr vss  vss  sg13_hv_nmos w=0.3u l=10u
-* acquire sinks, 100x the run current
+* acquire sinks, 0.2 nA, 65x the run current
 XAL  gl   vnacq vss vss  sg13_hv_nmos w=0.3u l=10u
 XAR  gr   vnacq vss vss  sg13_hv_nmos w=0.3u l=10u
 * integrating capacitor, PLUS on the driven vg

@@ -170,7 +170,8 @@ def solve(corner, out):
             nodes = dict(guess)
             nodes.update(step3(out, recipe, held, vg, guess))
             # the pseudo-resistors' inner nodes carry fA, below abstol: Newton takes any level
-            # there as converged, so they are put back at vcm, where they sit by symmetry
+            # there as converged, so they are put back at vcm, where they sit by symmetry; so
+            # are the servo's acquire nodes (w is held at vcm in run, z floats on C_z)
             nodes.update({k: 0.44 for k in AT_VCM})
             return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
                                    f"{head}.include full.spice\n{SOURCES}{DUT}{sets(nodes)}")

@@ -206,7 +206,8 @@ t_ready 62, 45, 83, 46, 17 ms; final level 4.8, 3.0, 12.4, 0.17, 0.93 mV. The st
 release of acquire is at most 0.32 mV; at the release of reset it is large where the servo's
 gate starts far from balance (625 mV at ss_hot, 862 mV at ff_hot, as out leaves for a rail).
 
-Attempts on the power-up rows (the same bench, the five corners):
+Attempts on the power-up rows (the same bench, the five corners; signoff sim with core and fbnet
+extracted, but for the run marked schematic):
 1. C_z 1.8 pF and a 3u/22u integral path, acquire 50 ms: met at tt, ff_cold, ff_hot;
    ready 274 ms and final 46 mV at ss_cold (the acquisition rings, period ~40 ms), final
    261 mV at ss_hot (kept).
