@@ -393,6 +393,33 @@ vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng c
   (1959 um2; the sinks stand 9 um past the replicas); cfb_ff 20.008 fF; on mid (fF): out 0.292,
   vcm 0.292, vss 0.522, gl and gr 0.204 (signoff run signoff/fbnet.toml).
 
+## Layout: bias and pbias (and a servo that failed)
+
+layout/column.py draws a block from its schematic: each device one row of fingers in its own
+ring of ties (n ring and NWell on the bulk for PMOS), folded into rows of at most 40 um or the
+longest gate; each terminal on a Metal2 stub up to a Metal3 line of its net above the ring, the
+lines to a channel of Metal4 trunks, one a net. bias 5667 um2, pbias 9657 um2 (XMP1's 100 um
+gate sets its width), both DRC and LVS clean (signoff run signoff/bias.toml, signoff/pbias.toml:
+bias_ref's inb 193-204 nA, pbias_ref's sink unit 3.01-3.05 pA at tt, ss_cold, ff_hot, extracted).
+Drawn and extracted, they moved nothing at tt (signoff sim of closedloop and sine, core, fbnet,
+bias and pbias extracted): gain error 0.271 %, sine 0.229 %, dc_shift 7.0 mV, f_hp 3.37 Hz.
+
+- **The servo drawn the same way failed the closed loop** (44758 um2 with its three MIMs
+  beside the rows, DRC and LVS clean). Extracted, at tt: gain error 0.27 -> 0.66 %, dc_shift
+  7.0 -> 23.4 mV (row 15), f_hp 3.37 -> 3.86 Hz; A0 unchanged (92.05 dB). Causes seen in the
+  1 kHz run: R_int's mid swings at 0.19 of out instead of 0.50 (lines give it 1.5 fF to vcm and
+  1.3 fF to vx against 0.65 fF to out), so the pseudo-resistor rectifies, as fbnet's did before
+  its balance MIMs; vx and vg carry 300x and 180x more of out (vg at 6e-4 of out) through z's
+  and out's lines beside vx. The loss of gain at 1 kHz is not yet explained by these couplings
+  alone. Fix not made: a servo layout needs mid balanced, vx and inn shielded from out and z,
+  and routes by hand; the servo stays simulated from its schematic (signoff/pending).
+- **Two columns beside one channel: Via3 0.2 um apart** (V3.b): lines of both columns fell on
+  one trunk at nearly the same height. Fix: one column (bias 4016 -> 5667 um2).
+- **Folded rows of 0.3 um fingers** (pbias, M1.d, M1.b, pSD.b): a finger's Metal1 is under
+  0.09 um2, the Via1 landing reached the gate head below, and pSD of the rows left 0.2 um gaps.
+  Fix: the landing runs up the strip, away from the head; one pSD and ThickGateOx over the
+  folded rows.
+
 ## Sizing and benches (moved from the netlists' comments)
 
 The reasons behind the sizes and the benches' methods, condensed from the comments that the
