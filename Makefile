@@ -4,7 +4,7 @@ CORNER  ?= tt
 BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout rules benches test unit signoff pending op gmid inn nodeset clean
+.PHONY: all setup layout rules benches test unit signoff pending op gmid inn nodeset model model-sweep model-mc clean
 
 # set up, draw, every bench at one corner, results table
 all: setup layout benches
@@ -57,6 +57,19 @@ inn:
 # the benches' starting guess, after a circuit change
 nodeset:
 	$(PYTHON) tools/nodeset.py
+
+# the Python model on block runs beside the transistors' gain error, at one corner
+model: layout
+	signoff sim signoff/cfamp.toml model --corner $(CORNER) --samples 0 -j 2 --out build/model
+
+# records, not CI: the model over supply and temperature at tt, and over 200 mismatch samples
+model-sweep: layout
+	-signoff sim signoff/cfamp.toml model --corner tt --samples 0 --at vdd=1.08,1.2,1.32 --at temp=-20,27,85 -j 2 --out build/model-sweep
+	$(PYTHON) model/summary.py build/model-sweep --csv build/model-sweep/model.csv
+
+model-mc: layout
+	-signoff sim signoff/cfamp.toml model --corner tt --samples 200 -j 2 --out build/model-mc
+	$(PYTHON) model/summary.py build/model-mc --csv build/model-mc/model.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Command bench `model` of signoff/cfamp.toml.
+
+    python3 model/bench.py      # under signoff: SIGNOFF_DIR, _HEADER, _NETLIST and _TEMP set
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from figures import ERROR, INN_WINDOW, OUT_RANGE, Refused, value  # noqa: E402
+from tools.corners import fell_back, prepare  # noqa: E402
+import cfamp  # noqa: E402
+
+DECKS = os.path.join(ROOT, "model", "decks")
+TOP = os.path.join(ROOT, "ip", "cfamp.spice")
+NODESET = os.path.join(ROOT, "benches", "nodeset.inc")
+TIMEOUT_S = 1800
+
+# op values the amplifier deck prints, in the order of op.inc
+OP = ("out_dc", "inn_dc", "vcm_dc", "vin_dc", "vnpr_dc", "vnacq_dc", "inb_dc", "rstb_dc",
+      "acq_dc", "acqb_dc", "vg_dc")
+# the servo's inner nodes, printed as sv_NAME: starting guess of its instance xs in the caps deck
+SERVO_NODES = ("d1", "gl", "gr", "m2", "mid", "t", "vx", "w", "z", "xci1.1", "xci2.1", "xcz.1")
+CAPS = ("mim_cin", "mim_cfb", "cin_ff", "cfb_ff", "c_fb_out_ff", "c_servo_out_ff", "c_fb_in_ff",
+        "c_servo_in_ff", "g_fb")
+
+C_BENCH = 1e-12            # F, the benches' load on out
+TAIL_UNITS = 16            # ota's XM0: 16 bias PMOS units
+# servo integrator (ip/servo.spice): R_int's W/L 0.15/180 against fbnet's 0.3/26.8, both two
+# devices from the same replica current; C_int two 45u x 45u MIMs at 1.5 fF/um2 + 40 aF/um
+R_INT_OVER_R_FB = (180 / 0.15) / (26.8 / 0.3)
+C_INT = 2 * (45 * 45 * 1.5e-15 + 4 * 45 * 40e-18)
+STEP_V = 0.200             # V, output step of the settle row
+
+
+class BenchError(Exception):
+    """A simulation failed or gave no usable figure; the message says which and why."""
+
+
+def wire(name, text):
+    """Value in farads of the top's estimated wire load `name` (e.g. cw_inn 8f)."""
+    m = re.search(rf"(?im)^\s*{name}\s+\S+\s+\S+\s+([0-9.]+)([fp])\s*$", text)
+    if not m:
+        raise BenchError(f"ip/cfamp.spice: no wire load line '{name}'")
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12}[m.group(2)]
+
+
+def subckt_lines(text, name):
+    """Instance lines of subcircuit `name` in a netlist text, continuations joined."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?ims)^\s*\.subckt\s+{name}\b[^\n]*\n(.*?)^\s*\.ends\b", text)
+    if not m:
+        raise BenchError(f"SIGNOFF_NETLIST: no subcircuit {name}")
+    return [ln.split() for ln in m.group(1).splitlines()
+            if ln.strip() and not ln.lstrip().startswith("*")]
+
+
+def mims(netlist):
+    """Instance names of Cin's MIM units and of Cfb's MIM (the one between in and out), as the
+    netlist (schematic or extracted) names them."""
+    def cmim(w):
+        return len(w) > 3 and w[3].lower() == "cap_cmim"
+
+    cin = [w[0].lower() for w in subckt_lines(netlist, "cin") if cmim(w)]
+    cfb = [w[0].lower() for w in subckt_lines(netlist, "fbnet")
+           if cmim(w) and {w[1].lower(), w[2].lower()} == {"in", "out"}]
+    if not cin:
+        raise BenchError("SIGNOFF_NETLIST: no cap_cmim in cin")
+    if len(cfb) != 1:
+        raise BenchError(f"SIGNOFF_NETLIST: {len(cfb)} cap_cmim between fbnet's in and out, not one")
+    return cin, cfb[0]
+
+
+def mim_lines(cin_path, cfb_path, cin, cfb):
+    """Control lines that print the sum of Cin's MIM capacitances and Cfb's, as mim_cin, mim_cfb."""
+    lines = ["let mim_cin = 0"]
+    lines += [f"let mim_cin = mim_cin + @c.{cin_path}.{u}.c1[capacitance]" for u in cin]
+    lines += [f"let mim_cfb = @c.{cfb_path}.{cfb}.c1[capacitance]", "print mim_cin mim_cfb"]
+    return "\n".join(lines) + "\n"
+
+
+def top_text():
+    """ip/cfamp.spice with its .include lines dropped: the cells come from SIGNOFF_NETLIST."""
+    with open(TOP) as f:
+        text = f.read()
+    return "".join(line for line in text.splitlines(keepends=True)
+                   if not re.match(r"\s*\.include\b", line, re.I))
+
+
+def check_log(text, deck):
+    """Raise BenchError unless the log of `deck` is clean: no ngspice error, no fallback."""
+    if not text.strip():
+        raise BenchError(f"{deck}: empty log")
+    back = fell_back(text)
+    if back:
+        raise BenchError(f"{deck}: the operating point fell back to a transient one: {back}")
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise BenchError(f"{deck}: ngspice: {line.strip()[:160]}")
+    if f"model deck: {deck}" not in text:
+        raise BenchError(f"{deck}: the deck did not reach its control block")
+
+
+def numbers(text, deck, names):
+    """{name: value} of lines `name = number` in a clean log."""
+    try:
+        return {n: value(text, n) for n in names}
+    except Refused as e:
+        raise BenchError(f"{deck}: {e}") from None
+
+
+def table(path, columns):
+    """Rows of a wrdata file: x then each vector's value (x repeated per vector)."""
+    if not os.path.exists(path):
+        raise BenchError(f"{os.path.basename(path)} was not written")
+    rows, name = [], os.path.basename(path)
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != 2 * columns:
+                raise BenchError(f"{name}: unreadable line {line.strip()!r}")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise BenchError(f"{name}: unreadable line {line.strip()!r}") from None
+            if not all(math.isfinite(v) for v in vals):
+                raise BenchError(f"{name}: not a number in {line.strip()!r}")
+            rows.append([vals[0]] + vals[1::2])
+    if len(rows) < 2:
+        raise BenchError(f"{name}: fewer than two rows")
+    return rows
+
+
+def run(deck, out):
+    """Copy model/decks/DECK.sp into out, run ngspice -b on it, return its checked log."""
+    shutil.copyfile(os.path.join(DECKS, deck + ".sp"), os.path.join(out, deck + ".sp"))
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    try:
+        r = subprocess.run(["ngspice", "-b", deck + ".sp"], cwd=out, env=env,
+                           capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+    text = r.stdout + r.stderr
+    with open(os.path.join(out, deck + ".log"), "w") as f:
+        f.write(text)
+    if r.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited {r.returncode}: {text.strip()[-300:]}")
+    check_log(text, deck)
+    return text
+
+
+def block_runs(out, temp_c):
+    """The three decks; the model's parameters."""
+    with open(os.path.join(out, "top.spice"), "w") as f:
+        f.write(top_text())
+    with open(os.path.join(out, "kit.inc"), "w") as f:
+        f.write(f".include {os.environ['SIGNOFF_HEADER']}\n"
+                f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                f".include top.spice\n")
+    with open(os.path.join(out, "start.inc"), "w") as f:
+        f.write(f".include {NODESET}\n")
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        cin_units, cfb_unit = mims(f.read())
+    with open(os.path.join(out, "mims_amp.inc"), "w") as f:
+        f.write(mim_lines("xdut.x1.xcin", "xdut.x1.xfb", cin_units, cfb_unit))
+    with open(os.path.join(out, "mims_caps.inc"), "w") as f:
+        f.write(mim_lines("xcr", "xfr", cin_units, cfb_unit))
+
+    text = run("amp", out)
+    sv = {n: "sv_" + n.replace(".", "_") for n in SERVO_NODES}
+    op = numbers(text, "amp", OP + tuple(sv.values())
+                 + ("i_sink", "gm_sink", "gain_1k", "mim_cin", "mim_cfb"))
+    if abs(op["inn_dc"] - op["vcm_dc"]) > INN_WINDOW:
+        raise BenchError(f"amp: inn_dc - vcm_dc = {1e3 * (op['inn_dc'] - op['vcm_dc']):.1f} mV: "
+                         "the loop does not hold inn")
+    if not OUT_RANGE[0] <= op["out_dc"] <= OUT_RANGE[1]:
+        raise BenchError(f"amp: out_dc = {op['out_dc']:.4f} V, outside {OUT_RANGE} V")
+    with open(os.path.join(out, "op.inc"), "w") as f:
+        f.write("".join(f".param {n}={op[n]:.9g}\n" for n in OP + (sv["vx"],)))
+        f.write("".join(f".nodeset v(xs.{n})={op[s]:.9g}\n" for n, s in sv.items()))
+
+    caps = numbers(run("caps", out), "caps", CAPS)
+    top = top_text()
+    c_load = C_BENCH + wire("cw_out", top) + 1e-15 * (caps["c_fb_out_ff"] + caps["c_servo_out_ff"])
+    with open(os.path.join(out, "op.inc"), "a") as f:
+        f.write(f".param c_load={c_load:.9g}\n")
+
+    core = numbers(run("core", out), "core",
+                   ("out_core", "i_inn", "i_unit", "c_core_in_ff", "out_ac"))
+    if core["out_ac"] > 1e-3:
+        raise BenchError(f"core: out moved {core['out_ac']:.3g} of inn in the capacitance run, "
+                         "not held at AC ground")
+    a_f = table(os.path.join(out, "a_f.dat"), 2)
+    vn_f = table(os.path.join(out, "vn_f.dat"), 1)
+
+    # fbnet's in-side run holds Cfb too
+    c_fb_junctions = caps["c_fb_in_ff"] - caps["cfb_ff"]
+    cp_ff = (core["c_core_in_ff"] + caps["c_servo_in_ff"] + c_fb_junctions
+             + 1e15 * wire("cw_inn", top))
+    i_sink = abs(op["i_sink"])
+    # the reference instances draw their own mismatch: the amplifier's own Cin and Cfb are the
+    # references' transcapacitances moved by the difference of the MIM values
+    params = {
+        "cin_ff": caps["cin_ff"] + 1e15 * (op["mim_cin"] - caps["mim_cin"]),
+        "cfb_ff": caps["cfb_ff"] + 1e15 * (op["mim_cfb"] - caps["mim_cfb"]),
+        "cin_ref_ff": caps["cin_ff"],
+        "cfb_ref_ff": caps["cfb_ff"],
+        "cp_ff": cp_ff,
+        "c_load_pf": 1e12 * c_load,
+        "g_fb_ps": 1e12 * caps["g_fb"],
+        "i_inn_pa": 1e12 * abs(core["i_inn"]),
+        "i_sink_pa": 1e12 * i_sink,
+        "gm_sink_ps": 1e12 * abs(op["gm_sink"]),
+        "i_tail_ua": 1e6 * TAIL_UNITS * abs(core["i_unit"]),
+        "r_int_over_r_fb": R_INT_OVER_R_FB,
+        "c_int_pf": 1e12 * C_INT,
+        "temp_c": temp_c,
+        "step_v": STEP_V,
+        "a_f_hz": [r[0] for r in a_f],
+        "a_re": [r[1] for r in a_f],
+        "a_im": [r[2] for r in a_f],
+        "vn_f_hz": [r[0] for r in vn_f],
+        "vn_v_rthz": [r[1] for r in vn_f],
+    }
+    transistors = {"gain_1k_tr": op["gain_1k"], "out_dc": op["out_dc"],
+                   "c_core_in_ff": core["c_core_in_ff"], "c_servo_in_ff": caps["c_servo_in_ff"],
+                   "c_fb_in_ff": c_fb_junctions}
+    return params, transistors
+
+
+def main():
+    try:
+        for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+            if not os.environ.get(k):
+                raise BenchError(f"{k} is not set (run under signoff)")
+        out = os.path.abspath(os.environ["SIGNOFF_DIR"])
+        prepare(out)
+        params, tr = block_runs(out, float(os.environ["SIGNOFF_TEMP"]))
+        path = os.path.join(out, "params.json")
+        with open(path, "w") as f:
+            json.dump(params, f, indent=1)
+        m = cfamp.Model(cfamp.load(path))
+        ideal = params["cin_ref_ff"] / params["cfb_ref_ff"]
+        err_tr = 100.0 * abs(tr["gain_1k_tr"] / ideal - 1.0)
+        res = m.results()
+    except (BenchError, cfamp.ParamError, ValueError) as e:
+        print(f"model bench: no figures: {e}")
+        return 1
+    figs = {
+        "a0_db": res["a0_db"],
+        "gain_err_pct": res["gain_err_pct"],
+        "gain_err_tr_pct": err_tr,
+        "gain_err_diff_pp": abs(res["gain_err_pct"] - err_tr),
+        "t_settle_us": res["t_settle_us"],
+        "vn_in_uv": res["vn_in_uv"],
+        "beta": res["beta"],
+        "cin_ff": params["cin_ff"],
+        "cfb_ff": params["cfb_ff"],
+        "cin_ref_ff": params["cin_ref_ff"],
+        "cfb_ref_ff": params["cfb_ref_ff"],
+        "cp_ff": params["cp_ff"],
+        "c_load_pf": params["c_load_pf"],
+        "f_p1_hz": res["f_p1_hz"],
+        "gbw_hz": res["gbw_hz"],
+        "fc_hz": res["fc_hz"],
+        "pm_deg": res["pm_deg"],
+        "f_hp_hz": res["f_hp_hz"],
+        "i_inn_pa": params["i_inn_pa"],
+        "i_sink_pa": params["i_sink_pa"],
+        "i_tail_ua": params["i_tail_ua"],
+        "sr_v_us": res["sr_v_us"],
+        "c_core_in_ff": tr["c_core_in_ff"],
+        "c_servo_in_ff": tr["c_servo_in_ff"],
+        "c_fb_in_ff": tr["c_fb_in_ff"],
+        "gain_1k_tr": tr["gain_1k_tr"],
+        "out_dc": tr["out_dc"],
+    }
+    for name, v in figs.items():
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,7 +58,8 @@ OPEN while signoff/pending has rows.
 | swing: least gain at out_dc +-100 mV (judged at ss_cold) | >= 60 dB | 65.2 (ss_hot) | 92.1 | swing | met (91.3 at ss_cold) |
 | f_hp | <= 10 Hz | 2.80 (ss_hot) | 5.85 (ff_hot) | closedloop | met |
 | a0_mc, gain_err_mc (20 samples at tt) | >= 80 dB, <= 2 % | 90.9 dB, 0.008 % | 92.8 dB, 1.33 % | openloop, closedloop | met |
-| model | <= 0.3 pp | - | - | - | not built |
+| model: model against transistors, gain error at 1 kHz | <= 0.3 pp | 0.011 (ss_cold) | 0.034 (ff_hot) | model | met |
+| project: model_a0 (the core's A0 as the model takes it); model_mc (10 samples) | >= 80 dB; <= 0.3 pp | 88.8 dB (ss_hot); 0.0003 pp | 93.0 dB (ff_cold); 0.048 pp | model | met |
 | project: f_hp_band; f_hp_vcm (vcm +-20 mV) | 2-8 Hz | 2.80; 2.80 | 5.85; 5.86 | closedloop | met |
 | project: peak_pct | <= 1 % | 0.001 | 0.38 (ff_cold) | closedloop | met |
 | project: dc_shift, 200 ms of swing | <= 15 mV | 5.7 | 9.0 (ff_cold) | sine | met |
@@ -87,7 +88,10 @@ Other targets: `make layout` (core and fbnet into build/layout), `make rules` (l
 on them), `make op CORNER=tt` (operating-point report: region, saturation margin, gm/ID of
 every device; nodes inn, out, xn, xp, gn, gp), `make gmid CORNER=tt` (gm/ID tables, not
 committed), `make inn` (the study of the node inn at the five corners), `make nodeset` (the
-benches' starting guess, after a circuit change).
+benches' starting guess, after a circuit change), `make model CORNER=tt` (the Python model,
+model/cfamp.py, on block runs, beside the transistors' gain error), and two records that are not
+CI: `make model-sweep` (the model over 1.08-1.32 V and -20 to 85 C at tt) and `make model-mc`
+(200 mismatch samples at tt), each a CSV and a summary under build/.
 
 ## Tools it needs
 

@@ -393,6 +393,78 @@ vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng c
   (1959 um2; the sinks stand 9 um past the replicas); cfb_ff 20.008 fF; on mid (fF): out 0.292,
   vcm 0.292, vss 0.522, gl and gr 0.204 (signoff run signoff/fbnet.toml).
 
+## Model (model/cfamp.py, the command bench model/bench.py)
+
+The model predicts the closed-loop gain, its error at 1 kHz, 1 % settling and input-referred
+noise from parameters that the bench takes from block runs at the same corner and sample (three
+decks under model/decks/, run by ngspice in the bench's folder, each on the kit header and the
+listed cells that signoff supplies, with the top taken from ip/cfamp.spice):
+
+- amp: the whole amplifier from benches/nodeset.inc: its operating point (the levels at which
+  the block runs are biased), the servo's sink current and gm, the closed-loop gain at 1 kHz on
+  transistors, and the MIM values of its own Cin and Cfb.
+- caps: Cin and Cfb as transcapacitances of reference instances at those levels, as the
+  closedloop bench takes them; fbnet's conductance at 0.1 Hz (its high-pass), and what fbnet
+  and the servo hang on inn and on out.
+- core: core and bias, inp at vcm_dc, inn held at inn_dc through an inductor and 1 F, out at
+  out_dc: A(f) = out / (inp - inn) from 1 Hz to 100 MHz, the input-referred noise density from
+  10 Hz to 10 MHz, the gate current into inn (a 0 V source), and the core's input capacitance
+  with out held at AC ground. Its load is the bench's 1 pF, the 10 fF wire on out, and what
+  fbnet (Cfb with in held, the mid caps, the replica diode) and the servo hang on out: 1.044 pF
+  at tt.
+
+Cp is the core's input capacitance plus the servo's sink, fbnet's junctions on in and the 8 fF
+wire on inn: 34.7 fF at tt. A(f) is used as tabulated, complex: at 1 kHz the loop is past its
+dominant pole (468 Hz at tt), and 1/T is mostly imaginary there. The settling time is the
+one-pole ln(100)/(2 pi fc) with fc = beta GBW, made a two-pole response where the phase margin
+is under 90 deg, plus slewing at I_tail/C_L where the step asks for more (at no corner: the
+input step is 2 mV). The noise adds the shot noise 2qI of the gate current and of the servo's
+sink, and the pseudo-resistor's 4kTG, through the feedback admittance. Not in it: the noise of
+pbias, the servo's integrator and the bias lines outside the core deck.
+
+Results (`signoff sim signoff/cfamp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`;
+core and fbnet extracted, the rest schematic; model figures unless marked transistors):
+
+| corner | A0 | gain_err model | gain_err transistors | diff | fc | PM | settle | noise | Cp | I_inn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 92.06 dB | 0.258 % | 0.271 % | 0.014 pp | 183 kHz | 89.8 deg | 4.00 us | 59.8 uV | 34.7 fF | 3.51 pA |
+| ss_cold | 92.25 dB | 0.253 % | 0.264 % | 0.011 pp | 192 kHz | 89.8 deg | 3.82 us | 48.4 uV | 34.7 fF | 1.30 pA |
+| ss_hot | 88.84 dB | 0.372 % | 0.393 % | 0.020 pp | 153 kHz | 89.9 deg | 4.79 us | 57.9 uV | 33.8 fF | 1.52 pA |
+| ff_cold | 92.99 dB | 0.233 % | 0.245 % | 0.012 pp | 215 kHz | 89.7 deg | 3.39 us | 68.7 uV | 35.9 fF | 6.79 pA |
+| ff_hot | 89.83 dB | 0.334 % | 0.368 % | 0.034 pp | 169 kHz | 89.8 deg | 4.34 us | 83.8 uV | 34.8 fF | 10.1 pA |
+
+In the same run, ten mismatch samples at each corner: the model row's figure at most 0.048 pp
+(ff_hot); A0 87.9 dB at least. The noise bench gives 62.6, 49.0, 58.5, 79.1 and 95.3 uV at the
+five corners (README): the model reads 1-12 % low, most at the fast corners. Over the supply
+and temperature at tt (`make model-sweep`: 1.08-1.32 V, -20 to 85 C) the difference stays
+within 0.025 pp.
+
+- **The core deck's A0 read 2.3 dB low with the core_a0 bench's DC loop**: 89.7 against
+  92.1 dB at tt. Cause: the 1 Gohm from out to the AC-grounded inn loads the output, whose own
+  resistance is about 0.26 Gohm; the gate current through it also moved out by 3.5 mV. Fix: the
+  DC loop through an inductor (1e12 H against 1 F, resonance 1.6e-7 Hz) and a DC source that
+  puts out at the amplifier's out_dc.
+- **The servo instance had no operating point of its own**: Newton, gmin and source stepping
+  failed from the amplifier's levels, and the transient op left its replica gates 0.19 V off.
+  Cause: the integrator's DC gain; with out and vcm held, its input vx and gate vg have no level
+  but the one the whole loop gave them. Fix: vg and vx held at the amplifier's levels (both are
+  AC ground at 1 kHz in the amplifier too).
+- **The caps deck fell back to a transient op at ss_cold and ff_cold** while it held the core
+  beside the servo. Cause: the core, with no starting guess, needed gmin stepping, which the
+  servo's fA nodes defeat. Fix: the core's input capacitance is measured in the core deck
+  (out held at AC ground by a capacitor altered to 1 F), and caps holds cin, fbnet and the servo.
+- **model_mc missed at 2 of 10 samples (0.47 pp)** while the model took Cin and Cfb from the
+  reference instances. Cause: those instances draw their own MIM mismatch, which moves the
+  transistors' figure by 0.25 pp rms (the closedloop bench's sqrt(2) pessimism) and which the
+  model cannot see. Fix: the model's circuit takes the amplifier's own Cin and Cfb (the
+  references' transcapacitances moved by the difference of the MIM element values), and its
+  gain error is taken against the references, as the transistors' is: 0.026 pp at most over the
+  ten samples at tt.
+- **Hazard: under the boost_n-swap fault the whole amplifier still reads 0.24 % gain error.**
+  The starting guess puts the swapped booster at its balance, an unstable equilibrium that is
+  still a DC solution; the core deck finds the latched state, and the model's A0 falls to
+  58.2 dB (tt), which row model_a0 catches.
+
 ## Sizing and benches (moved from the netlists' comments)
 
 The reasons behind the sizes and the benches' methods, condensed from the comments that the
