@@ -21,6 +21,7 @@ xdut vdd 0 vin vcm iref rst acq out cfamp
 .options method=gear reltol=1e-4 abstol=1e-15
 
 .control
+set num_threads=1
 echo "model deck: amp"
 save v(out) v(vin) v(vcm) v(acq) v(xdut.x1.inn) v(xdut.x1.vnpr) v(xdut.x1.vnacq) v(xdut.x1.inb)
 + v(xdut.x1.rstb) v(xdut.x1.acqb) v(xdut.x1.xservo.vg)

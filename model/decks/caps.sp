@@ -31,6 +31,7 @@ vsx  xs.vx 0   dc {sv_vx}
 .options method=gear reltol=1e-4 abstol=1e-15
 
 .control
+set num_threads=1
 echo "model deck: caps"
 op
 * the reference instances' MIM values (mim_cin, mim_cfb), from model/bench.py

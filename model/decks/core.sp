@@ -29,6 +29,7 @@ xdut vdd 0 inp inn out vbp vcp vbn vcn vrn vrp gn gn gp gp core
 .options method=gear reltol=1e-4 abstol=1e-15 sparse
 
 .control
+set num_threads=1
 echo "model deck: core"
 op
 let out_core = v(out)

@@ -422,8 +422,10 @@ input step is 2 mV). The noise adds the shot noise 2qI of the gate current and o
 sink, and the pseudo-resistor's 4kTG, through the feedback admittance. Not in it: the noise of
 pbias, the servo's integrator and the bias lines outside the core deck.
 
-Results (`signoff sim signoff/cfamp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`;
-core and fbnet extracted, the rest schematic; model figures unless marked transistors):
+Results (row tt: `signoff sim signoff/cfamp.toml model --corner tt`; all rows:
+`signoff sim signoff/cfamp.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the same
+figures at tt; core and fbnet extracted, the rest schematic; model figures but the column
+marked transistors, the whole amplifier's gain error as the closedloop bench defines it):
 
 | corner | A0 | gain_err model | gain_err transistors | diff | fc | PM | settle | noise | Cp | I_inn |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -434,14 +436,19 @@ core and fbnet extracted, the rest schematic; model figures unless marked transi
 | ff_hot | 89.83 dB | 0.334 % | 0.368 % | 0.034 pp | 169 kHz | 89.8 deg | 4.34 us | 83.8 uV | 34.8 fF | 10.1 pA |
 
 In the same run, ten mismatch samples at each corner: the model row's figure at most 0.048 pp
-(ff_hot); A0 87.9 dB at least. The noise bench gives 62.6, 49.0, 58.5, 79.1 and 95.3 uV at the
-five corners (README): the model reads 1-12 % low, most at the fast corners. Over the supply
+(ff_hot); A0 87.9 dB at least. Over 200 samples at tt (`make model-mc`, the same netlists):
+at most 0.145 pp (sample 114), mean 0.021 pp; every run gave its figures; A0 88.5-93.2 dB;
+gain error 0.001-1.27 % (model) against 0.005-1.29 % (transistors). The spread left is that of
+the block runs' own draws, as far as these runs show: the core deck's core is a draw of its own,
+not the amplifier's, and its A0 spreads 0.69 dB rms, some 8 % of a 0.27 % loop error. The
+noise bench gives 62.6, 49.0, 58.5, 79.1 and 95.3 uV at the five corners (README): the model
+reads 1-12 % low, most at the fast corners. Over the supply
 and temperature at tt (`make model-sweep`: 1.08-1.32 V, -20 to 85 C) the difference stays
 within 0.025 pp.
 
 - **The core deck's A0 read 2.3 dB low with the core_a0 bench's DC loop**: 89.7 against
   92.1 dB at tt. Cause: the 1 Gohm from out to the AC-grounded inn loads the output, whose own
-  resistance is about 0.26 Gohm; the gate current through it also moved out by 3.5 mV. Fix: the
+  resistance is about 0.3 Gohm; the gate current through it also moved out by 3.5 mV. Fix: the
   DC loop through an inductor (1e12 H against 1 F, resonance 1.6e-7 Hz) and a DC source that
   puts out at the amplifier's out_dc.
 - **The servo instance had no operating point of its own**: Newton, gmin and source stepping
@@ -463,7 +470,9 @@ within 0.025 pp.
 - **Hazard: under the boost_n-swap fault the whole amplifier still reads 0.24 % gain error.**
   The starting guess puts the swapped booster at its balance, an unstable equilibrium that is
   still a DC solution; the core deck finds the latched state, and the model's A0 falls to
-  58.2 dB (tt), which row model_a0 catches.
+  53.2-59.1 dB over the five corners, which row model_a0 catches at each (the patch applied to a
+  copy, the layout drawn again, `signoff sim ... model` at the five corners; signoff's faults
+  check itself was not run here).
 
 ## Sizing and benches (moved from the netlists' comments)
 
