@@ -216,6 +216,12 @@ extracted, but for the run marked schematic):
 3. A 1u/22u integral path: ready 89-254 ms, final 6.5-871 mV (worse at four corners).
 4. Acquire 100 ms: ss_cold 82 ms but final 11 mV, tt final 5.1 mV, ss_hot unchanged.
 5. C_z 3 pF (0.5 C_int): ss_cold final 237 mV, tt final 6.5 mV (worse).
+6. The servo's gate held at vss during reset (an hv NMOS 0.3u/1u from vg to vss on the reset
+   pin), so that at release the sink errs by the leakage alone (core, fbnet, bias and pbias
+   extracted): ss_hot unchanged, final 257 mV (out still steps 548 mV up at the release of
+   reset and ends at the low rail); ss_cold ready 275 ms, final 52 mV; ff_cold ready 190 ms
+   (was 38); tt final 5.0 mV; overload final 10.9 mV at ss_hot and 6.7 mV at ss_cold (was 3.0).
+   Not kept: the error at ss_hot is not the sink's state at release.
 
 - **Acquire by a 100x replica current alone did not settle.** The servo's pseudo-resistor
   saturates at ~50 fA, which slews C_int at 8 mV/s; out ran to the rail during acquire (tt,
