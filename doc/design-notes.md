@@ -218,9 +218,10 @@ extracted, but for the run marked schematic):
 5. C_z 3 pF (0.5 C_int): ss_cold final 237 mV, tt final 6.5 mV (worse).
 6. The servo's gate held at vss during reset (an hv NMOS 0.3u/1u from vg to vss on the reset
    pin), so that at release the sink errs by the leakage alone (core, fbnet, bias and pbias
-   extracted): ss_hot unchanged, final 257 mV (out still steps 548 mV up at the release of
-   reset and ends at the low rail); ss_cold ready 275 ms, final 52 mV; ff_cold ready 190 ms
-   (was 38); tt final 5.0 mV; overload final 10.9 mV at ss_hot and 6.7 mV at ss_cold (was 3.0).
+   extracted; against the same day's run of the design without it, core and fbnet extracted):
+   ss_hot final 257 mV (261), out still steps 548 mV up at the release of reset and ends at the
+   low rail; ss_cold ready 275 ms (274), final 52 mV (46); ff_cold ready 190 ms (189); tt
+   final 5.0 mV (4.7); overload final 10.9 mV at ss_hot (12.4) and 6.7 mV at ss_cold (3.0).
    Not kept: the error at ss_hot is not the sink's state at release.
 
 - **Acquire by a 100x replica current alone did not settle.** The servo's pseudo-resistor
