@@ -1,10 +1,11 @@
 # cfamp on IHP SG13G2
 PYTHON  ?= python3
 CORNER  ?= tt
-BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload
+JOBS    ?= 2
+BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload cascode
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout rules benches test unit signoff pending op gmid inn nodeset clean
+.PHONY: all setup layout rules benches test unit signoff pending op gmid inn nodeset datasheet clean
 
 # set up, draw, every bench at one corner, results table
 all: setup layout benches
@@ -13,7 +14,7 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 # core and fbnet into build/layout (never committed)
 layout:
@@ -57,6 +58,12 @@ inn:
 # the benches' starting guess, after a circuit change
 nodeset:
 	$(PYTHON) tools/nodeset.py
+
+# plots and characteristics table of doc/datasheet.md, from runs of every bench at the five
+# corners and over temperature and supply (build/datasheet); the model's histogram: PARTS=model
+PARTS ?=
+datasheet: setup layout
+	$(PYTHON) doc/plots.py --jobs $(JOBS) $(PARTS)
 
 clean:
 	rm -rf build

@@ -61,6 +61,10 @@ let g3db = fig_gain_1k / sqrt(2)
 set g3 = $&g3db
 ac dec 50 1e-4 10meg
 let g = mag(v(out) / v(vin))
+* gain curve for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata closedloop_gain.txt g
 * own name, used by no other line: a failed f_hp leaves the gain error standing
 meas ac fig_f_hp_hz when g=$g3 rise=1
 * high-pass peaking below 1 kHz

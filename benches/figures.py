@@ -146,6 +146,21 @@ def overload(f, op):
             "out_lo": f["out_lo"], "out_hi": f["out_hi"]}
 
 
+def cascode(f, op):
+    """Both amplifiers' A0 and gain error; the bench copy with fixed cascode gates must hold its
+    own virtual ground and output as the product does."""
+    fix = {"out_dc": f["out_fix"], "inn_dc": f["inn_fix"], "vcm_dc": f["vcm_fix"]}
+    held(fix, "the copy with fixed cascodes: ")
+    out = {"a0_db": f["a0_db"], "a0_fixed_db": f["a0_fix_db"], "boost_db": f["a0_db"] - f["a0_fix_db"]}
+    for name, tag in (("gain_err_pct", ""), ("gain_err_fixed_pct", "_fix")):
+        cin, cfb = f[f"cin{tag}_ff"], f[f"cfb{tag}_ff"]
+        if cin <= 0 or cfb <= 0:
+            raise Refused(f"reference capacitances not positive: cin{tag} {cin} fF, cfb{tag} {cfb} fF")
+        out[name] = 100.0 * abs(f[f"gain{tag}_1k"] * cfb / cin - 1.0)
+    out["out_dc_fixed"] = f["out_fix"]
+    return out
+
+
 def supply(f, op):
     return {"idd_ua": f["idd_ua"], "ivcm_pa": f["ivcm_pa"]}
 
@@ -164,12 +179,23 @@ BENCHES = {
     "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),
     "boostloop": (("fc_n_hz", "ph0_n_deg", "phc_n_deg", "fc_p_hz", "ph0_p_deg", "phc_p_deg"), boostloop),
     "supply": (("idd_ua", "ivcm_pa"), supply),
+    "cascode": (("out_fix", "inn_fix", "vcm_fix", "a0_db", "a0_fix_db", "gain_1k", "cin_ff",
+                 "cfb_ff", "gain_fix_1k", "cin_fix_ff", "cfb_fix_ff"), cascode),
     "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv"), powerup),
     "overload": (("out_lo", "out_hi", "final_lo", "final_hi", "t_ready_lo_ms", "t_ready_hi_ms",
                   "step_rst_lo_mv", "step_acq_lo_mv", "step_rst_hi_mv", "step_acq_hi_mv"), overload),
 }
 OPTIONAL = {"closedloop": ("f_hp_hz",)}
 OP = ("out_dc", "inn_dc", "vcm_dc")
+
+
+def held(op, who=""):
+    """Refused unless the loop holds inn at vcm and out inside its range."""
+    if abs(op["inn_dc"] - op["vcm_dc"]) > INN_WINDOW:
+        raise Refused(f"{who}inn_dc - vcm_dc = {1e3 * (op['inn_dc'] - op['vcm_dc']):.1f} mV, "
+                      f"outside +-{1e3 * INN_WINDOW:.0f} mV: the loop does not hold inn")
+    if not OUT_RANGE[0] <= op["out_dc"] <= OUT_RANGE[1]:
+        raise Refused(f"{who}out_dc = {op['out_dc']:.4f} V, outside {OUT_RANGE[0]}-{OUT_RANGE[1]} V")
 
 
 def value(text, name):
@@ -215,11 +241,7 @@ def figures(text, bench=None):
         elif ERROR.search(line):
             raise Refused(f"ngspice: {line.strip()[:160]}")
     op = {name: value(text, name) for name in OP}
-    if abs(op["inn_dc"] - op["vcm_dc"]) > INN_WINDOW:
-        raise Refused(f"inn_dc - vcm_dc = {1e3 * (op['inn_dc'] - op['vcm_dc']):.1f} mV, "
-                      f"outside +-{1e3 * INN_WINDOW:.0f} mV: the loop does not hold inn")
-    if not OUT_RANGE[0] <= op["out_dc"] <= OUT_RANGE[1]:
-        raise Refused(f"out_dc = {op['out_dc']:.4f} V, outside {OUT_RANGE[0]}-{OUT_RANGE[1]} V")
+    held(op)
     raw, derive = BENCHES[bench]
     return derive({name: value(text, "fig_" + name) for name in raw if name not in failed}, op)
 

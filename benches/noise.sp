@@ -37,5 +37,10 @@ save all
 noise v(out) vin0 dec 20 10 10meg
 let fig_vn_out_uv = onoise_total * 1e6
 print fig_vn_out_uv
+* spectra for the datasheet, in the run folder
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -30,6 +30,10 @@ let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
 tran 10n 60u 0 20n
+* waveform for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata step_out.txt v(out)
 * plateaus: last 4 us of each; settling: last exit from the 1 % band
 meas tran p0 avg v(out) from=16u to=19.9u
 meas tran phi avg v(out) from=36u to=39.9u

@@ -169,6 +169,37 @@ def test_overload_that_misses_a_rail_refused():
         figures.figures(as_bench("overload", lines.items()))
 
 
+CASCODE = dict(out_fix="0.4410", inn_fix="0.4402", vcm_fix="0.44", a0_db="92.0", a0_fix_db="58.0",
+               gain_1k="99.0", cin_ff="2000", cfb_ff="20", gain_fix_1k="88.0", cin_fix_ff="2000",
+               cfb_fix_ff="20.2")
+
+
+def test_cascode_what_the_boosters_buy():
+    f = figures.figures(as_bench("cascode", CASCODE.items()))
+    assert f["boost_db"] == pytest.approx(34.0)                      # boosted less fixed
+    assert (f["a0_db"], f["a0_fixed_db"]) == (pytest.approx(92.0), pytest.approx(58.0))
+    assert f["gain_err_pct"] == pytest.approx(1.0)                   # 99 against 2000 / 20
+    assert f["gain_err_fixed_pct"] == pytest.approx(100 * (1 - 88.0 * 20.2 / 2000))   # 11.1 %
+    worse = figures.figures(as_bench("cascode", {**CASCODE, "a0_db": "58.0", "a0_fix_db": "92.0"}.items()))
+    assert worse["boost_db"] == pytest.approx(-34.0)                 # a sign the row must catch
+
+
+def test_cascode_copy_off_its_virtual_ground_refused():
+    with pytest.raises(figures.Refused, match="fixed cascodes: inn_dc - vcm_dc"):
+        figures.figures(as_bench("cascode", {**CASCODE, "inn_fix": "0.47"}.items()))
+    with pytest.raises(figures.Refused, match="fixed cascodes: out_dc"):
+        figures.figures(as_bench("cascode", {**CASCODE, "out_fix": "0.12"}.items()))
+
+
+@pytest.mark.parametrize("bad", ["5.8e+0l", "nan", ""])
+def test_cascode_garbled_or_missing_fails(bad):
+    with pytest.raises(figures.Refused, match="fig_a0_fix_db"):
+        figures.figures(as_bench("cascode", {**CASCODE, "a0_fix_db": bad}.items()))
+    lines = {k: v for k, v in CASCODE.items() if k != "cfb_fix_ff"}
+    with pytest.raises(figures.Refused, match="no line 'fig_cfb_fix_ff"):
+        figures.figures(as_bench("cascode", lines.items()))
+
+
 def test_noise_divides_by_the_gain():
     base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: noise")
     base = base.replace("fig_a0_db = 9.2345000000e+01\n", "fig_vn_out_uv = 1500\nfig_gain_mid = 99.0\n")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Write benches/nodeset.inc and benches/nodeset_open.inc: the operating point of cfamp as .nodeset
-lines, the starting guess of every bench's operating point, one set a supply voltage.
+"""Write benches/nodeset.inc, nodeset_open.inc and nodeset_fixed.inc: the operating point of cfamp
+as .nodeset lines, the starting guess of every bench's operating point, one set a supply voltage.
 
 Generated: do not edit the files by hand; rerun `make nodeset` after a circuit change.
 Usage: python3 tools/nodeset.py [--corners tt,ss_cold,ss_cold@1.32] [--out build/nodeset]
@@ -94,7 +94,18 @@ TIED = ("xdut.gn", "xdut.gp")
 VG = "xdut.x1.xservo.vg"
 AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx", "xdut.x1.xservo.w",
           "xdut.x1.xservo.m2", "xdut.x1.xservo.z")
-DUT = "xdut vdd 0 vin vcm iref rst acq out cfamp\n"
+DUT = "xdut vdd 0 vin vcm iref rst acq out {cell}\n"
+# the cascode bench's copy: the output cascodes' gates on a second bias's vcn and vcp, its own
+# iref; the boosters' outputs open. Its nets are named as in that deck.
+FIXED = """\
+.subckt cfamp_fixed vdd vss vin vcm iref reset acquire out
+x1   vdd vss vin vcm iref reset acquire out out fvcn fgnb fvcp fgpb cfamp_open
+vrfb nrefb vss {vdd}
+irfb nrefb irefb 2u
+rrfb nrefb irefb 100meg
+xbf  vdd vss irefb fvbp fvcp fvbn fvcn fvrn fvrp vdd bias
+.ends cfamp_fixed
+"""
 
 
 def sets(nodes, held=()):
@@ -103,10 +114,10 @@ def sets(nodes, held=()):
                    if (k.startswith("xdut.") or k == "out") and k not in held)
 
 
-def sink_balance(out, head, guess):
+def sink_balance(out, head, guess, dut):
     """The servo's gate voltage at which its sink takes all the current that leaks into inn,
     with inn and out held at vcm: where the current in inn's source changes sign."""
-    deck = (f"sweep of vg\n{head}.include nocin.spice\n{SOURCES}{DUT}{HOLD}vhg {VG} 0 0.3\n"
+    deck = (f"sweep of vg\n{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}vhg {VG} 0 0.3\n"
             f"{sets(guess, HELD + (VG,))}{OPTIONS}.control\nset wr_singlescale\ndc vhg 0.1 0.7 2m\n"
             "wrdata sweep.txt i(vhi)\n.endc\n.end\n")
     with open(os.path.join(out, "sweep.sp"), "w") as f:
@@ -124,7 +135,7 @@ def sink_balance(out, head, guess):
     raise NodesetError("the servo's sink does not cancel the current into inn between 0.1 and 0.7 V")
 
 
-def solve(corner, out):
+def solve(corner, out, cell="cfamp"):
     """The whole amplifier's operating point at one corner, from block-level guesses:
     0. bias, pbias and ctl alone (gmin stepping; the core's cascode gates, left open, tied down);
     1. with fbnet and the servo, from step 0 and their nodes at vcm, inn, out and the
@@ -134,18 +145,20 @@ def solve(corner, out):
        leakage (two recipes, below: the first whose step 4 converges is kept);
     Cin is left out of all but the last step: its hundred 55 mohm series resistors,
     against the pA nodes, defeat gmin stepping, and it carries no DC;
-    4. the whole, free, from the merged guess: must converge with no fallback."""
+    4. the whole, free, from the merged guess: must converge with no fallback.
+    cell: cfamp, or cfamp_fixed for the cascode bench's copy."""
     os.makedirs(out, exist_ok=True)
+    dut = DUT.format(cell=cell)
     head = header(corner, out, include_ip=False)
     for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY), ("nocin", ("xcin",)),
                        ("full", ())):
         with open(os.path.join(out, name + ".spice"), "w") as f:
-            f.write(ip_text(drop))
+            f.write(ip_text(drop) + (FIXED if cell == "cfamp_fixed" else ""))
     for name in ("step0", "step1", "step2", "step3", "step4"):
         if os.path.exists(os.path.join(out, name + ".ic")):
             os.remove(os.path.join(out, name + ".ic"))
     guess = operating_point(out, "step0", "step 0: bias, pbias, ctl",
-                            f"{head}.include biasonly.spice\n{SOURCES}{DUT}{HOLD}"
+                            f"{head}.include biasonly.spice\n{SOURCES}{dut}{HOLD}"
                             "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n")
     # rough levels of the nodes that step 0 leaves out: replica gates a diode's drop below
     # vcm, the integrator's tail a PMOS drop above it
@@ -153,17 +166,17 @@ def solve(corner, out):
         ("xfb.gr", 0.24), ("xservo.gl", 0.24), ("xservo.gr", 0.24), ("xservo.t", 0.85),
         ("xservo.d1", 0.45))}}
     guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet, servo",
-                            f"{head}.include blocks.spice\n{SOURCES}{DUT}{HOLD}vhg {VG} 0 0.35\n"
+                            f"{head}.include blocks.spice\n{SOURCES}{dut}{HOLD}vhg {VG} 0 0.35\n"
                             "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
                             f"{sets({**guess, **near_vcm}, HELD + (VG,))}")
     # step 1 wins but for the cascode gates, which it ties down; step 2 leaves pbias out, and
     # its inb floats
     guess = {**operating_point(out, "step2", "step 2: bias and core",
-                               f"{head}.include coreonly.spice\n{SOURCES}{DUT}{HOLD}"),
+                               f"{head}.include coreonly.spice\n{SOURCES}{dut}{HOLD}"),
              **{k: v for k, v in guess.items() if k not in TIED}}
     guess = {k: v for k, v in guess.items() if k.startswith("xdut.") or k == "out"}
-    vg = sink_balance(out, head, guess)
-    held = (f"{head}.include nocin.spice\n{SOURCES}{DUT}{HOLD}")
+    vg = sink_balance(out, head, guess, dut)
+    held = (f"{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}")
     tried = []
     for recipe in ("op", "sweep"):
         try:
@@ -174,7 +187,7 @@ def solve(corner, out):
             # are the servo's acquire nodes (w is held at vcm in run, z floats on C_z)
             nodes.update({k: 0.44 for k in AT_VCM})
             return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
-                                   f"{head}.include full.spice\n{SOURCES}{DUT}{sets(nodes)}")
+                                   f"{head}.include full.spice\n{SOURCES}{dut}{sets(nodes)}")
         except NodesetError as e:
             tried.append(f"{recipe}: {e}")
     raise NodesetError("; ".join(tried))
@@ -217,25 +230,28 @@ def extracted(name):
     return None
 
 
-def named(nodes, open_top):
-    """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open; a drawn cell's
-    inner nets twice, as in its schematic and as in its extracted netlist (the name that the
-    netlist lacks is ignored by ngspice with a warning)."""
+def named(nodes, open_top, inst="xdut", out="out", gates=True):
+    """The amplifier's nodes (under xdut, and out), named for cfamp or for cfamp_open as `inst`
+    with its output on `out`; a drawn cell's inner nets twice, as in its schematic and as in its
+    extracted netlist (the name that the netlist lacks is ignored by ngspice with a warning).
+    Without `gates`, the top is cfamp_fixed: its own nets (fvcn, xbf.n4a, ...) as the deck's."""
     for k, v in sorted(nodes.items()):
         if k.startswith("xdut.x1."):
-            name = ("xdut." + k[len("xdut.x1."):]) if open_top else k
+            name = (f"{inst}." + k[len("xdut.x1."):]) if open_top else k
             yield name, v
             if extracted(name) and not name.endswith(".1"):
                 yield extracted(name), v
         elif k == "out":
-            yield k, v
-        elif k in ("xdut.gn", "xdut.gp"):
+            yield out, v
+        elif k in ("xdut.gn", "xdut.gp") and gates:
             yield (k[len("xdut."):] if open_top else k), v
+        elif k.startswith("xdut.") and not gates:
+            yield k[len("xdut."):], v
 
 
-def write(guesses, path, open_top):
+def write(guesses, path, open_top, **top):
     """One .nodeset set a supply voltage, chosen in the deck by .if on vdd: {corner: nodes};
-    the corner's supply picks its set, tt's is the default."""
+    the corner's supply picks its set, tt's is the default. `top`: as for named()."""
     supplies = {c: CORNERS[c]["vdd"] for c in guesses}
     lines = ["* generated by tools/nodeset.py: do not edit",
              "* starting guess of the benches' operating point, one set a supply voltage"]
@@ -245,10 +261,10 @@ def write(guesses, path, open_top):
         cond = (f"vdd < {supplies[c] + lo:.3g}" if supplies[c] < CORNERS["tt"]["vdd"]
                 else f"vdd > {supplies[c] - lo:.3g}")
         lines.append(f"{'.if' if i == 0 else '.elseif'} ({cond})")
-        lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses[c], open_top)]
+        lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses[c], open_top, **top)]
     if order:
         lines.append(".else")
-    lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses["tt"], open_top)]
+    lines += [f".nodeset v({k})={v:.6g}" for k, v in named(guesses["tt"], open_top, **top)]
     if order:
         lines.append(".endif")
     with open(path, "w") as f:
@@ -277,13 +293,18 @@ def main(argv=None):
     corners = [corner(c) for c in a.corners.split(",")]
     if "tt" not in corners:
         ap.error("tt is needed")
-    guesses = {}
+    guesses, fixed = {}, {}
     for c in corners:
         guesses[c] = solve(c, os.path.join(a.out, c))
-        print(f"nodeset at {c}: out = {guesses[c]['out']:.4f} V, "
-              f"inn = {guesses[c]['xdut.x1.inn']:.4f} V, vg = {guesses[c][VG]:.4f} V")
+        fixed[c] = solve(c, os.path.join(a.out, c + "_fixed"), cell="cfamp_fixed")
+        for what, g in (("", guesses[c]), (" (fixed cascode gates)", fixed[c])):
+            print(f"nodeset at {c}{what}: out = {g['out']:.4f} V, "
+                  f"inn = {g['xdut.x1.inn']:.4f} V, vg = {g[VG]:.4f} V")
     write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
     write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
+    # the cascode bench's copy with its cascode gates on fixed bias
+    write(fixed, os.path.join(ROOT, "benches", "nodeset_fixed.inc"), open_top=True,
+          inst="xfix", out="outf", gates=False)
     return 0
 
 

@@ -1,0 +1,461 @@
+#!/usr/bin/env python3
+"""Plots and the table of electrical characteristics of doc/datasheet.md.
+
+    python3 doc/plots.py [--jobs 2] [--reuse] [corners temp vdd layout model]
+"""
+import argparse
+import csv
+import math
+import os
+import shutil
+import struct
+import subprocess
+import sys
+import tomllib
+import zlib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import figures  # noqa: E402
+
+GENERATOR = "doc/plots.py"
+CONFIG = "signoff/cfamp.toml"
+OUT = "build/datasheet"
+IMG = "doc/img"
+TABLE = "doc/characteristics.md"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
+TEMPS = (-20, 0, 27, 55, 85)
+SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)
+# row, label, unit: the main figures against temperature and supply
+MAIN = (("a0", "A0", "dB"), ("gain_err", "gain error at 1 kHz", "%"), ("f_hp", "f_hp", "Hz"),
+        ("settle", "1 % settling", "us"), ("noise", "input noise", "uV rms"))
+MAIN_BENCHES = ("openloop", "closedloop", "step", "noise")
+MODEL = (("model.gain_err_pct", "model"), ("model.gain_err_tr_pct", "transistors"))
+MODEL_DIFF = "model.gain_err_diff_pp"
+PARTS = ("corners", "temp", "vdd", "layout", "model")
+DEFAULT_PARTS = ("corners", "temp", "vdd", "layout")
+
+
+class DataError(Exception):
+    """A run's output is missing or unreadable; no plot is made from it."""
+
+
+# ---- reading ----------------------------------------------------------------------------
+
+def read_values(path):
+    """Rows of a run's spec/values.csv: [(row, where, value, unit, netlist)]."""
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.reader(f))
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}") from None
+    if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise DataError(f"{path}: not a values.csv (header {rows[0] if rows else 'missing'})")
+    out = []
+    for n, r in enumerate(rows[1:], 2):
+        if len(r) != 5:
+            raise DataError(f"{path}:{n}: {len(r)} fields, not 5")
+        try:
+            v = float(r[2])
+        except ValueError:
+            raise DataError(f"{path}:{n}: row {r[0]} at {r[1]}: {r[2]!r} is not a number") from None
+        if not math.isfinite(v):
+            raise DataError(f"{path}:{n}: row {r[0]} at {r[1]}: {r[2]}")
+        out.append((r[0], r[1], v, r[3], r[4]))
+    if not out:
+        raise DataError(f"{path}: no values")
+    return out
+
+
+def where(text):
+    """'tt temp=-20' -> ('tt', {'temp': -20.0}); 'tt sample 3' -> ('tt', {'sample': 3.0})."""
+    parts = text.split()
+    if not parts:
+        raise DataError("an empty 'where'")
+    at = {}
+    rest = parts[1:]
+    if rest[:1] == ["sample"]:
+        if len(rest) < 2 or not rest[1].isdigit():
+            raise DataError(f"unreadable 'where': {text!r}")
+        at["sample"] = float(rest[1])
+        rest = rest[2:]
+    for p in rest:
+        key, eq, val = p.partition("=")
+        try:
+            at[key] = float(val)
+        except ValueError:
+            raise DataError(f"unreadable 'where': {text!r}") from None
+        if not eq:
+            raise DataError(f"unreadable 'where': {text!r}")
+    return parts[0], at
+
+
+def sweep(values, row, key, points, corner="tt"):
+    """A row's values at each point of an --at sweep of `key` at one corner, in `points` order;
+    every point must be there once."""
+    got = {}
+    for name, w, v, _, _ in values:
+        c, at = where(w)
+        if name == row and c == corner and set(at) == {key}:
+            if at[key] in got:
+                raise DataError(f"row {row}: {key}={at[key]:g} twice")
+            got[at[key]] = v
+    missing = [p for p in points if not any(math.isclose(p, k) for k in got)]
+    if missing:
+        raise DataError(f"row {row}: no value at {key}=" + ",".join(f"{p:g}" for p in missing))
+    return [next(v for k, v in got.items() if math.isclose(p, k)) for p in points]
+
+
+def spread(entries):
+    """(least, its where), (greatest, its where) of [(where, value)]; the first of equals."""
+    if not entries:
+        raise DataError("no values")
+    lo = min(entries, key=lambda e: e[1])
+    hi = max(entries, key=lambda e: e[1])
+    return (lo[1], lo[0]), (hi[1], hi[0])
+
+
+def spec_rows(config=CONFIG):
+    """[[spec]] rows of a configuration and the files it includes, in their order."""
+    path = os.path.join(ROOT, config)
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DataError(f"cannot read {config}: {e}") from None
+    rows = []
+    inc = data.get("include", [])
+    for sub in ([inc] if isinstance(inc, str) else inc):
+        rows += spec_rows(sub)
+    return rows + data.get("spec", [])
+
+
+def drawn_cells(config=CONFIG):
+    """Cells that signoff simulates from their extracted layout."""
+    with open(os.path.join(ROOT, config), "rb") as f:
+        data = tomllib.load(f)
+    return [c["name"] for c in data.get("cell", []) if c.get("layout")]
+
+
+def bench_names(config=CONFIG):
+    with open(os.path.join(ROOT, config), "rb") as f:
+        data = tomllib.load(f)
+    return [b["name"] for b in data.get("bench", [])]
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file (one scale column, header of vector names)."""
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}") from None
+    if not lines or lines[0] != list(names):
+        raise DataError(f"{path}: header {lines[0] if lines else 'missing'}, not {list(names)}")
+    if len(lines) < 3:
+        raise DataError(f"{path}: {len(lines) - 1} data lines")
+    cols = [[] for _ in names]
+    for n, line in enumerate(lines[1:], 2):
+        if len(line) != len(names):
+            raise DataError(f"{path}:{n}: {len(line)} fields, not {len(names)}")
+        for c, x in zip(cols, line):
+            try:
+                c.append(float(x))
+            except ValueError:
+                raise DataError(f"{path}:{n}: {x!r} is not a number") from None
+            if not math.isfinite(c[-1]):
+                raise DataError(f"{path}:{n}: {x}")
+    return cols
+
+
+def printed(path, name):
+    """One figure that the bench's post script printed (its post.log)."""
+    try:
+        with open(path, errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise DataError(f"cannot read {path}: {e.strerror}") from None
+    try:
+        return figures.value(text, name)
+    except figures.Refused as e:
+        raise DataError(f"{path}: {e}") from None
+
+
+def unmeasured(run):
+    """'bench point' of every deck run of a signoff sim that gave no figures (its post script
+    refused the run, or did not run)."""
+    spec = os.path.join(run, "spec")
+    bad = []
+    for bench in sorted(os.listdir(spec)):
+        d = os.path.join(spec, bench)
+        if not os.path.isdir(d):
+            continue
+        for point in sorted(os.listdir(d)):
+            if not os.path.isfile(os.path.join(d, point, "run.sp")):
+                continue
+            try:
+                with open(os.path.join(d, point, "post.log"), errors="replace") as f:
+                    text = f.read()
+            except OSError:
+                text = "no figures"
+            if "no figures" in text:
+                bad.append(f"{bench} {point}")
+    return bad
+
+
+def samples(values, rows, figure):
+    """Per-sample values of the rows on `figure` ([[spec]] rows), ordered by sample."""
+    names = {r["name"] for r in rows if r.get("figure") == figure}
+    got = {}
+    for name, w, v, _, _ in values:
+        if name in names:
+            _, at = where(w)
+            if "sample" in at:
+                got.setdefault(int(at["sample"]), v)
+    if not got:
+        raise DataError(f"no sample of {figure} (rows {', '.join(sorted(names)) or 'none'})")
+    return [got[k] for k in sorted(got)]
+
+
+# ---- the table ----------------------------------------------------------------------------
+
+def number(v):
+    return f"{v:.4g}"
+
+
+def characteristics(values, rows, source, cells, failed=()):
+    """Markdown: least, typical (tt) and greatest of every row that the runs measured."""
+    lines = [f"*Generated by {GENERATOR} from {source}; do not edit.*", "",
+             f"Extracted (Magic, capacitance): {', '.join(cells) or 'none'}; every other block "
+             "from its schematic. Least and greatest over "
+             "every corner, supply, parameter and mismatch sample that the row runs; typical: tt "
+             "alone.", "",
+             "| row | about | limit | least | typical | greatest | unit |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        got = [(w, v) for name, w, v, _, _ in values if name == r["name"]]
+        if not got:
+            continue
+        (lo, lo_w), (hi, hi_w) = spread(got)
+        typ = [v for w, v in got if w == "tt"]
+        limit = " ".join(p for p in (f"min {r['min']:g}" if "min" in r else "",
+                                     f"max {r['max']:g}" if "max" in r else "") if p)
+        if r.get("stretch"):
+            limit += " (stretch)"
+        about = r.get("about", "").replace("|", "/")
+        lines.append(f"| {r['name']} | {about} | {limit} | {number(lo)} ({lo_w}) | "
+                     f"{number(typ[0]) if typ else '-'} | {number(hi)} ({hi_w}) | "
+                     f"{r.get('unit', '')} |")
+    absent = [r["name"] for r in rows if not any(n == r["name"] for n, *_ in values)]
+    if absent:
+        lines += ["", "No value (not run, or a run of the row gave no figure): "
+                  + ", ".join(absent) + "."]
+    if failed:
+        lines += ["", "Runs that gave no figure: " + ", ".join(failed) + "."]
+    return "\n".join(lines) + "\n"
+
+
+# ---- plots -------------------------------------------------------------------------------
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(fig, name, source):
+    path = os.path.join(ROOT, IMG, name)
+    source = os.path.relpath(source, ROOT) if os.path.isabs(source) else source
+    fig.savefig(path, dpi=100, metadata={"Software": GENERATOR, "Source": source})
+    pyplot().close(fig)
+    print(f"wrote {IMG}/{name}")
+
+
+def plot_gain(run):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c in GAIN_CORNERS:
+        f, g = read_columns(os.path.join(run, "spec", "closedloop", c, "closedloop_gain.txt"),
+                            ("frequency", "g"))
+        ax.semilogx(f, [20 * math.log10(x) for x in g], label=c)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("|out / vin| (dB)")
+    ax.set_ylim(0, 45)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend()
+    ax.set_title("closed-loop gain (closedloop bench)", fontsize=10)
+    fig.tight_layout()
+    save(fig, "gain.png", f"{run}/spec/closedloop")
+
+
+def plot_noise(run):
+    d = os.path.join(run, "spec", "noise", "tt")
+    f, onoise, _ = read_columns(os.path.join(d, "noise_spectrum.txt"),
+                                ("frequency", "onoise_spectrum", "inoise_spectrum"))
+    gain = printed(os.path.join(d, "post.log"), "gain_mid")
+    total = printed(os.path.join(d, "post.log"), "vn_in_uv")
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    ax.loglog(f, [1e9 * x / gain for x in onoise])
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise / mid-band gain (nV/√Hz)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.set_title(f"input-referred noise at tt: {total:.1f} uV rms, 10 Hz-10 MHz", fontsize=10)
+    fig.tight_layout()
+    save(fig, "noise.png", d)
+
+
+def plot_step(run):
+    d = os.path.join(run, "spec", "step", "tt")
+    t, out = read_columns(os.path.join(d, "step_out.txt"), ("time", "v(out)"))
+    settle = printed(os.path.join(d, "post.log"), "t_settle_us")
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    ax.plot([1e6 * x for x in t], out)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("out (V)")
+    ax.grid(True, lw=0.3)
+    ax.set_title(f"200 mV output steps into 1 pF at tt: 1 % in {settle:.2f} us", fontsize=10)
+    fig.tight_layout()
+    save(fig, "step.png", d)
+
+
+def plot_sweep(run, key, points, label, name):
+    values = read_values(os.path.join(run, "spec", "values.csv"))
+    plt = pyplot()
+    fig, axes = plt.subplots(1, len(MAIN), figsize=(11, 2.6))
+    for ax, (row, title, unit) in zip(axes, MAIN):
+        ax.plot(points, sweep(values, row, key, points), "o-")
+        ax.set_title(f"{title} ({unit})", fontsize=9)
+        ax.set_xlabel(label, fontsize=9)
+        ax.tick_params(labelsize=8)
+        ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    save(fig, name, f"{run}/spec/values.csv")
+
+
+def plot_mismatch(run, rows):
+    values = read_values(os.path.join(run, "spec", "values.csv"))
+    sets = [(samples(values, rows, fig), label) for fig, label in MODEL]
+    diff = samples(values, rows, MODEL_DIFF)
+    plt = pyplot()
+    fig, (a, b) = plt.subplots(1, 2, figsize=(9, 3.2))
+    for vals, label in sets:
+        a.hist(vals, bins=20, histtype="step", label=f"{label} ({len(vals)})")
+    a.set_xlabel("gain error at 1 kHz (%)")
+    a.set_ylabel("samples")
+    a.legend(fontsize=8)
+    b.hist(diff, bins=20, histtype="step")
+    b.set_xlabel("model less transistors (pp)")
+    fig.tight_layout()
+    save(fig, "mismatch.png", f"{run}/spec/values.csv")
+
+
+def text_chunk(png, key, text):
+    """The PNG with a tEXt chunk key=text before its IEND."""
+    end = png.rfind(b"IEND") - 4
+    if not png.startswith(b"\x89PNG") or end < 8:
+        raise DataError("not a PNG")
+    body = b"tEXt" + key.encode("latin-1") + b"\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    return png[:end] + chunk + png[end:]
+
+
+def plot_layout():
+    klayout = shutil.which("klayout")
+    if not klayout:
+        raise DataError("klayout is missing")
+    out = os.path.join(OUT, "layout")
+    run([sys.executable, "layout/draw.py", "--out", out])
+    for cell in ("core", "fbnet"):
+        png = os.path.join(IMG, f"{cell}.png")
+        run([klayout, "-zz", "-r", "layout/png.py", "-rd", f"gds={out}/{cell}.gds", "-rd", f"png={png}"])
+        with open(os.path.join(ROOT, png), "rb") as f:
+            data = f.read()
+        with open(os.path.join(ROOT, png), "wb") as f:
+            f.write(text_chunk(data, "Software", f"{GENERATOR} (layout/png.py, KLayout)"))
+
+
+# ---- runs --------------------------------------------------------------------------------
+
+def run(cmd, check=True):
+    print("$ " + " ".join(cmd), flush=True)
+    r = subprocess.run(cmd, cwd=ROOT)
+    if check and r.returncode:
+        raise DataError(f"{cmd[0]} exited with {r.returncode}")
+    return r.returncode
+
+
+def sim(name, benches, args, jobs, reuse):
+    """signoff sim into build/datasheet/NAME; a missed row is no error here (the table shows
+    it), a run without its values.csv is."""
+    out = os.path.join(OUT, name)
+    if not reuse:
+        shutil.rmtree(os.path.join(ROOT, out), ignore_errors=True)
+        run(["signoff", "sim", CONFIG, *benches, *args, "-j", str(jobs), "--out", out], check=False)
+    if not os.path.isfile(os.path.join(ROOT, out, "spec", "values.csv")):
+        raise DataError(f"{out}: no spec/values.csv: the run did not finish")
+    return os.path.join(ROOT, out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("parts", nargs="*", metavar="PART",
+                    help=f"of {' '.join(PARTS)}; default: {' '.join(DEFAULT_PARTS)}")
+    ap.add_argument("--jobs", "-j", type=int, default=2)
+    ap.add_argument("--reuse", action="store_true", help="plot the runs in build/datasheet again")
+    a = ap.parse_args(argv)
+    a.parts = a.parts or list(DEFAULT_PARTS)
+    if set(a.parts) - set(PARTS):
+        ap.error(f"unknown part {', '.join(sorted(set(a.parts) - set(PARTS)))}")
+    os.makedirs(os.path.join(ROOT, IMG), exist_ok=True)
+    try:
+        if "corners" in a.parts:
+            rows = spec_rows()
+            benches = bench_names()
+            d = sim("corners", benches, ["--corner", ",".join(CORNERS), "--samples", "0"],
+                    a.jobs, a.reuse)
+            # mismatch at tt alone, as the rows' samples are signed off
+            mc = sorted({r["figure"].split(".")[0] for r in rows if r.get("samples")} & set(benches))
+            m = sim("mismatch", mc, ["--corner", "tt"], a.jobs, a.reuse)
+            sampled = {r["name"] for r in rows if r.get("samples")}
+            values = ([v for v in read_values(os.path.join(d, "spec", "values.csv"))
+                       if v[0] not in sampled]
+                      + [v for v in read_values(os.path.join(m, "spec", "values.csv"))
+                         if v[0] in sampled])
+            source = (f"`signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(CORNERS)} "
+                      f"--samples 0` and `signoff sim {CONFIG} {' '.join(mc)} --corner tt` "
+                      f"({OUT}/corners, {OUT}/mismatch)")
+            failed = [f"corners: {x}" for x in unmeasured(d)] + [f"mismatch: {x}" for x in unmeasured(m)]
+            for x in failed:
+                print(f"plots.py: no figures from {x}")
+            text = characteristics(values, rows, source, drawn_cells(), failed)
+            with open(os.path.join(ROOT, TABLE), "w") as f:
+                f.write(text)
+            print(f"wrote {TABLE}")
+            plot_gain(d)
+            plot_noise(d)
+            plot_step(d)
+        for part, key, points, label, name in (
+                ("temp", "temp", TEMPS, "temperature (C)", "temperature.png"),
+                ("vdd", "vdd", SUPPLIES, "supply (V)", "supply.png")):
+            if part in a.parts:
+                d = sim(part, MAIN_BENCHES, ["--corner", "tt", "--samples", "0", "--at",
+                                             f"{key}=" + ",".join(f"{p:g}" for p in points)],
+                        a.jobs, a.reuse)
+                plot_sweep(d, key, points, label, name)
+        if "layout" in a.parts:
+            plot_layout()
+        if "model" in a.parts:
+            d = sim("model", ["model"], ["--corner", "tt", "--samples", "200"], a.jobs, a.reuse)
+            plot_mismatch(d, spec_rows())
+    except DataError as e:
+        print(f"plots.py: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -206,6 +206,11 @@ t_ready 62, 45, 83, 46, 17 ms; final level 4.8, 3.0, 12.4, 0.17, 0.93 mV. The st
 release of acquire is at most 0.32 mV; at the release of reset it is large where the servo's
 gate starts far from balance (625 mV at ss_hot, 862 mV at ff_hot, as out leaves for a rail).
 
+The datasheet's corner run of the design as it stands (`make datasheet`, build/datasheet/corners;
+core and fbnet extracted) repeats these but at ff_cold: ready after 189 ms, not 38, and out
+0.30 mV from out_dc at 290-300 ms (both within their rows); and the sine bench's dc_shift reads
+6.1-7.7 mV over the five corners. The earlier figures are kept above as they were recorded.
+
 Attempts on the power-up rows (the same bench, the five corners; signoff sim with core and fbnet
 extracted, but for the run marked schematic):
 1. C_z 1.8 pF and a 3u/22u integral path, acquire 50 ms: met at tt, ff_cold, ff_hot;
@@ -264,6 +269,15 @@ used. Every bench at every corner and every mismatch sample converged (signoff s
   did not converge. Fix: the 1.32 V set is solved at that crossing; ff_cold and ff_hot converge
   from it too (every bench, signoff sim).
 
+- **Two points outside the sign-off's set have no operating point** (transient-op fallback,
+  figures.py gives no figure): mismatch sample 12 at ss_hot (openloop and closedloop, when the
+  datasheet's first corner run also ran the mismatch rows at every corner), and tt at -20 C with
+  vcm at 0.42 V (closedloop, the datasheet's temperature sweep, row f_hp_vcm). Cause: one
+  starting guess a supply voltage, solved at 27 C (tt) or at -20 C (ss_cold), and at nominal
+  mismatch; the pA nodes inn and the servo's gate leave Newton no margin. Not fixed: the
+  datasheet runs mismatch at tt, as the sign-off does, and lists every run that gave no figure;
+  a set solved per temperature is the way weighed.
+
 ## Crossings (run once, outside CI; schematic; benches of each block)
 
 Run with the design as it stands (pseudo-resistor 26.8 um, servo with its acquire paths):
@@ -297,6 +311,16 @@ gave f_hp 8.47 Hz and the fourth peaked 1.37 % at 7.6 Hz; both are met now.
 - **A reversed loop could pass with a phase margin near 360 deg.** Fix: the decks print T's phase
   at the low end of the sweep; figures.py refuses a loop that is not negative feedback there. At
   ff_hot, where f_hp is 18.9 Hz, this refuses the main loop at 10 Hz (open with f_hp).
+- **The cascode bench's copy had no operating point but at tt.** The copy (cfamp_open with its
+  cascode gates on a second bias instance, the boosters' outputs open) started from the
+  product's set renamed to it: transient-op fallback at ss_cold, ss_hot, ff_cold and ff_hot
+  (signoff sim, cascode; tt converged), and at ss_cold still with the second bias's levels added
+  by hand. Cause: its xn and xp sit at the left-hand cascodes' levels, not at vrn and vrp, its
+  boosters run to their limits, and the servo's gate, which the fA node inn makes stiff, follows.
+  Fix: tools/nodeset.py solves the copy itself (cfamp_fixed, the same staged solve) and writes
+  benches/nodeset_fixed.inc; all five corners converge (7.6 s with -j 2).
+- **wrdata under signoff**: ngspice runs in the run folder (spec/BENCH/CORNER), so a relative
+  wrdata path lands there, beside run.log; doc/plots.py reads the curves from it.
 - **ngspice idioms**: `$p1.tv` is not expanded (`{$p1}.tv` is); `.noise` saves nothing under a
   save list (`save all` first); a vector divided by `frequency` is complex (`real(frequency)`).
 
@@ -607,6 +631,19 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
 - Row idd (<= 45 uA at tt): the mean of i(vdd) over 10 us of transient after the operating
   point. iref comes from its own source, so it is not counted. The deck also prints the vcm
   pin's current out of the IP (ivcm_pa, no row).
+
+**cascode bench**
+
+- Row boost_buys_db (project, >= 20 dB): what the regulated cascodes buy. One run holds the
+  product and a bench copy of the same circuit whose output cascodes' gates (gn, gp) sit on the
+  vcn and vcp of a second bias instance, fed by its own iref: the bias that the left-hand
+  cascodes M5 and M9 use. The boosters' outputs are left open in the copy; no switch is in the
+  product. Each amplifier has its own sources and its own reference cin and fbnet at its own
+  bias, and the figures are those of the openloop and closedloop benches: A0 as out/(vcm - inn)
+  at 1 Hz, gain error at 1 kHz against Cin/Cfb. figures.py holds the copy to the same virtual
+  ground and output windows as the product. Five corners (signoff sim, core and fbnet
+  extracted): A0 88.8-93.0 dB boosted, 55.7-59.3 dB fixed, 33.1-34.3 dB bought; gain error
+  0.24-0.39 % boosted, 10.6-15.1 % fixed.
 
 **core a0 bench**
 

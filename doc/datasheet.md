@@ -1,0 +1,241 @@
+# cfamp: gain-boosted capacitive-feedback sensor amplifier, IHP SG13G2
+
+Draft datasheet. Every figure names the run that made it and what it was simulated on: core
+and fbnet from their extracted layout (Magic, capacitance only), every other block from its
+schematic, unless a line says otherwise. No figure here comes from silicon or from the model.
+
+## What it is
+
+cfamp is the readout front end of a low-power sensor chip: an inverting capacitive-feedback
+amplifier with a closed-loop gain of -Cin/Cfb = -100 (Cin 2 pF of 100 cap_cmim units, Cfb one
+20 fF unit), untrimmed, on 1.08-1.32 V from -20 to 85 C, drawing 33.5 uA at tt. The signal is
+AC-coupled: a pseudo-resistor across Cfb sets a high-pass corner of 2.8-5.9 Hz, and an
+integrating servo takes away at DC the pA of gate current that the OTA's thin-oxide input pair
+leaks into the virtual ground, so that the output rests at vcm.
+
+The OTA is a folded cascode with a PMOS input pair (sg13_lv MOS). Both output cascodes are
+regulated: a booster amplifier holds the source of each (boost_n on the NMOS cascode, boost_p on
+the PMOS cascode) and drives its gate. This lifts the open-loop gain by 33-34 dB, from 56-59 dB
+to 89-93 dB, and the closed-loop gain error from 11-15 % to 0.24-0.39 % (see "What the
+regulated cascodes buy"). The pA parts (fbnet's pseudo-resistor, pbias, the servo) are
+thick-oxide sg13_hv devices.
+
+## Block diagram
+
+```
+ iref ─►┌──────┐ vbp vcp vbn vcn vrn vrp   ┌──────────────────────────────────┐
+ 2 uA   │ bias │──────────────────────────►│ core (drawn)                     │
+        └──┬───┘                           │  ota: folded cascode, PMOS pair  │
+           │ inb (200 nA)                  │  boost_n, boost_p: cascode loops │
+        ┌──▼────┐ vnpr, vnacq (pA bias)    │ inp        inn             out   │
+        │ pbias │─────────┬────────┐       └──┬──────────┬───────────────┬────┘
+        └──▲────┘         │        │          │          │               │
+ vcm ──────┼──(0.44 V)────┼────────┼──────────┘          │  ┌─────────┐  │
+ vin ──────┼──────────────┼────────┼──── cin 2 pF ───────┼──┤ fbnet   ├──┼──► out
+           │              │        └─────────────────────┼─►│ (drawn) │  │
+ reset ─┐ ┌┴────┐ rstb    │                              │  │ Cfb, pR │  │
+ acquire┴►│ ctl │ acqb ───┼──────────────────────────────┼─►│ reset   │  │
+          └─────┘         │    ┌───────┐  sinks I_leak   │  └─────────┘  │
+                          └───►│ servo │◄────────────────┘               │
+                               │ integr│◄────────────────────────────────┘
+                               └───────┘  (out against vcm)
+```
+
+| block | file | contents |
+|---|---|---|
+| ota | ip/ota.spice | folded cascode, PMOS pair 12u/0.5u, 25.6 uA |
+| boost_n, boost_p | ip/boost_n.spice, ip/boost_p.spice | booster amplifiers of the NMOS and PMOS output cascodes, 1 and 1.5 uA |
+| core | ip/core.spice | ota and both boosters; drawn (layout/core.py) |
+| bias | ip/bias.spice | wide-swing cascode bias from iref, replicas vrn, vrp of the cascodes' sources; 200 nA for pbias |
+| pbias | ip/pbias.spice | pA bias of fbnet's replicas and of the servo; reset and acquire currents |
+| fbnet | ip/fbnet.spice | Cfb, current-set pseudo-resistor (two hv PMOS, gates from replica diodes), reset device; drawn (layout/fbnet.py) |
+| servo | ip/servo.spice | Miller integrator of out against vcm driving an hv NMOS sink on inn; acquire paths |
+| ctl | ip/ctl.spice | pull-downs and inverters of reset and acquire |
+| cin | ip/cin.spice | Cin, 100 separate cap_cmim units (tools/gen_cin.py) |
+
+## Pins
+
+`.subckt cfamp vdd vss vin vcm iref reset acquire out` (ip/cfamp.spice)
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08-1.32 V | 32.0-35.2 uA over the five corners, 33.5 uA at tt |
+| vss | supply | 0 V | |
+| vin | input | any DC level; 0.44 V in the benches | signal, through Cin (2 pF) to the virtual ground |
+| vcm | input | 0.44 V; 0.42-0.46 V held by row f_hp_vcm | reference of the virtual ground and of the output's DC level; draws pA (-2.5 pA, out of the pin, at tt: supply bench, printed figure ivcm_pa) |
+| iref | input | 2 uA into the pin | bias reference, sunk by an NMOS diode to vss; not counted in the supply current |
+| reset | input, high active | vss or vdd | reset mode; pulled down on chip, 2.3 uA from a pin held high (1.3-3.8 uA over the corners; ctl alone, schematic) |
+| acquire | input, high active | vss or vdd | acquisition mode; pulled down as reset |
+| out | output | vcm ± 100 mV linear | drives 1 pF (the benches' load) |
+
+## Modes
+
+| reset | acquire | mode | what changes |
+|---|---|---|---|
+| low | low | run | the product's own operation; every switch is an hv PMOS held off by vdd |
+| high | any | reset | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode, so that every replica sink runs 100 times its current and the replica gates reach their level during reset |
+| low | high | acquisition | the servo made fast with no charge on its integrator at balance: replica current 65 times higher, a proportional path C_z (1.8 pF), an integral path, and two slew diodes between out and the servo, off within ~0.3 V of balance |
+
+Left open, both inputs are held low: the amplifier runs.
+
+### Power-up sequence
+
+After the supply is up: reset for 1 ms, acquire from 0.5 ms before reset falls to 50 ms after,
+then run. The powerup bench (benches/powerup.sp) ramps vdd, vcm, vin and the iref source from 0
+in 10 us, starts every node at 0 V, raises reset at 20 us and drops it at 1.02 ms, raises
+acquire at 0.52 ms and drops it at 51.02 ms, control edges of 10 ns through 10 kohm.
+
+| figure (powerup bench, five corners) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| ready: out stays within 5 mV of its final level after (ms) | 58.8 | **274** | 181 | 189 | 29.4 | 250 |
+| out at 290-300 ms against out_dc (mV) | 4.7 | **46.0** | **261** | 0.30 | 0.09 | 5 |
+
+### Overload recovery
+
+A 20 mV step at vin (2 V at out) drives out to a rail; the sequence above then follows: reset
+1 ms from 1 ms after the step, acquire from 1.5 ms to 52 ms after it. The overload bench
+(benches/overload.sp) does it to the low rail and, 300 ms later, to the high rail.
+
+| figure (overload bench, worse rail) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| ready after the step (ms) | 62.0 | 44.6 | 83.3 | 46.4 | 17.1 | 250 |
+| out 290-300 ms after the step against out_dc (mV) | 4.8 | 3.0 | **12.4** | 0.17 | 0.92 | 5 |
+
+Both tables: the datasheet's corner run (build/datasheet/corners, below); core and fbnet
+extracted. Bold: not met. The attempts on these rows: design notes, "Reset and acquisition".
+
+## Electrical characteristics
+
+Five corners: tt (1.2 V, 27 C); ss_cold, ss_hot (slow MOS, worst-case passives, 1.08 V, -20 and
+85 C); ff_cold, ff_hot (fast MOS, best-case passives, 1.32 V, -20 and 85 C). Run: `make
+datasheet` (doc/plots.py), which starts `signoff sim signoff/cfamp.toml` of every bench at the
+five corners into build/datasheet/corners, and of the benches with mismatch rows at tt
+(20 samples, fixed seeds) into build/datasheet/mismatch; the whole generated table, every row
+with its limit, is doc/characteristics.md. Core and fbnet extracted, the rest schematic.
+
+| figure | conditions | min | typ (tt) | max | limit | bench |
+|---|---|---|---|---|---|---|
+| open-loop DC gain A0 | out/(vcm - inn) at 1 Hz, in the gain-100 loop | 88.8 (ss_hot) | 92.1 | 93.0 (ff_cold) | >= 80 dB | openloop |
+| A0 over mismatch | 20 samples at tt | 90.9 | | 92.8 | >= 80 dB | openloop |
+| closed-loop gain error | at 1 kHz, against Cin/Cfb of reference instances | 0.24 (ff_cold) | 0.27 | 0.39 (ss_hot) | <= 2 % | closedloop |
+| gain error over mismatch | 20 samples at tt | 0.008 | | 1.33 | <= 2 % | closedloop |
+| gain against the designed 100 | 1 kHz sine, 200 mV p-p out | 0.074 (ss_cold) | 0.23 | 0.72 (ff_hot) | <= 2 % | sine |
+| high-pass corner f_hp | -3 dB below the 1 kHz gain | 2.80 (ss_hot) | 3.37 | 5.85 (ff_hot) | <= 10 Hz (2-8 Hz project) | closedloop |
+| gain peaking below 1 kHz | | 0.001 (ss_hot) | 0.16 | 0.38 (ff_cold) | <= 1 % | closedloop |
+| settling to 1 % | 200 mV output step into 1 pF, worse edge | 3.47 (ff_cold) | 4.15 | 5.60 (ss_hot) | <= 8 us | step |
+| input-referred noise | 10 Hz-10 MHz, output noise over the mid-band gain | 49.0 (ss_cold) | 62.6 | **95.3 (ff_hot)** | <= 40 uV rms | noise |
+| phase margin, main loop | gain 100, 1 pF | 90.8 (ff_hot) | 91.1 | 91.3 (ss_cold) | >= 60 deg | loop |
+| phase margin, boost_n loop | | 72.7 (ff_cold) | 74.0 | 76.0 (ss_hot) | >= 60 deg | boostloop |
+| phase margin, boost_p loop | | 90.5 (ff_cold) | 91.0 | 91.3 (ss_hot) | >= 60 deg | boostloop |
+| least A0 over the swing | out_dc and ± 100 mV (row judged at ss_cold: 91.3 dB) | 65.2 (ss_hot) | 82.9 | 92.1 (ff_cold) | >= 60 dB | swing |
+| output DC shift | 200 mV p-p at 1 kHz for 200 ms | 6.1 (ss_hot) | 7.7 | 7.7 (tt) | <= 15 mV | sine |
+| output DC level | 20 mismatch samples at tt | 0.4378 | 0.4406 | 0.4447 | 0.41-0.47 V | openloop |
+| supply current | into vdd, iref not counted | 32.0 (ss_hot) | 33.5 | 35.2 (ff_cold) | <= 45 uA at tt | supply |
+| what the boosters buy | A0 less that with fixed cascode gates | 33.1 (ss_hot) | 34.1 | 34.3 (ss_cold) | >= 20 dB | cascode |
+
+The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V; rows
+cross_gain_err, cross_f_hp): gain error 0.23-0.40 %, f_hp 2.80-5.85 Hz (closedloop).
+
+## Typical curves
+
+All from the runs above (`make datasheet`); core and fbnet extracted, the rest schematic.
+
+Closed-loop gain |out/vin| at tt, ss_cold and ff_hot (closedloop bench):
+
+![closed-loop gain](img/gain.png)
+
+Input-referred noise density at tt: the output noise density over the mid-band gain, the
+quantity that the noise row integrates (noise bench). The low-frequency part is the shot noise
+of the input pair's gate current and of the servo's equal sink current, which reaches the
+output through Cfb; above 1 kHz the input pair's flicker noise.
+
+![noise](img/noise.png)
+
+Step response at tt: out steps to DC - 100, DC + 100 and DC - 100 mV (step bench):
+
+![step](img/step.png)
+
+The main figures at tt process against temperature (1.2 V) and against supply (27 C):
+`signoff sim ... openloop closedloop step noise --corner tt --samples 0 --at temp=-20,0,27,55,85`
+and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd).
+
+![against temperature](img/temperature.png)
+
+![against supply](img/supply.png)
+
+## What the regulated cascodes buy
+
+The cascode bench (benches/cascode.sp, row boost_buys_db) runs the product beside a bench copy
+of the same circuit in which the output cascodes' gates sit on fixed bias: cfamp_open with its
+gn and gp on the vcn and vcp of a second bias instance fed by its own iref (the bias of the
+left-hand cascodes), the boosters' outputs left open. Nothing in the product is switched. Both
+are measured as in the openloop and closedloop benches. Run: `signoff sim signoff/cfamp.toml
+cascode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (build/cascode); core and fbnet
+extracted.
+
+| corner | A0 regulated (dB) | A0 fixed gates (dB) | bought (dB) | gain error regulated (%) | gain error fixed gates (%) |
+|---|---|---|---|---|---|
+| tt | 92.05 | 57.99 | 34.06 | 0.27 | 12.05 |
+| ss_cold | 92.20 | 57.88 | 34.31 | 0.26 | 12.06 |
+| ss_hot | 88.77 | 55.69 | 33.08 | 0.39 | 15.07 |
+| ff_cold | 92.99 | 59.34 | 33.65 | 0.24 | 10.58 |
+| ff_hot | 89.45 | 56.27 | 33.18 | 0.37 | 14.47 |
+
+With fixed gates the loop gain at 1 kHz (A0 over a noise gain of about 107) leaves 11-15 % of
+gain error, five to seven times the 2 % limit; the boosters bring it to a fifth of the limit.
+
+## Area and layout
+
+| cell | drawn size | area | figure |
+|---|---|---|---|
+| core (ota, boost_n, boost_p) | 61.6 x 53.2 um | 3272 um2 | doc/img/core.png |
+| fbnet (Cfb, pseudo-resistor, reset device) | 56.3 x 34.8 um | 1959 um2 | doc/img/fbnet.png |
+
+Bounding boxes of layout/draw.py's cells (build/layout); `signoff run signoff/core.toml` and
+`signoff run signoff/fbnet.toml` report the same areas (core.area_um2 3272, fbnet.area_um2
+1958.7) and pass whole: DRC with the kit's KLayout deck, netgen LVS, extraction, each block's
+own rows and planted fault (SIGNOFF PASS, both, in this draft's runs). bias, pbias, servo, ctl
+and cin are not drawn; their MIM alone takes
+about 6600 um2 (netlist sizes: Cin 100 x 12.96 um2, the servo's C_int 2 x 2025 um2 and C_z
+1225 um2).
+
+![core](img/core.png)
+
+![fbnet](img/fbnet.png)
+
+## Supply current
+
+32.0-35.2 uA into vdd over the five corners, 33.5 uA at tt (supply bench: mean over 10 us of
+transient after the operating point; limit 45 uA at tt). Of it, at tt: the OTA 25.6 uA, the
+boosters 2.5 uA, the rest bias, pbias and servo (operating point, design notes "Sizing and
+benches"). Not counted: the 2 uA of iref, and 2.3 uA into each of reset and acquire while held
+high.
+
+## The model
+
+<!-- model: figures to come from the model bench (model/cfamp.py) -->
+*Place for the model's figures, once the model bench runs:*
+
+- model against transistors: gain error at 1 kHz at each corner (row model, at most 0.3 pp);
+- gain error over supply and temperature from the model;
+- the histogram of the model's 200-sample mismatch run, doc/img/mismatch.png
+  (`make datasheet PARTS=model`).
+
+## What is not met
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| noise | <= 40 uV | 49.0-95.3 uV | every corner | out of reach: the gate current of the thin-oxide input pair and the servo's equal sink current carry full shot noise into inn; a thick-oxide pair does not fit 1.08 V. Three attempts: doc/attempts/noise-1.md, noise-2.md, noise-3.md |
+| ready_powerup | <= 250 ms | 274 ms | ss_cold | pending: the acquisition loop rings where the servo's sink has least gm |
+| final_powerup | <= 5 mV | 46 mV, 261 mV | ss_cold, ss_hot | pending: at ss_hot the power-up leaves the servo's gate far from balance and out ends at the low rail |
+| final_overload | <= 5 mV | 12.4 mV | ss_hot | pending |
+| model | <= 0.3 pp | - | - | the model bench is not built yet |
+
+Each stands in signoff/pending with its reason; the attempts on the power-up rows are in the
+design notes ("Reset and acquisition"). The stretch rows (A0 >= 90 dB at tt: 92.05 dB, met;
+noise <= 20 uV: missed) gate nothing.
+
+Outside the sign-off's points, two operating points were not found from the benches' starting
+guess (transient-op fallback, no figure): mismatch sample 12 at ss_hot (openloop, closedloop;
+the sign-off runs mismatch at tt only) and tt at -20 C with vcm at 0.42 V (closedloop). See the
+design notes, "Operating point at every corner".
