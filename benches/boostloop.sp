@@ -14,7 +14,8 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out out gn gn_b gp gp_b cfamp_open
+rgn  ct0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out out gn gn_b gp gp_b cfamp_open
 * the probes: + on the cascode gate, - on the booster's output
 * main loop closed: with out floating a booster loop reads wrong
 vtn  gn   gn_b dc 0 ac 0

@@ -16,7 +16,11 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+* gain input: gsel 1 for gain 50
+.param gsel=0
+vgn  gn0  0    {gsel*vdd}
+rgn  gn0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 * reference cin: top plate driven, bottom plate at inn_dc; current i(vrb)
 vra  ra   0    dc 0.44 ac 1
@@ -28,7 +32,10 @@ vfo  fo   0    dc 0.44 ac 1
 vfc  fc   0    dc 0.44
 vfn  fn   0    dc 0.3
 vfr  fr   0    {vdd}
-xfr  fi fo fc 0 fn fr fbnet
+* at the same gain setting
+vfg  fg   0    {gsel*vdd}
+vfb  fgb  0    {vdd-gsel*vdd}
+xfr  fi fo fc 0 fn fr fg fgb fbnet
 
 * starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc

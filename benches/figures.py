@@ -32,7 +32,8 @@ from tools.corners import fell_back  # noqa: E402
 
 INN_WINDOW = 0.020              # V, |inn_dc - vcm_dc|
 OUT_RANGE = (0.25, 0.85)        # V, out_dc
-DESIGNED_GAIN = 100.0           # Cin / Cfb as designed (sine bench)
+DESIGNED_GAIN = {0: 100.0, 1: 50.0}     # Cin / Cfb as designed at each gsel (sine bench)
+OUT_AMP_MV = 100.0              # sine bench: 200 mV p-p out at either gain
 SWING = 0.100                   # V, output excursion of the swing and step benches
 SWING_TOL = 0.005               # V, how close the swing bench must hold each level
 RAIL_MIN = 0.25                 # V, least excursion of an overload from out_dc
@@ -80,10 +81,14 @@ def closedloop(f, op):
 
 
 def sine(f, op):
-    if not 0.95 <= f["in_amp_mv"] <= 1.05:
-        raise Refused(f"the input amplitude was {f['in_amp_mv']:.4g} mV, not 1 mV")
+    if f["gsel"] not in DESIGNED_GAIN:
+        raise Refused(f"gsel = {f['gsel']:g}: no such gain setting")
+    design = DESIGNED_GAIN[f["gsel"]]
+    want = OUT_AMP_MV / design
+    if not 0.95 * want <= f["in_amp_mv"] <= 1.05 * want:
+        raise Refused(f"the input amplitude was {f['in_amp_mv']:.4g} mV, not {want:g} mV")
     gain = f["out_amp_mv"] / f["in_amp_mv"]
-    return {"gain_err_pct": 100.0 * abs(gain / DESIGNED_GAIN - 1.0), "gain": gain,
+    return {"gain_err_pct": 100.0 * abs(gain / design - 1.0), "gain": gain,
             "out_pp_mv": f["out_pp_mv"],
             "dc_shift_mv": max(abs(f["dc_shift_a_mv"]), abs(f["dc_shift_b_mv"]))}
 
@@ -158,7 +163,7 @@ BENCHES = {
     "openloop": (("a0_db",), openloop),
     "swing": (("a_mid_db", "a_hi_db", "a_lo_db", "out_hi", "out_lo"), swing),
     "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz", "peak_pct"), closedloop),
-    "sine": (("in_amp_mv", "out_amp_mv", "out_pp_mv", "dc_shift_a_mv", "dc_shift_b_mv"), sine),
+    "sine": (("gsel", "in_amp_mv", "out_amp_mv", "out_pp_mv", "dc_shift_a_mv", "dc_shift_b_mv"), sine),
     "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us"), step),
     "noise": (("vn_out_uv", "gain_mid"), noise),
     "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),

@@ -15,7 +15,8 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out oa gn gn gp gp cfamp_open
+rgn  ct0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out oa gn gn gp gp cfamp_open
 
 * the probe: double injection at out (Tian / Middlebrook)
 vt   out  oa   dc 0 ac 0

@@ -14,7 +14,8 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+rgn  ct0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 * starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc

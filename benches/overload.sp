@@ -18,7 +18,9 @@ vaq  aq0  0    dc 0 pwl(0 0 2.5m 0 2.50001m {vdd} 53m {vdd} 53.00001m 0
 + 302.5m 0 302.50001m {vdd} 353m {vdd} 353.00001m 0)
 rrst rs0  rst  10k noisy=0
 racq aq0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+* gain low: gain 100
+rgn  0    gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15

@@ -18,7 +18,9 @@ vrs  rs0  0    dc 0 pwl(0 0 {trst} 0 {trst+10n} {vdd} {trel} {vdd} {trel+10n} 0)
 vaq  aq0  0    dc 0 pwl(0 0 {tacq} 0 {tacq+10n} {vdd} {trun} {vdd} {trun+10n} 0)
 rrst rs0  rst  10k noisy=0
 racq aq0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+* gain low: gain 100
+rgn  0    gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15

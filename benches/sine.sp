@@ -1,10 +1,10 @@
-* cfamp sine: 1 mV at 1 kHz in, 200 mV p-p out
+* cfamp sine: 1 mV at 1 kHz in (2 mV at gain 50), 200 mV p-p out
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
 vcm0 vcm0 0    0.44
 rcm  vcm0 vcm  1k noisy=0
-vin0 vin0 0    dc 0.44 sin(0.44 1m 1k)
+vin0 vin0 0    dc 0.44 sin(0.44 {1m*(1+gsel)} 1k)
 rin  vin0 vin  10k noisy=0
 vrf  nref 0    {vdd}
 iref nref iref 2u
@@ -14,14 +14,21 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+* gain input: gsel 1 for gain 50
+.param gsel=0
+vgn  gn0  0    {gsel*vdd}
+rgn  gn0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 * starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc
 .options method=gear reltol=1e-4 abstol=1e-15
+.csparam gsel={gsel}
 
 .control
 echo "cfamp bench: sine"
+let fig_gsel = gsel
+print fig_gsel
 save v(out) v(vin) v(vcm) v(xdut.x1.inn)
 op
 let out_dc = v(out)

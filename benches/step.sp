@@ -5,7 +5,10 @@ vdd  vdd  0    {vdd}
 vcm0 vcm0 0    0.44
 rcm  vcm0 vcm  1k noisy=0
 * from its midpoint: out to DC - 100, + 100, - 100 mV at 2, 20, 40 us
-vin0 vin0 0    pwl(0 0.44 2u 0.44 2.01u 0.441 20u 0.441 20.01u 0.439 40u 0.439 40.01u 0.441 60u 0.441)
+* 1 mV steps, 2 mV at gain 50
+.param vst={1m*(1+gsel)}
+vin0 vin0 0    pwl(0 0.44 2u 0.44 2.01u {0.44+vst} 20u {0.44+vst} 20.01u {0.44-vst} 40u {0.44-vst}
++ 40.01u {0.44+vst} 60u {0.44+vst})
 rin  vin0 vin  10k noisy=0
 vrf  nref 0    {vdd}
 iref nref iref 2u
@@ -15,7 +18,11 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+* gain input: gsel 1 for gain 50
+.param gsel=0
+vgn  gn0  0    {gsel*vdd}
+rgn  gn0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 * starting guess of the operating point (tools/nodeset.py)
 .include nodeset.inc

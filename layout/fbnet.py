@@ -1,16 +1,20 @@
-"""fbnet drawn: Cfb, the current-set pseudo-resistor with its replicas and sinks, the reset."""
+"""fbnet drawn: Cfb and its gain-50 unit with their switches, the current-set pseudo-resistor with its
+replicas and sinks, the reset."""
 import gdstk
 
-from layout.devices import (CNT, CNT_ACT, CNT_GATE, M1, M2, M5, MIM, NWELL, PAD, TGO, TM1, TV1, VIA,
-                            VIA1, VMIM, label, mos, rect, ring, snap, stack, tap, wire)
+from layout.devices import (CNT, CNT_ACT, CNT_GATE, M1, M2, M3, M5, MIM, NWELL, PAD, TGO, TM1, TV1, VIA,
+                            VIA1, VMIM, label, mos, rect, ring, snap, stack, tap, via, wire)
 
 # sizes of ip/fbnet.spice
 ML_W, ML_L = 0.3, 26.8                  # XML, XMR
 RP_W, RP_L, RP_NG = 33.0, 10.0, 3       # XRL, XRR
 SK_W, SK_L = 0.3, 10.0                  # XSL, XSR
 RS_W, RS_L = 0.3, 1.0                   # XMRS
+SW_W, SW_L = 0.3, 0.5                   # XSO, XSV (lv)
 # drawn MIM: with XMRS's in junction and Magic's plate fringe, 20.0 fF in-out at tt
 CFB_W, CFB_L = 3.565, 3.565
+# the second unit, XCFB2: in-s 20.0 fF at tt with its own strip and the s switch
+CFB2_W, CFB2_L = 3.58, 3.58
 CB = 1.15                               # XCMV, XCMO: the least MIM (MIM.a 1.14, MIM.f 1.30 um2)
 
 TV1_A, TV1_M5, TV1_D, TM1_A = 0.42, 0.1, 0.42, 1.64   # TV1.a, TV1.c, TV1.d, TM1.a
@@ -27,6 +31,8 @@ CFB_UP = 4.0        # Cfb and in's stack above XML's row, clear of the out well
 HEAD = 0.16, 0.42   # Metal1 of mos()'s gate heads, from the active's edge
 CB_GAP = 0.3        # mid's plate to the TopVia1 island of XCMV's or XCMO's top plate
 SK_RING = 0.45      # a sink's N+ to the ring's P+: pSD.d 0.18 past the ring's pSD
+CFB_GAP = 1.0       # Cfb's plate to XCFB2's, Metal5 (Mn.e 0.24 between wide plates)
+SW_OFF = 1.0        # the lv switch row left of the plates' out strip
 
 
 def finger(row, net, k=0):
@@ -42,24 +48,29 @@ def pad_via1(cell, x, y):
     rect(cell, M2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
 
 
-def cfb(cell, xs, ys):
+def cfb(cell, xs, ys, w=CFB_W, l=CFB_L, yc=None):
     """The MIM left of in's Metal5 island at (xs, ys): one Vmim at its right edge and a TopMetal1
     strip of the least width from it to a TopVia1 on the island. Returns the Metal5 plate's box.
+    With yc, the MIM is centred at yc and the strip runs across at yc, then down to the island.
 
     Magic puts TopMetal1-to-Metal5 fringe on the plate's rim wherever TopMetal1 comes near it: the
     kit's full top plate adds 0.14 fF, one cut at the edge with this strip 0.17 fF to 6 um out."""
     h = TV1_A / 2
     isl = h + TV1_M5
+    yc = ys if yc is None else yc
     x1 = snap(xs - isl - ISLAND - MIM_C)
-    x0, y0 = x1 - CFB_W, snap(ys - CFB_L / 2)
-    rect(cell, MIM, x0, y0, x1, y0 + CFB_L)
-    plate = rect(cell, M5, x0 - MIM_C, y0 - MIM_C, x1 + MIM_C, y0 + CFB_L + MIM_C)
+    x0, y0 = x1 - w, snap(yc - l / 2)
+    rect(cell, MIM, x0, y0, x1, y0 + l)
+    plate = rect(cell, M5, x0 - MIM_C, y0 - MIM_C, x1 + MIM_C, y0 + l + MIM_C)
     vx = x1 - MIM_D - h
-    rect(cell, VMIM, vx - h, ys - h, vx + h, ys + h)
-    rect(cell, TV1, xs - h, ys - h, xs + h, ys + h)
-    rect(cell, M5, xs - isl, ys - isl, xs + isl, ys + isl)
+    rect(cell, VMIM, vx - h, yc - h, vx + h, yc + h)
+    if yc == ys:
+        rect(cell, TV1, xs - h, ys - h, xs + h, ys + h)
+        rect(cell, M5, xs - isl, ys - isl, xs + isl, ys + isl)
     # TopMetal1 covers Magic's contact region (Vmim grown by 0.36) or its edges add fringe
-    rect(cell, TM1, vx - h - TV1_D, ys - TM1_A / 2, xs + h + TV1_D, ys + TM1_A / 2)
+    rect(cell, TM1, vx - h - TV1_D, yc - TM1_A / 2, xs + h + TV1_D, yc + TM1_A / 2)
+    if yc != ys:
+        rect(cell, TM1, xs - TM1_A / 2, ys, xs + TM1_A / 2, yc + TM1_A / 2)
     return plate
 
 
@@ -147,20 +158,68 @@ def draw():
     xv = (xsl.gates[0][1] + xsl.gates[0][2]) / 2
     rect(c, M1, xv - 0.15, y_sr + SK_W + HEAD[0], xv + 0.15, y_sl - HEAD[0])
 
-    # each replica's gate bar on to its last drain, past the bar, and to its sink's drain
-    for row, sink, net, y0, y1 in ((xrl, xsl, "gl", y_rl - HEAD[1], y_rl - HEAD[0]),
-                                   (xrr, xsr, "gr", y_rr + fw + HEAD[0], y_rr + fw + HEAD[1])):
-        rect(c, M1, row.bars[0][2] - 0.3, y0, max(row.diffs[-1][2], finger(sink, net)[1]), y1)
+    # gain 50: XSL2 over XSL and XSR2 under XSR, each with its source switch beyond it, right of
+    # the replicas' wells; gates away from the sinks, so each drain strip joins its replica's bar
+    x_p = xrl.x1 + NW_P + NW_N
+    y_p1 = y_rl - HEAD[0] + 0.45
+    y_p2 = y_p1 + SK_W + 1.0
+    xsl2 = mos(c, "n", x_p, y_p1, SK_W, [["xl", "vnpr", "gl"]], SK_L, gate_side="n", **hv)
+    xgl = mos(c, "n", x_p, y_p2, SK_W, [["xl", "g", "vss"]], SK_L, gate_side="n", **hv)
+    y_q1 = y_rr + fw + HEAD[0] - 0.45 - SK_W
+    y_q2 = y_q1 - SK_W - 1.0
+    xsr2 = mos(c, "n", x_p, y_q1, SK_W, [["xr", "vnpr", "gr"]], SK_L, gate_side="s", **hv)
+    xgr = mos(c, "n", x_p, y_q2, SK_W, [["xr", "g", "vss"]], SK_L, gate_side="s", **hv)
+    for sink, y, side in ((xsl2, y_p1, 1), (xsr2, y_q1, -1)):
+        d0, d1 = finger(sink, sink.diffs[-1][0])
+        y_bar = y_rl - HEAD[1] if side > 0 else y_rr + fw + HEAD[1]
+        rect(c, M1, d0, y_bar, d1, y + SK_W / 2)
+    # the switches' sources to the sinks, Metal2 from strip to strip
+    for a, b, ya, yb in ((xsl2, xgl, y_p1, y_p2), (xsr2, xgr, y_q1, y_q2)):
+        d0, d1 = a.diffs[0][1:]
+        xc = (d0 + d1) / 2
+        # each strip 0.25 on past its active, away from its gates, for M1.d's area
+        for row, y in ((a, ya), (b, yb)):
+            for n, e0, e1 in row.diffs:
+                if n not in (row.diffs[0][0], "vss"):
+                    continue
+                lo, hi = (y - 0.25, y + SK_W / 2) if row.side == "n" else (y + SK_W / 2, y + SK_W + 0.25)
+                rect(c, M1, e0, lo, e1, hi)
+        pad_via1(c, xc, ya + SK_W / 2)
+        pad_via1(c, xc, yb + SK_W / 2)
+        wire(c, 2, xc, ya + SK_W / 2, xc, yb + SK_W / 2)
+    # vnpr: Metal2 from XSR2's bar through the sinks' link to XSL2's bar
+    yb_l, yb_r = xsl2.bars[0][3], xsr2.bars[0][3]
+    for y in (yb_l, yb_r, (y_sr + SK_W + y_sl) / 2):
+        via(c, 1, xv, y, pads=(False, True))
+    wire(c, 2, xv, yb_r, xv, yb_l)
+
+    # each replica's gate bar on to its last drain, past the bar, and to its sinks' drains
+    for row, sinks, net, y0, y1 in ((xrl, (xsl, xsl2), "gl", y_rl - HEAD[1], y_rl - HEAD[0]),
+                                    (xrr, (xsr, xsr2), "gr", y_rr + fw + HEAD[0], y_rr + fw + HEAD[1])):
+        rect(c, M1, row.bars[0][2] - 0.3, y0, max([row.diffs[-1][2]] + [finger(k, net)[1] for k in sinks]), y1)
 
     # substrate ring around the devices: the replicas' wells or the sinks, whichever reach further
     rx0, ry0 = -NW_P - NW_N - TIE, y_ot - NW_P - NW_N - TIE
-    rx1 = max(xrl.x1 + NW_P + NW_N, xsl.x1 + SK_RING) + TIE
+    rx1 = max(xrl.x1 + NW_P + NW_N, xsl.x1 + SK_RING, xgl.x1 + SK_RING) + TIE
     ry1 = y_vt + TIE + NW_P + NW_N + TIE
     ring(c, "p", rx0, ry0, rx1, ry1, TIE)
     for row, y in ((xsl, y_sl), (xsr, y_sr)):
         d0, d1 = finger(row, "vss")
         rect(c, M1, d0, y + 0.02, rx1 - 0.1, y + SK_W - 0.02)
+    # the switches' vss on Metal2 to the ring
+    for row, y in ((xgl, y_p2), (xgr, y_q2)):
+        d0, d1 = finger(row, "vss")
+        pad_via1(c, (d0 + d1) / 2, y + SK_W / 2)
+        wire(c, 2, (d0 + d1) / 2, y + SK_W / 2, rx1 - TIE / 2, y + SK_W / 2)
+        via(c, 1, rx1 - TIE / 2, y + SK_W / 2, pads=(False, True))
     rect(c, TGO, rx0 - 0.3, ry0 - 0.3, rx1 + 0.3, ry1 + 0.3)
+    # g: Metal3 from XGR's bar up past XGL's to the top, then left over the ring
+    x_gs = (xgl.bars[0][1] + xgl.bars[0][2]) / 2
+    y_g3 = y_vt + TIE + 0.6
+    for row in (xgl, xgr):
+        via(c, 1, x_gs, row.bars[0][3], pads=(False, True))
+        via(c, 2, x_gs, row.bars[0][3])
+    wire(c, 3, x_gs, xgr.bars[0][3], x_gs, y_g3)
 
     # mid across the well gap, at the rows' right ends
     d0, d1 = finger(low, "mid")
@@ -192,6 +251,8 @@ def draw():
     # Cfb left of the ring; its top plate's strip ends on in's island
     xs, ys = rx0 - ISLAND_X, yi + CFB_UP
     plate = cfb(c, xs, ys)
+    # XCFB2 above it, its strip across and down to the same island
+    plate2 = cfb(c, xs, ys, CFB2_W, CFB2_L, plate[3] + CFB_GAP + MIM_C + CFB2_L / 2)
     # in: Metal2 over the ring to the island, up to Metal5
     wire(c, 2, xi, yi, xi, ys)
     wire(c, 2, xi, ys, xs, ys)
@@ -200,6 +261,38 @@ def draw():
     rect(c, M5, plate[0], y_ot - 0.3, plate[0] + 1.0, plate[1] + 0.1)
     rect(c, M5, plate[0], y_ot - 0.3, xo - 1.0, y_ot + TIE + 0.3)
     stack(c, xo - 1.5, y_ot + TIE / 2, 1, 5)
+
+    # the lv switches left of the out strip, gates below: out, s and vcm strips go up, out to
+    # Cfb's plate and s to XCFB2's on Metal5 tabs, vcm on Metal2 over the ring to XRL's tie
+    seg = [["out", "g", "s", "gb", "vcm"]]
+    length = mos(gdstk.Cell("probe"), "n", 0.0, 0.0, SW_W, seg, SW_L).x1
+    y_o, y_s = plate[3] - 0.6, plate2[1] + 0.8
+    y_w = y_o - 0.9
+    sw = mos(c, "n", plate[0] - SW_OFF - length, y_w, SW_W, seg, SW_L, gate_side="s")
+    for net, y, top in (("out", y_o, 5), ("s", y_s, 5), ("vcm", y_o, 2)):
+        d0, d1 = finger(sw, net)
+        xc = (d0 + d1) / 2
+        rect(c, M1, d0, y_w + SW_W - 0.1, d1, y)
+        stack(c, xc, y, 1, top)
+        if net == "out":
+            rect(c, M5, xc - 0.3, y - 0.3, plate[0] + 0.3, y + 0.3)
+        elif net == "s":
+            rect(c, M5, xc - 0.3, y - 0.3, plate2[0] + 0.3, y + 0.3)
+        else:
+            y_vc = y_vt + TIE / 2
+            wire(c, 2, xc, y, xc, y_vc)
+            wire(c, 2, xc, y_vc, 0.5, y_vc)
+            via(c, 1, 0.5, y_vc, pads=(False, True))
+    # g: from its bar down and left on Metal2, up on Metal3 and across to the switches' Metal3
+    bg = [b for b in sw.bars if b[0] == "g"][0]
+    xb = (bg[1] + bg[2]) / 2
+    x_g3 = sw.x0 - 1.0
+    via(c, 1, xb, bg[3], pads=(False, True))
+    wire(c, 2, xb, bg[3], xb, y_w - 1.0)
+    wire(c, 2, xb, y_w - 1.0, x_g3, y_w - 1.0)
+    stack(c, x_g3, y_w - 1.0, 2, 3)
+    wire(c, 3, x_g3, y_w - 1.0, x_g3, y_g3)
+    wire(c, 3, x_g3, y_g3, x_gs, y_g3)
 
     # rstb out to the left at its gate head
     rb = [b for b in low.bars if b[0] == "rstb"][0]
@@ -213,4 +306,7 @@ def draw():
     yv = (y_sr + SK_W + y_sl) / 2
     label(c, 1, xv - 0.1, yv - 0.25, xv + 0.1, yv + 0.25, "vnpr")
     label(c, 1, rx0 + TIE + 0.45, rb[3] - 0.1, rx0 + TIE + 0.9, rb[3] + 0.1, "rstb")
+    for net in ("g", "gb"):
+        b = [b for b in sw.bars if b[0] == net][0]
+        label(c, 1, b[1] + 0.05, b[3] - 0.1, b[2] - 0.05, b[3] + 0.1, net)
     return lib

@@ -106,11 +106,15 @@ def test_closedloop_failed_high_pass_measure_leaves_the_gain_error():
         figures.figures(base.replace("fig_f_hp_hz", "fig_gain_1k"))
 
 
-def test_sine_gain_against_100():
+def sine_log(gsel, in_mv, out_mv):
     base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: sine")
-    base = base.replace("fig_a0_db = 9.2345000000e+01\n",
-                        "fig_in_amp_mv = 1.0\nfig_out_amp_mv = 98.5\nfig_out_pp_mv = 197.0\n"
-                        "fig_dc_shift_a_mv = 4.0\nfig_dc_shift_b_mv = -9.0\n")
+    return base.replace("fig_a0_db = 9.2345000000e+01\n",
+                        f"fig_gsel = {gsel}\nfig_in_amp_mv = {in_mv}\nfig_out_amp_mv = {out_mv}\n"
+                        "fig_out_pp_mv = 197.0\nfig_dc_shift_a_mv = 4.0\nfig_dc_shift_b_mv = -9.0\n")
+
+
+def test_sine_gain_against_100():
+    base = sine_log(0, 1.0, 98.5)
     f = figures.figures(base)
     assert f["gain"] == pytest.approx(98.5) and f["gain_err_pct"] == pytest.approx(1.5)
     assert f["dc_shift_mv"] == pytest.approx(9.0)          # the larger magnitude, either sign
@@ -120,6 +124,19 @@ def test_sine_gain_against_100():
         figures.figures(re.sub(r"(?m)^fig_dc_shift_b_mv.*\n", "", base))
     with pytest.raises(figures.Refused, match="input amplitude"):
         figures.figures(with_line(base, "fig_in_amp_mv", "2.0"))
+
+
+def test_sine_gain_against_50_at_gsel_1():
+    f = figures.figures(sine_log(1, 2.0, 99.0))
+    assert f["gain"] == pytest.approx(49.5) and f["gain_err_pct"] == pytest.approx(1.0)
+    # gain 100 read against 50 is off by 100 %, not passed
+    assert figures.figures(sine_log(1, 2.0, 200.0))["gain_err_pct"] == pytest.approx(100.0)
+    with pytest.raises(figures.Refused, match="input amplitude"):    # the gain-100 drive
+        figures.figures(sine_log(1, 1.0, 50.0))
+    with pytest.raises(figures.Refused, match="no such gain setting"):
+        figures.figures(sine_log(2, 1.0, 50.0))
+    with pytest.raises(figures.Refused, match="fig_gsel"):
+        figures.figures(re.sub(r"(?m)^fig_gsel.*\n", "", sine_log(1, 2.0, 99.0)))
 
 
 def test_supply_current_and_vcm_pin():

@@ -39,13 +39,23 @@ def test_cin_is_a_hundred_units_of_cfbs_size():
     b = blocks()
     units = [line for line in b["cin"] if "cap_cmim" in line]
     cfb = [line for line in b["fbnet"] if line.lower().startswith("xcfb")]
-    assert len(units) == 100 and len(cfb) == 1
+    assert len(units) == 100 and len(cfb) == 2                 # Cfb and the gain-50 unit
     size = re.compile(r"w=([\d.]+)u\s+l=([\d.]+)u")
     sizes = {size.search(u).groups() for u in units}
     assert len(sizes) == 1
     area = lambda wl: float(wl[0]) * float(wl[1])
-    # Cfb's MIM is drawn smaller than a Cin unit by its reset junction and wiring (0.37 fF of
-    # 20.0 fF extracted), so that a unit equals Cfb's whole in-out capacitance
-    assert 1.0 < area(sizes.pop()) / area(size.search(cfb[0]).groups()) < 1.03
+    unit = area(sizes.pop())
+    # each Cfb MIM is drawn smaller than a Cin unit by its junctions and wiring (0.2-0.4 fF of
+    # 20.0 fF extracted), so that a unit equals each one's whole capacitance from in
+    for line in cfb:
+        assert 1.0 < unit / area(size.search(line).groups()) < 1.03, line
     assert len({u.split()[0] for u in units}) == 100           # separate instances, no m=
     assert not any(re.search(r"\bm\s*=", u) for u in units)
+
+
+def test_no_switch_on_in():
+    """The gain-50 unit's switches sit on its far plate, s: only Cfb, the unit, the
+    pseudo-resistor and the reset device touch in."""
+    on_in = sorted(line.split()[0].lower() for line in blocks()["fbnet"]
+                   if " in " in f" {line.split('*')[0]} " and not line.startswith("*"))
+    assert on_in == ["xcfb", "xcfb2", "xml", "xmrs"], on_in

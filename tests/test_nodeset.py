@@ -39,6 +39,16 @@ def test_names_for_each_top(tmp_path):
     assert ".if" not in c                                      # one corner: no choice
 
 
+def test_nodes_of_the_gain_setting_left_out(tmp_path):
+    n = {**nodeset.parse_ic(WRNODEV), "xdut.x1.g": 0.0, "xdut.x1.xfb.xl": 0.05,
+         "xdut.x1.xfb.mid": 0.44}
+    path = tmp_path / "c.inc"
+    nodeset.write({"tt": n}, path, open_top=False)
+    text = path.read_text()
+    assert "xdut.x1.g)" not in text and "xfb.xl" not in text and "xfb_xl" not in text
+    assert ".nodeset v(xdut.x1.xfb.mid)=0.44" in text
+
+
 def test_one_set_a_supply(tmp_path):
     tt = nodeset.parse_ic(WRNODEV)
     cold = {k: v + 0.1 for k, v in tt.items()}

@@ -28,6 +28,7 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k
 racq ct0  acq  10k
+rgs  ct0  gain 10k
 """
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15\n"
 IC = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
@@ -94,7 +95,7 @@ TIED = ("xdut.gn", "xdut.gp")
 VG = "xdut.x1.xservo.vg"
 AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx", "xdut.x1.xservo.w",
           "xdut.x1.xservo.m2", "xdut.x1.xservo.z")
-DUT = "xdut vdd 0 vin vcm iref rst acq out cfamp\n"
+DUT = "xdut vdd 0 vin vcm iref rst acq gain out cfamp\n"
 
 
 def sets(nodes, held=()):
@@ -217,11 +218,18 @@ def extracted(name):
     return None
 
 
+# nodes that the gain input sets, left to each setting's own solve: with gain 100's levels on
+# them, the operating point at gain 50 fell back to a transient one at every corner
+BY_GAIN = ("xdut.x1.g", "xdut.x1.gb", "xdut.x1.xfb.s", "xdut.x1.xfb.xl", "xdut.x1.xfb.xr")
+
+
 def named(nodes, open_top):
     """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open; a drawn cell's
     inner nets twice, as in its schematic and as in its extracted netlist (the name that the
-    netlist lacks is ignored by ngspice with a warning)."""
+    netlist lacks is ignored by ngspice with a warning). The nodes of BY_GAIN are left out."""
     for k, v in sorted(nodes.items()):
+        if k in BY_GAIN:
+            continue
         if k.startswith("xdut.x1."):
             name = ("xdut." + k[len("xdut.x1."):]) if open_top else k
             yield name, v

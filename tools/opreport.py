@@ -45,7 +45,8 @@ cload out 0 1p
 vct ct0 0 0
 rrst ct0 rst 10k
 racq ct0 acq 10k
-xdut vdd 0 vin vcm iref rst acq out cfamp
+rgn ct0 gain 10k
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 .include {nodeset}
 .options method=gear reltol=1e-4 abstol=1e-15
 """

@@ -340,7 +340,9 @@ layout/fbnet.py draws fbnet with layout/devices.py's rows, taps and ring; the MI
 below); XRL and XRR mirrored above and below them, XSL and XSR in a PWell pocket to the right,
 vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng changed.
 56.3 x 34.8 um (1959 um2) with the 26.8 um pseudo-resistor; cfb_ff 20.008 fF extracted at tt
-(signoff run signoff/fbnet.toml).
+(signoff run signoff/fbnet.toml). With the gain-50 parts (XCFB2 above Cfb, the lv switches left
+of it, the second sinks and their switches in the pocket): 62.5 x 34.8 um (2176 um2), cfb_ff
+20.020 fF; see "Gain setting".
 
 - **The kit's deck misses two wide lines too close** (M1.e, Mn.e, Mn.f, TM2.bR). It measures
   metal against its own wide part with KLayout's two-layer separation, which reports nothing
@@ -392,6 +394,81 @@ vnpr heads facing; one substrate ring; Cfb outside the ring to the left. No ng c
   bar wherever it lies, and each top plate goes to the source strip nearest mid. 56.3 x 34.8 um
   (1959 um2; the sinks stand 9 um past the replicas); cfb_ff 20.008 fF; on mid (fF): out 0.292,
   vcm 0.292, vss 0.522, gl and gr 0.204 (signoff run signoff/fbnet.toml).
+
+## Gain setting (gain 50)
+
+The gain input, high, puts a second Cfb unit beside the first: gain -Cin/(2 Cfb) = -50. Low,
+the default (a pull-down in ctl as on reset and acquire), keeps gain 100. Figures: signoff sim
+of each bench, core and fbnet extracted, the rest schematic, unless a line says otherwise.
+
+- **The second unit, XCFB2,** runs from in to a node s, its top plate on in like Cfb's. Two lv
+  NMOS switches tie s to out (gate g, gain 50) or to vcm (gate gb, gain 100), so no switch
+  sits on in; their leakage and gate current go to out or vcm, which are driven. At 1.08 V an
+  hv switch cannot pass s: an hv NMOS 1u/0.45u with its gate at vdd and s at 0.54 V measured
+  1.6 Gohm at ss_cold (scratch deck, one device, not kept); the lv NMOS 0.3u/0.5u, whose L of
+  0.5 um lowers Vt, 47 kohm (1u: 14 k), a pole with the unit near 170 MHz. XCFB2 is drawn at
+  3.58 um (Cfb 3.565) for 20.0 fF with its strip and the switch: fbnet's in-out capacitance at
+  gain 50 is 40.000 fF at tt (fbnet_cfb, cfb50_ff, extracted), at gain 100 20.020 fF (20.008
+  before; XCFB2's strip passes 5 um from Cfb).
+- **The pseudo-resistor's conductance doubles with Cfb.** Each replica gets a second sink unit
+  (XSL2, XSR2, gates on vnpr) whose source switch (XGL, XGR, on g) closes at gain 50: twice the
+  replica current, twice the conductance where the pseudo-resistor follows its bias. A second
+  pseudo-resistor across XCFB2 was weighed and left: its in-side device would sit on in, and at
+  gain 100, with s on vcm, its out-side gate would follow out while its source stays at vcm, a
+  swing-modulated conductance on its middle node, which rectifies into in at the hot corners
+  (see the mid balance under "The servo"); with its own replicas it would double fbnet's area.
+  The switches are a full unit long, 0.3u/10u: at gain 100 each stack passes only its switch's
+  off current into gl or gr, a fully-off unit's.
+- Results at gain 50 (closedloop, `at = {gsel = 1}`, five corners):
+
+  | corner | gain_err % | f_hp Hz | peak_pct % | Cfb fF | f_hp at gain 100 |
+  |---|---|---|---|---|---|
+  | tt | 0.139 | 3.64 | 0.113 | 40.00 | 3.37 |
+  | ss_cold | 0.135 | 4.57 | 0.097 | 43.83 | 5.07 |
+  | ss_hot | 0.199 | 2.44 | 0.000 | 43.86 | 2.81 |
+  | ff_cold | 0.133 | 5.63 | 0.158 | 36.15 | 5.01 |
+  | ff_hot | 0.210 | 3.71 | 0.065 | 36.17 | 5.90 |
+
+  The conductance rises 1.26 to 2.25 times, not 2 (f_hp at gain 50 over that at gain 100,
+  times 2): at ff_hot the pseudo-resistor's floor at Vsg ~ 0 (see "f_hp at ff_hot" under "The
+  servo") does not follow the bias, and the servo's second-order high-pass moves the -3 dB point
+  as well. The least corner is ss_hot, 2.44 Hz against the band's 2 Hz.
+- **Gain 100's figures** (closedloop, five corners, before / after the gain setting, both
+  extracted, no mismatch): gain_err 0.2715 / 0.2739 % at tt, 0.3928 / 0.3963 % at ss_hot, and
+  +0.002 to +0.0035 pp at every corner; f_hp 3.373 / 3.371 Hz at tt, 2.802 / 2.811 at ss_hot,
+  5.850 / 5.902 at ff_hot; peak_pct 0.382 / 0.382 % at ff_cold. The gain error is the unit at
+  vcm: 20 fF more from inn to ground in about 2.1 pF (Cin, Cfb, the pair's Cgg and wiring)
+  lowers the feedback factor by 1 %, and the loop's share of the error by as much, 0.27 to
+  0.273 % at tt. The off current of the second sinks' switches raises f_hp at ff_hot by 0.9 %.
+  gain_err_mc now reads 0.67 % at most at tt (20 samples; 1.33 % before): the added devices
+  take mismatch draws, so every sample is a different one.
+- Reset clears both units: at gain 50 s is on out, so the reset device across in and out
+  shorts XCFB2 too; at gain 100 s is on vcm and reset holds in at vcm, as it does Cin.
+- Sine and step at tt (gsel 0 / 1): 1 kHz gain 99.647 / 49.986 (0.35 / 0.03 % against 100 / 50),
+  dc_shift 1.6 / 6.5 mV, 1 % settling 4.20 / 2.19 us (the feedback factor doubles). Before the
+  gain setting: 99.772 (0.23 %), dc_shift 7.7 mV, 4.15 us. Sine at gain 50 over the five
+  corners: 0.03-0.35 % against 50 (ff_hot), dc_shift 6.5-8.2 mV (ff_hot); no row.
+- **main_tt rose from 0.23 to 0.35 % at tt.** 0.06 pp is the larger extracted Cfb (20.019
+  against 20.007 fF) and 0.06 pp a gap between the sine's gain and closedloop's (99.647 against
+  99.710), which was nil before. Part of it is XCFB2's top plate, with the kit's 55 mOhm in
+  series, on inn (see "The kit's cap_cmim on inn drifts in a transient"): on the schematic the
+  sine reads 100.87 with it, 100.90 with its plates turned and 100.91 before. The plates stay:
+  XCFB2's Metal5 plate on in would lie 1 um from Cfb's plate on out. Open, and small against
+  the 2 % row.
+
+- **With gain 100's starting guess, gain 50 lost its operating point** at every corner (the
+  closedloop runs fell back to a transient one; extracted). Cause: tools/nodeset.py solves at
+  gain 100 and wrote g at 0 V, gb at vdd and the stacks' sources xl and xr at gl and gr, levels
+  the other setting contradicts. Fix: the nodes that the gain input sets (g, gb, s, xl, xr) are
+  left out of the sets (BY_GAIN); both settings converge at every corner.
+- **DRC M1.d on the new sink rows**: a via landing on a 0.3 um strip, 0.08 um2 with the strip,
+  under the 0.09 um2 minimum. Fix: those strips run 0.25 um past the active, away from the gates.
+- Layout: XSL2 over XSL and XSR2 under XSR, each with its switch beyond it, right of the
+  replicas' wells (gates away from the sinks, drains on the replicas' bars); vnpr on Metal2 from
+  bar to bar, g on Metal3 over the top to the lv switch row left of Cfb's out strip; s and out
+  reach the plates on Metal5 tabs, vcm on Metal2 to XRL's tie. XCFB2 sits above Cfb, its strip
+  across and down to in's island. 62.5 x 34.8 um (2176 um2, from 1959); DRC clean (the kit's
+  deck), LVS matched, layout/rules.py clean (signoff run signoff/fbnet.toml).
 
 ## Sizing and benches (moved from the netlists' comments)
 
@@ -519,7 +596,9 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
 
 - The pull-downs (lv NMOS 0.15u/10u, gate on vdd) draw 2.3 uA from a pin driven high at tt and
   1.3-3.8 uA over the five corners (ctl alone, both pins at vdd, schematic, made for this
-  section); the comment had given ~0.5 uA. In run both pins are low and draw nothing.
+  section); the comment had given ~0.5 uA. In run both pins are low and draw nothing. The gain
+  pin has the same pull-down; its inverter gives gb and a second one g, so that fbnet's switch
+  gates see an inverter, not the pin's source and pull-down.
 
 **openloop bench**
 
@@ -552,6 +631,9 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
   that row f_hp_vcm can move it 20 mV either way: the pseudo-resistor's replicas must follow vcm.
   peak_pct is the largest gain from 1 Hz to 1 kHz over the 1 kHz gain, for the second-order
   high-pass of fbnet and the servo.
+- gsel (0 or 1) drives the gain pin ({gsel*vdd} through 10 k) and sets the reference fbnet
+  alike, so that Cfb is the whole in-out capacitance at that setting: rows gain_err_g50,
+  f_hp_g50 and peak_pct_g50 run at gsel = 1, every other row at gsel = 0.
 - The reference cin's comment still said "bottom plate driven" after Cin's plates were turned;
   the deck drives the top plate (PLUS) and holds the bottom plate at inn_dc.
 
@@ -561,7 +643,10 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
   gain is the 1 kHz component of out over that of vin, each from its Fourier integrals over four
   whole periods (1 ms to 5 ms, after the loop has settled): what is left of the high-pass's start
   transient is nearly constant over a period, and a constant has no 1 kHz component over whole
-  periods. figures.py compares the gain with the designed 100.
+  periods. figures.py compares the gain with the designed 100, or 50 at gsel = 1, where the
+  input is 2 mV; the deck prints gsel (.csparam) and figures.py refuses any other setting and an
+  input that does not give 200 mV p-p at the designed gain. The step bench's input steps double
+  at gsel = 1 likewise.
 - dc_shift: a pseudo-resistor that rectifies the swing moves the output's DC level over tens of
   ms, which 5 ms cannot show; the same sine runs for 200 ms and the deck prints the mean of out
   over 50-60 ms and 190-200 ms against out_dc.
@@ -619,4 +704,5 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
 - Im(Y)/(2 pi f) at 1 kHz of the current into in, in held and out driven at the operating point:
   the MIM, the wiring between in and out, and the bridges through the pseudo-resistor and the
   reset device, as the closedloop bench's reference instance measures them. 19.77 fF at tt on
-  the schematic (bench runs).
+  the schematic (bench runs). The deck then sets gain 50 and prints cfb50_ff, the in-out
+  capacitance with the second unit (no row; it sized XCFB2).
