@@ -11,7 +11,7 @@ XQ1  acqb acquire vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XQ2  acqb acquire vss vss sg13_lv_nmos w=0.15u l=0.13u
 XG1  gb   gain    vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XG2  gb   gain    vss vss sg13_lv_nmos w=0.15u l=0.13u
-* g buffered: the pin's pull-down and source resistance stay off fbnet's switch gates
+* g from gb: both switch gates inverter-driven
 XG3  g    gb      vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XG4  g    gb      vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends ctl

@@ -443,11 +443,24 @@ of each bench, core and fbnet extracted, the rest schematic, unless a line says 
   gain_err_mc now reads 0.67 % at most at tt (20 samples; 1.33 % before): the added devices
   take mismatch draws, so every sample is a different one.
 - Reset clears both units: at gain 50 s is on out, so the reset device across in and out
-  shorts XCFB2 too; at gain 100 s is on vcm and reset holds in at vcm, as it does Cin.
+  shorts XCFB2 too; at gain 100 s is on vcm and reset holds in at vcm, as it does Cin. Reasoned
+  from the circuit: the powerup and overload benches run at gain 100 only.
 - Sine and step at tt (gsel 0 / 1): 1 kHz gain 99.647 / 49.986 (0.35 / 0.03 % against 100 / 50),
   dc_shift 1.6 / 6.5 mV, 1 % settling 4.20 / 2.19 us (the feedback factor doubles). Before the
   gain setting: 99.772 (0.23 %), dc_shift 7.7 mV, 4.15 us. Sine at gain 50 over the five
   corners: 0.03-0.35 % against 50 (ff_hot), dc_shift 6.5-8.2 mV (ff_hot); no row.
+- Sine and step at gain 100 over the five corners, before / after (extracted): main 0.074 /
+  0.142 % at ss_cold to 0.716 / 0.783 % at ff_hot (0.228 / 0.353 at tt); dc_shift 6.1-7.7 /
+  1.6-8.3 mV (ss_hot); settling 3.47-5.60 / 3.51-5.66 us (ss_hot), 0.04-0.06 us longer at
+  every corner, the feedback factor's 1 %.
+- Powerup and overload at gain 100, before / after (five corners, extracted): t_ready of the
+  power-up 58.8 / 46.6 ms at tt, 274.1 / 268.6 at ss_cold, 181.3 / 181.7 at ss_hot, 188.7 /
+  190.4 at ff_cold, 29.4 / 29.6 at ff_hot; its final error 4.7 / 3.4, 46.0 / 43.2, 260.9 /
+  260.9, 0.30 / 0.63, 0.09 / 0.74 mV; the overload's t_ready 62.0 / 48.5, 44.6 / 40.1, 83.3 /
+  80.6, 46.4 / 46.1, 17.2 / 17.4 ms, its final error 4.8 / 1.6, 3.0 / 0.5, 12.4 / 12.3, 0.17 /
+  0.41, 0.92 / 1.10 mV. The rows missed before are missed still, by as much. The power-up at
+  ff_cold took 188.7 ms before this change too, not the 38 ms that "Reset and acquisition"
+  gives.
 - **main_tt rose from 0.23 to 0.35 % at tt.** 0.06 pp is the larger extracted Cfb (20.019
   against 20.007 fF) and 0.06 pp a gap between the sine's gain and closedloop's (99.647 against
   99.710), which was nil before. Part of it is XCFB2's top plate, with the kit's 55 mOhm in
@@ -460,7 +473,8 @@ of each bench, core and fbnet extracted, the rest schematic, unless a line says 
   closedloop runs fell back to a transient one; extracted). Cause: tools/nodeset.py solves at
   gain 100 and wrote g at 0 V, gb at vdd and the stacks' sources xl and xr at gl and gr, levels
   the other setting contradicts. Fix: the nodes that the gain input sets (g, gb, s, xl, xr) are
-  left out of the sets (BY_GAIN); both settings converge at every corner.
+  left out of the sets (BY_GAIN); closedloop at both settings and sine at gain 50 then
+  converge at the five corners.
 - **DRC M1.d on the new sink rows**: a via landing on a 0.3 um strip, 0.08 um2 with the strip,
   under the 0.09 um2 minimum. Fix: those strips run 0.25 um past the active, away from the gates.
 - Layout: XSL2 over XSL and XSR2 under XSR, each with its switch beyond it, right of the
