@@ -1,4 +1,4 @@
-* cfamp loop: phase margin of the gain-100 loop
+* cfamp loop: phase margin of the gain-100 loop (gain 50 at gsel 1)
 .include ../ip/cfamp.spice
 
 vdd  vdd  0    {vdd}
@@ -15,7 +15,10 @@ cl   out  0    1p
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-rgn  ct0  gain 10k noisy=0
+* gain input: gsel 1 for gain 50
+.param gsel=0
+vgn  gn0  0    {gsel*vdd}
+rgn  gn0  gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out oa gn gn gp gp cfamp_open
 
 * the probe: double injection at out (Tian / Middlebrook)

@@ -442,6 +442,9 @@ of each bench, core and fbnet extracted, the rest schematic, unless a line says 
   0.273 % at tt. The off current of the second sinks' switches raises f_hp at ff_hot by 0.9 %.
   gain_err_mc now reads 0.67 % at most at tt (20 samples; 1.33 % before): the added devices
   take mismatch draws, so every sample is a different one.
+- The main loop at gain 50 (loop bench, gsel 1; no row): crossover 296-420 kHz, twice gain
+  100's 151-214 kHz, and 91.3-92.2 deg of phase margin (gain 100: 90.8-91.2 deg); the s
+  switch's pole with XCFB2 lies near 170 MHz.
 - Reset clears both units: at gain 50 s is on out, so the reset device across in and out
   shorts XCFB2 too; at gain 100 s is on vcm and reset holds in at vcm, as it does Cin. Reasoned
   from the circuit: the powerup and overload benches run at gain 100 only.
@@ -691,6 +694,7 @@ sim, which simulates core and fbnet extracted, gives somewhat different figures)
   impedances. The deck prints the crossover (|T| falls through 1) and T's continuous phase at
   10 Hz and at the crossover; figures.py refuses a loop whose low-frequency T is not positive
   and prints pm = 180 deg plus the phase at the crossover, taken from its low-frequency value.
+  gsel drives the gain pin as in closedloop; row pm runs at gsel = 0.
 
 **boostloop bench**
 
