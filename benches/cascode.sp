@@ -15,7 +15,8 @@ rref nref iref 100meg noisy=0
 cl   out  0    1p
 rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
-xdut vdd 0 vin vcm iref rst acq out cfamp
+rgs  ct0  gain 10k noisy=0
+xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 * bench copy: gn, gp on the left-hand cascodes' bias (vcn, vcp) from a second bias with its own
 * iref; the boosters' outputs gn_b, gp_b left open
@@ -29,7 +30,8 @@ rreff nreff ireff 100meg noisy=0
 clf  outf 0    1p
 rrsf ct0  rstf 10k noisy=0
 racf ct0  acqf 10k noisy=0
-xfix vdd 0 vinf vcmf ireff rstf acqf outf outf fvcn fgnb fvcp fgpb cfamp_open
+rgsf ct0  gainf 10k noisy=0
+xfix vdd 0 vinf vcmf ireff rstf acqf gainf outf outf fvcn fgnb fvcp fgpb cfamp_open
 * its inb to vdd, as in the core a0 bench
 vrfb nrefb 0   {vdd}
 irfb nrefb irefb 2u
@@ -45,7 +47,7 @@ vfo  fo   0    dc 0.44 ac 1
 vfc  fc   0    dc 0.44
 vfn  fn   0    dc 0.3
 vfr  fr   0    {vdd}
-xfr  fi fo fc 0 fn fr fbnet
+xfr  fi fo fc 0 fn fr 0 fr fbnet
 vraf raf  0    dc 0.44 ac 1
 vrbf rbf  0    dc 0.44
 xcrf raf rbf cin
@@ -54,7 +56,7 @@ vfof fof  0    dc 0.44 ac 1
 vfcf fcf  0    dc 0.44
 vfnf fnf  0    dc 0.3
 vfrf frf  0    {vdd}
-xfrf fif fof fcf 0 fnf frf fbnet
+xfrf fif fof fcf 0 fnf frf 0 frf fbnet
 
 * starting guess of the operating point (tools/nodeset.py), the copy's from the product's
 .include nodeset.inc

@@ -13,7 +13,7 @@ vfo  fo   0    dc {out_dc} ac 1
 vfc  fc   0    dc {vcm_dc}
 vfn  fn   0    dc {vnpr_dc}
 vfr  fr   0    dc {rstb_dc}
-xfr  fi fo fc 0 fn fr fbnet
+xfr  fi fo fc 0 fn fr 0 fr fbnet
 * servo: pins at the amplifier's levels
 vso  so   0    dc {out_dc} ac 1
 vsc  sc   0    dc {vcm_dc}
