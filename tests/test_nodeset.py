@@ -40,12 +40,13 @@ def test_names_for_each_top(tmp_path):
 
 
 def test_nodes_of_the_gain_setting_left_out(tmp_path):
-    n = {**nodeset.parse_ic(WRNODEV), "xdut.x1.g": 0.0, "xdut.x1.xfb.xl": 0.05,
+    n = {**nodeset.parse_ic(WRNODEV), "xdut.x1.g": 0.0, "xdut.x1.gb": 1.2, "xdut.x1.xfb.xl": 0.05,
          "xdut.x1.xfb.mid": 0.44}
     path = tmp_path / "c.inc"
     nodeset.write({"tt": n}, path, open_top=False)
     text = path.read_text()
-    assert "xdut.x1.g)" not in text and "xfb.xl" not in text and "xfb_xl" not in text
+    assert "xdut.x1.g)" not in text and "xdut.x1.gb)" not in text
+    assert ".nodeset v(xdut.x1.xfb.xl)=0.05" in text
     assert ".nodeset v(xdut.x1.xfb.mid)=0.44" in text
 
 

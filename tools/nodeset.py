@@ -231,9 +231,11 @@ def extracted(name):
     return None
 
 
-# nodes that the gain input sets, left to each setting's own solve: with gain 100's levels on
-# them, the operating point at gain 50 fell back to a transient one at every corner
-BY_GAIN = ("xdut.x1.g", "xdut.x1.gb", "xdut.x1.xfb.s", "xdut.x1.xfb.xl", "xdut.x1.xfb.xr")
+# the gain input's inverter outputs, left to each setting's own solve: with gain 100's levels on
+# them, the operating point at gain 50 fell back to a transient one at every corner. The nodes
+# that they switch (s, xl, xr) keep gain 100's levels, from which gain 50's solve starts well;
+# without them tt at 0 and -20 C fell back too.
+BY_GAIN = ("xdut.x1.g", "xdut.x1.gb")
 
 
 def named(nodes, open_top, inst="xdut", out="out", gates=True):
