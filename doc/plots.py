@@ -91,9 +91,9 @@ def where(text):
     return parts[0], at
 
 
-def sweep(values, row, key, points, corner="tt"):
+def sweep(values, row, key, points, corner="tt", gaps=False):
     """A row's values at each point of an --at sweep of `key` at one corner, in `points` order;
-    every point must be there once."""
+    every point must be there once, or with gaps, NaN where a run gave no value."""
     got = {}
     for name, w, v, _, _ in values:
         c, at = where(w)
@@ -102,9 +102,11 @@ def sweep(values, row, key, points, corner="tt"):
                 raise DataError(f"row {row}: {key}={at[key]:g} twice")
             got[at[key]] = v
     missing = [p for p in points if not any(math.isclose(p, k) for k in got)]
-    if missing:
+    if missing and not gaps:
         raise DataError(f"row {row}: no value at {key}=" + ",".join(f"{p:g}" for p in missing))
-    return [next(v for k, v in got.items() if math.isclose(p, k)) for p in points]
+    if len(missing) == len(points):
+        raise DataError(f"row {row}: no value at any {key}")
+    return [next((v for k, v in got.items() if math.isclose(p, k)), math.nan) for p in points]
 
 
 def spread(entries):
@@ -323,12 +325,20 @@ def plot_step(run):
 
 
 def plot_sweep(run, key, points, label, name):
+    """The main figures against `key`; a point whose run gave no value is a gap, marked x on the
+    axis and named in the title."""
     values = read_values(os.path.join(run, "spec", "values.csv"))
     plt = pyplot()
     fig, axes = plt.subplots(1, len(MAIN), figsize=(11, 2.6))
     for ax, (row, title, unit) in zip(axes, MAIN):
-        ax.plot(points, sweep(values, row, key, points), "o-")
-        ax.set_title(f"{title} ({unit})", fontsize=9)
+        ys = sweep(values, row, key, points, gaps=True)
+        gone = [p for p, y in zip(points, ys) if math.isnan(y)]
+        ax.plot(points, ys, "o-")
+        if gone:
+            ax.plot(gone, [min(y for y in ys if not math.isnan(y))] * len(gone), "rx")
+            title += "; no op at " + ", ".join(f"{p:g}" for p in gone)
+            print(f"plots.py: {name}: {row}: no value at {key}=" + ",".join(f"{p:g}" for p in gone))
+        ax.set_title(f"{title} ({unit})", fontsize=8)
         ax.set_xlabel(label, fontsize=9)
         ax.tick_params(labelsize=8)
         ax.grid(True, lw=0.3)

@@ -1,4 +1,5 @@
 """doc/plots.py: values and curves read from the runs, picked as asked, and nothing from bad input."""
+import math
 import os
 import re
 import shutil
@@ -69,6 +70,14 @@ def test_sweep_in_the_asked_order_and_a_missing_point_fails():
     twice = v + [("gain_err", "tt temp=27", 0.5, "%", "schematic")]
     with pytest.raises(plots.DataError, match="twice"):
         plots.sweep(twice, "gain_err", "temp", (27,))
+
+
+def test_sweep_with_gaps_marks_the_missing_point():
+    v = plots.read_values(VALUES)
+    got = plots.sweep(v, "gain_err", "temp", (-20, 0, 27), gaps=True)
+    assert got[0] == 0.25 and math.isnan(got[1]) and got[2] == 0.27
+    with pytest.raises(plots.DataError, match="any"):
+        plots.sweep(v, "a0", "temp", (27,), gaps=True)
 
 
 def test_spread_in_both_orders():
