@@ -5,7 +5,8 @@
 vdd  vdd  0    {vdd}
 vcm0 vcm0 0    0.44
 rcm  vcm0 vcm  1k noisy=0
-vin0 vin0 0    dc 0.44 pwl(0 0.44 1m 0.44 1.01m 0.46 301m 0.46 301.01m 0.44)
+* 100 us edges: with 10 us ones the second step stopped ngspice at ff_cold (timestep too small)
+vin0 vin0 0    dc 0.44 pwl(0 0.44 1m 0.44 1.1m 0.46 301m 0.46 301.1m 0.44)
 rin  vin0 vin  10k noisy=0
 vrf  nref 0    {vdd}
 iref nref iref 2u

@@ -7,6 +7,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import shutil
 import struct
 import subprocess
@@ -91,22 +92,30 @@ def where(text):
     return parts[0], at
 
 
-def sweep(values, row, key, points, corner="tt", gaps=False):
-    """A row's values at each point of an --at sweep of `key` at one corner, in `points` order;
-    every point must be there once, or with gaps, NaN where a run gave no value."""
+def run_figures(run, figure, key, points, corner="tt"):
+    """A figure (BENCH.NAME) at each point of an --at sweep, read from each run's post output in
+    run/spec/BENCH/CORNER_KEY_VALUE/post.log; NaN where that run gave no figure. signoff leaves a
+    row out of values.csv when any of its runs failed, so a sweep with a failed point is read
+    here, run by run."""
+    bench, name = figure.split(".", 1)
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        raise DataError(f"no runs of {bench} in {run}")
     got = {}
-    for name, w, v, _, _ in values:
-        c, at = where(w)
-        if name == row and c == corner and set(at) == {key}:
-            if at[key] in got:
-                raise DataError(f"row {row}: {key}={at[key]:g} twice")
-            got[at[key]] = v
-    missing = [p for p in points if not any(math.isclose(p, k) for k in got)]
-    if missing and not gaps:
-        raise DataError(f"row {row}: no value at {key}=" + ",".join(f"{p:g}" for p in missing))
-    if len(missing) == len(points):
-        raise DataError(f"row {row}: no value at any {key}")
-    return [next((v for k, v in got.items() if math.isclose(p, k)), math.nan) for p in points]
+    for d in os.listdir(folder):
+        m = re.fullmatch(rf"{re.escape(corner)}_{re.escape(key)}_([-0-9.]+)", d)
+        if not m:
+            continue
+        try:
+            text = open(os.path.join(folder, d, "post.log")).read()
+        except OSError:
+            continue
+        v = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+        got[float(m.group(1))] = float(v[0]) if len(v) == 1 else math.nan
+    out = [next((v for k, v in got.items() if math.isclose(p, k)), math.nan) for p in points]
+    if all(math.isnan(v) for v in out):
+        raise DataError(f"{figure}: no value at any {key} in {folder}")
+    return out
 
 
 def spread(entries):
@@ -206,18 +215,33 @@ def unmeasured(run):
     return bad
 
 
-def samples(values, rows, figure):
-    """Per-sample values of the rows on `figure` ([[spec]] rows), ordered by sample."""
-    names = {r["name"] for r in rows if r.get("figure") == figure}
-    got = {}
-    for name, w, v, _, _ in values:
-        if name in names:
-            _, at = where(w)
-            if "sample" in at:
-                got.setdefault(int(at["sample"]), v)
+def sample_figures(run, figure, corner="tt"):
+    """({sample: value}, [samples that gave no value]) of a figure (BENCH.NAME) in a mismatch
+    run, read from each sample's output (run/spec/BENCH/CORNER_sample_N/command.log of a command
+    bench, else post.log), since signoff leaves a row out of values.csv when any run failed."""
+    bench, name = figure.split(".", 1)
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        raise DataError(f"no runs of {bench} in {run}")
+    got, failed = {}, []
+    for d in os.listdir(folder):
+        m = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", d)
+        if not m:
+            continue
+        text = ""
+        for log in ("command.log", "post.log"):
+            try:
+                text += open(os.path.join(folder, d, log)).read()
+            except OSError:
+                pass
+        v = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+        if len(v) == 1:
+            got[int(m.group(1))] = float(v[0])
+        else:
+            failed.append(int(m.group(1)))
     if not got:
-        raise DataError(f"no sample of {figure} (rows {', '.join(sorted(names)) or 'none'})")
-    return [got[k] for k in sorted(got)]
+        raise DataError(f"no sample of {figure} in {folder}")
+    return got, sorted(failed)
 
 
 # ---- the table ----------------------------------------------------------------------------
@@ -327,11 +351,11 @@ def plot_step(run):
 def plot_sweep(run, key, points, label, name):
     """The main figures against `key`; a point whose run gave no value is a gap, marked x on the
     axis and named in the title."""
-    values = read_values(os.path.join(run, "spec", "values.csv"))
+    figure = {r["name"]: r["figure"] for r in spec_rows()}
     plt = pyplot()
     fig, axes = plt.subplots(1, len(MAIN), figsize=(11, 2.6))
     for ax, (row, title, unit) in zip(axes, MAIN):
-        ys = sweep(values, row, key, points, gaps=True)
+        ys = run_figures(run, figure[row], key, points)
         gone = [p for p, y in zip(points, ys) if math.isnan(y)]
         ax.plot(points, ys, "o-")
         if gone:
@@ -343,24 +367,28 @@ def plot_sweep(run, key, points, label, name):
         ax.tick_params(labelsize=8)
         ax.grid(True, lw=0.3)
     fig.tight_layout()
-    save(fig, name, f"{run}/spec/values.csv")
+    save(fig, name, f"{run}/spec/*/tt_{key}_*/post.log")
 
 
-def plot_mismatch(run, rows):
-    values = read_values(os.path.join(run, "spec", "values.csv"))
-    sets = [(samples(values, rows, fig), label) for fig, label in MODEL]
-    diff = samples(values, rows, MODEL_DIFF)
+def plot_mismatch(run):
+    """Histograms of the model's and the transistors' gain error and of their difference over a
+    mismatch run of the model bench; the samples that gave no figure are named on the plot."""
+    sets = [(sample_figures(run, fig), label) for fig, label in MODEL]
+    diff, failed = sample_figures(run, MODEL_DIFF)
     plt = pyplot()
     fig, (a, b) = plt.subplots(1, 2, figsize=(9, 3.2))
-    for vals, label in sets:
-        a.hist(vals, bins=20, histtype="step", label=f"{label} ({len(vals)})")
+    for (vals, _), label in sets:
+        a.hist(list(vals.values()), bins=20, histtype="step", label=f"{label} ({len(vals)})")
     a.set_xlabel("gain error at 1 kHz (%)")
     a.set_ylabel("samples")
     a.legend(fontsize=8)
-    b.hist(diff, bins=20, histtype="step")
+    b.hist(list(diff.values()), bins=20, histtype="step")
     b.set_xlabel("model less transistors (pp)")
+    if failed:
+        b.set_title(f"no figure: samples {', '.join(map(str, failed))}", fontsize=8)
+        print(f"plots.py: mismatch: no figure from samples {', '.join(map(str, failed))}")
     fig.tight_layout()
-    save(fig, "mismatch.png", f"{run}/spec/values.csv")
+    save(fig, "mismatch.png", f"{run}/spec/model/*_sample_*/command.log")
 
 
 def text_chunk(png, key, text):
@@ -460,7 +488,7 @@ def main(argv=None):
             plot_layout()
         if "model" in a.parts:
             d = sim("model", ["model"], ["--corner", "tt", "--samples", "200"], a.jobs, a.reuse)
-            plot_mismatch(d, spec_rows())
+            plot_mismatch(d)
     except DataError as e:
         print(f"plots.py: {e}")
         return 1

@@ -15,11 +15,6 @@ sys.path.insert(0, os.path.join(ROOT, "doc"))
 import plots  # noqa: E402
 
 VALUES = os.path.join(CASES, "plots_values.csv")
-MODEL_ROWS = [{"name": "model", "figure": "model.gain_err_diff_pp"},
-              {"name": "model_gain_err_mc", "figure": "model.gain_err_pct"},
-              {"name": "tr_gain_err_mc", "figure": "model.gain_err_tr_pct"},
-              {"name": "model_diff_mc", "figure": "model.gain_err_diff_pp"}]
-
 
 def case(tmp_path, name, text):
     p = tmp_path / name
@@ -59,25 +54,20 @@ def test_where():
             plots.where(bad)
 
 
-def test_sweep_in_the_asked_order_and_a_missing_point_fails():
-    v = plots.read_values(VALUES)
-    assert plots.sweep(v, "gain_err", "temp", (-20, 27, 85)) == [0.25, 0.27, 0.31]
-    assert plots.sweep(v, "gain_err", "temp", (85, -20)) == [0.31, 0.25]
-    with pytest.raises(plots.DataError, match="temp=0"):
-        plots.sweep(v, "gain_err", "temp", (-20, 0, 27, 55, 85))
+def test_run_figures_in_the_asked_order_with_gaps(tmp_path):
+    for d, text in (("tt_temp_-20.0", "a0_db = 92.8\n"), ("tt_temp_27.0", "a0_db = 92.05\n"),
+                    ("tt_temp_85.0", "a0_db = 89.4\n"),
+                    ("tt_temp_0.0", "figures.py: no figures from run.log: fell back\n"),
+                    ("ss_cold_temp_27.0", "a0_db = 1\n")):
+        (tmp_path / "spec" / "openloop" / d).mkdir(parents=True)
+        (tmp_path / "spec" / "openloop" / d / "post.log").write_text(text)
+    got = plots.run_figures(str(tmp_path), "openloop.a0_db", "temp", (85, -20, 0, 27))
+    assert got[:2] == [89.4, 92.8] and math.isnan(got[2]) and got[3] == 92.05
+    assert math.isnan(plots.run_figures(str(tmp_path), "openloop.a0_db", "temp", (55, 27))[0])
     with pytest.raises(plots.DataError, match="no value"):
-        plots.sweep(v, "a0", "temp", (27,))                    # a0 ran at corners, not over temp
-    twice = v + [("gain_err", "tt temp=27", 0.5, "%", "schematic")]
-    with pytest.raises(plots.DataError, match="twice"):
-        plots.sweep(twice, "gain_err", "temp", (27,))
-
-
-def test_sweep_with_gaps_marks_the_missing_point():
-    v = plots.read_values(VALUES)
-    got = plots.sweep(v, "gain_err", "temp", (-20, 0, 27), gaps=True)
-    assert got[0] == 0.25 and math.isnan(got[1]) and got[2] == 0.27
-    with pytest.raises(plots.DataError, match="any"):
-        plots.sweep(v, "a0", "temp", (27,), gaps=True)
+        plots.run_figures(str(tmp_path), "openloop.a0_db", "temp", (0,))
+    with pytest.raises(plots.DataError, match="no runs"):
+        plots.run_figures(str(tmp_path), "closedloop.gain_err_pct", "temp", (27,))
 
 
 def test_spread_in_both_orders():
@@ -102,26 +92,35 @@ def test_characteristics_least_typical_greatest():
     assert "gave no figure): model." in text and "core, fbnet" in text
 
 
-def test_model_samples_by_figure_in_sample_order():
-    v = plots.read_values(os.path.join(CASES, "plots_model_values.csv"))
-    assert plots.samples(v, MODEL_ROWS, "model.gain_err_pct") == [0.30, 0.41, 1.02]
-    assert plots.samples(v, MODEL_ROWS, "model.gain_err_tr_pct") == [0.27, 0.45, 0.95]
-    assert plots.samples(v, MODEL_ROWS, "model.gain_err_diff_pp") == [0.03, -0.04, 0.07]
-    with pytest.raises(plots.DataError, match="no sample of model.gain_err_pct"):
-        plots.samples(v, MODEL_ROWS[:1], "model.gain_err_pct")
+def model_run(tmp_path):
+    run = tmp_path / "model"
+    for n, text in ((1, "gain_err_pct = 0.3\ngain_err_tr_pct = 0.27\ngain_err_diff_pp = 0.03\n"),
+                    (2, "model bench: no figures: amp: fell back\n"),
+                    (10, "gain_err_pct = 1.02\ngain_err_tr_pct = 0.95\ngain_err_diff_pp = 0.07\n"),
+                    (3, "gain_err_pct = 0.41\ngain_err_tr_pct = 0.45\ngain_err_diff_pp = -0.04\n")):
+        d = run / "spec" / "model" / f"tt_sample_{n}"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(text)
+    return run
+
+
+def test_model_samples_with_the_failed_ones(tmp_path):
+    run = str(model_run(tmp_path))
+    got, failed = plots.sample_figures(run, "model.gain_err_pct")
+    assert got == {1: 0.3, 3: 0.41, 10: 1.02} and failed == [2]
+    assert plots.sample_figures(run, "model.gain_err_diff_pp")[0][3] == -0.04
+    with pytest.raises(plots.DataError, match="no sample of model.vn_in_uv"):
+        plots.sample_figures(run, "model.vn_in_uv")
+    with pytest.raises(plots.DataError, match="no runs"):
+        plots.sample_figures(run, "closedloop.gain_err_pct")
 
 
 def test_mismatch_plot_from_a_small_run(tmp_path, monkeypatch):
-    run = tmp_path / "model"
-    (run / "spec").mkdir(parents=True)
-    shutil.copy(os.path.join(CASES, "plots_model_values.csv"), run / "spec" / "values.csv")
+    run = model_run(tmp_path)
     monkeypatch.setattr(plots, "IMG", str(tmp_path))
-    plots.plot_mismatch(str(run), MODEL_ROWS)
+    plots.plot_mismatch(str(run))
     png = (tmp_path / "mismatch.png").read_bytes()
     assert png.startswith(b"\x89PNG") and b"doc/plots.py" in png
-    (run / "spec" / "values.csv").write_text(open(VALUES).read())      # no model rows
-    with pytest.raises(plots.DataError, match="no sample"):
-        plots.plot_mismatch(str(run), MODEL_ROWS)
 
 
 def test_wrdata_columns_known_and_bad(tmp_path):

@@ -1,8 +1,9 @@
 # cfamp: gain-boosted capacitive-feedback sensor amplifier, IHP SG13G2
 
-Draft datasheet. Every figure names the run that made it and what it was simulated on: core
-and fbnet from their extracted layout (Magic, capacitance only), every other block from its
-schematic, unless a line says otherwise. No figure here comes from silicon or from the model.
+Every figure names the run that made it and what it was simulated on: core, fbnet, bias and
+pbias from their extracted layout (Magic, capacitance only), the servo, ctl and cin from their
+schematic, unless a line says otherwise. Figures of the model (model/cfamp.py) are marked so.
+No figure here comes from silicon.
 
 ## What it is
 
@@ -46,16 +47,18 @@ thick-oxide sg13_hv devices.
 | ota | ip/ota.spice | folded cascode, PMOS pair 12u/0.5u, 25.6 uA |
 | boost_n, boost_p | ip/boost_n.spice, ip/boost_p.spice | booster amplifiers of the NMOS and PMOS output cascodes, 1 and 1.5 uA |
 | core | ip/core.spice | ota and both boosters; drawn (layout/core.py) |
-| bias | ip/bias.spice | wide-swing cascode bias from iref, replicas vrn, vrp of the cascodes' sources; 200 nA for pbias |
-| pbias | ip/pbias.spice | pA bias of fbnet's replicas and of the servo; reset and acquire currents |
-| fbnet | ip/fbnet.spice | Cfb, current-set pseudo-resistor (two hv PMOS, gates from replica diodes), reset device; drawn (layout/fbnet.py) |
+| bias | ip/bias.spice | wide-swing cascode bias from iref, replicas vrn, vrp of the cascodes' sources; 200 nA for pbias; drawn (layout/column.py) |
+| pbias | ip/pbias.spice | pA bias of fbnet's replicas and of the servo; reset and acquire currents; drawn (layout/column.py) |
+| fbnet | ip/fbnet.spice | Cfb, current-set pseudo-resistor (two hv PMOS, gates from replica diodes), reset device, the gain-50 unit and its switches; drawn (layout/fbnet.py) |
 | servo | ip/servo.spice | Miller integrator of out against vcm driving an hv NMOS sink on inn; acquire paths |
-| ctl | ip/ctl.spice | pull-downs and inverters of reset and acquire |
+| ctl | ip/ctl.spice | pull-downs and inverters of reset, acquire and gain |
 | cin | ip/cin.spice | Cin, 100 separate cap_cmim units (tools/gen_cin.py) |
 
 ## Pins
 
-`.subckt cfamp vdd vss vin vcm iref reset acquire out` (ip/cfamp.spice)
+`.subckt cfamp vdd vss vin vcm iref reset acquire gain out` (ip/cfamp.spice); an xschem symbol
+with the same pins, ip/cfamp.sym, includes that netlist (tests/test_symbol.py netlists it with
+xschem).
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -66,6 +69,7 @@ thick-oxide sg13_hv devices.
 | iref | input | 2 uA into the pin | bias reference, sunk by an NMOS diode to vss; not counted in the supply current |
 | reset | input, high active | vss or vdd | reset mode; pulled down on chip, 2.3 uA from a pin held high (1.3-3.8 uA over the corners; ctl alone, schematic) |
 | acquire | input, high active | vss or vdd | acquisition mode; pulled down as reset |
+| gain | input | vss or vdd | low (default, pulled down): gain 100; high: gain 50 |
 | out | output | vcm ± 100 mV linear | drives 1 pF (the benches' load) |
 
 ## Modes
@@ -76,7 +80,17 @@ thick-oxide sg13_hv devices.
 | high | any | reset | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode, so that every replica sink runs 100 times its current and the replica gates reach their level during reset |
 | low | high | acquisition | the servo made fast with no charge on its integrator at balance: replica current 65 times higher, a proportional path C_z (1.8 pF), an integral path, and two slew diodes between out and the servo, off within ~0.3 V of balance |
 
-Left open, both inputs are held low: the amplifier runs.
+Left open, the three control inputs are held low: the amplifier runs at gain 100.
+
+### Gain setting
+
+gain high puts a second 20 fF unit beside Cfb (gain 50): its free plate, a node s, moves from
+vcm to out through two lv NMOS switches (no switch touches inn), and a second replica sink on
+each of fbnet's replicas doubles the pseudo-resistor's bias current, so that f_hp stays in its
+band. At gain 100 the second unit hangs from inn to vcm (Cp +20 fF, about 1 % less feedback
+factor). The powerup and overload benches run at gain 100; the reset device clears both units
+at either setting (s sits on out or vcm), which no bench runs at gain 50. Figures at gain 50:
+closedloop with gsel = 1 (rows gain_err_g50, f_hp_g50, peak_pct_g50), below.
 
 ### Power-up sequence
 

@@ -254,6 +254,11 @@ extracted, but for the run marked schematic):
   ss_hot; the way out weighed is a leakage replica that presets vg in reset.
 - **The overload bench stopped with 'timestep too small' at the second step** on the extracted
   blocks (tt, ss_hot). Fix: a 10 us step ceiling in its transient.
+- **Again at ff_cold, after the gain setting and the new starting guess** ('timestep too small'
+  at 301.004 ms, trouble with node vcm, the step back to the high rail). Either a 5 us ceiling or
+  100 us input edges ran through (out then recovered in 46.6 ms, the run by hand of that
+  corner's deck). Fix: 100 us edges, which cost no run time; a 20 mV step into a sensor input
+  is no faster.
 
 ## Operating point at every corner (tools/nodeset.py)
 
