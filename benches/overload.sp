@@ -34,7 +34,7 @@ let out_dc = v(out)
 let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
-tran 1u 600m 0 10u
+tran 1u 600m 0 5u
 * each event: out's extreme, its final level, the last time out was 5 mV off it, counted from
 * the step, and the steps in out 80 us after each release against 1 us before
 meas tran o_lo min v(out) from=1m to=2m

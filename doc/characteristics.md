@@ -33,12 +33,10 @@ Extracted (Magic, capacitance): core, fbnet, bias, pbias; every other block from
 | cross_f_hp | the same crossings: high-pass corner within the project's 2-8 Hz band | min 2 max 8 | 2.81 (ss_hot vdd=1.08) | - | 5.901 (ff_hot vdd=1.32) | Hz |
 | model_a0 | the core's A0 as the model takes it: core and bias at the amplifier's levels, with its load | min 80 | 88.84 (ss_hot) | 92.06 | 92.99 (ff_cold) | dB |
 | model_mc | model against transistors on gain error at 1 kHz in every one of 10 mismatch samples | max 0.3 | 0.004778 (tt sample 9) | - | 0.1494 (tt sample 3) | pp |
-| model_gain_err_mc | the model's gain error at 1 kHz in each of 10 mismatch samples | max 2 | 0.08638 (tt sample 1) | - | 0.7854 (tt sample 10) | % |
-| model_gain_err_tr_mc | the transistors' gain error at 1 kHz in the model bench's own 10 mismatch samples (its own Cin and Cfb against the references) | max 2 | 0.03303 (tt sample 5) | - | 0.8068 (tt sample 10) | % |
 | gain_err_g50 | gain 50: closed-loop gain at 1 kHz against Cin over fbnet's in-out capacitance at that setting, magnitude of the error | max 2 | 0.1335 (ff_cold gsel=1) | - | 0.2098 (ff_hot gsel=1) | % |
 | f_hp_g50 | gain 50: high-pass corner within the project's 2-8 Hz band; the replicas' second sinks double the pseudo-resistor's conductance with Cfb | min 2 max 8 | 2.441 (ss_hot gsel=1) | - | 5.632 (ff_cold gsel=1) | Hz |
 | peak_pct_g50 | gain 50: largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: the high-pass of fbnet and the servo stays damped | max 1 | 0.0001801 (ss_hot gsel=1) | - | 0.1577 (ff_cold gsel=1) | % |
 
 No value (not run, or a run of the row gave no figure): ready_overload, final_overload.
 
-Runs that gave no figure: corners: overload ff_cold.
+Runs that gave no figure: corners: overload ss_cold, corners: overload tt.

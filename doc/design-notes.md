@@ -253,12 +253,14 @@ extracted, but for the run marked schematic):
   only on the leakage (3 pA into 2 pF), and out ends at the low rail. Open: final_powerup at
   ss_hot; the way out weighed is a leakage replica that presets vg in reset.
 - **The overload bench stopped with 'timestep too small' at the second step** on the extracted
-  blocks (tt, ss_hot). Fix: a 10 us step ceiling in its transient.
+  blocks (tt, ss_hot). Fix: a 10 us step ceiling in its transient (5 us since, below).
 - **Again at ff_cold, after the gain setting and the new starting guess** ('timestep too small'
   at 301.004 ms, trouble with node vcm, the step back to the high rail). Either a 5 us ceiling or
   100 us input edges ran through (out then recovered in 46.6 ms, the run by hand of that
-  corner's deck). Fix: 100 us edges, which cost no run time; a 20 mV step into a sensor input
-  is no faster.
+  corner's deck). With 100 us edges alone tt and ss_cold then stopped the same way (301.02 ms);
+  maxord=2 did not help; a 5 us ceiling did (tt 48.6 ms, ss_cold 50.1 ms to the high rail's
+  recovery, by hand). Fix: 100 us edges (a 20 mV step into a sensor input is no faster) and a
+  5 us ceiling; the run takes about twice as long.
 
 ## Operating point at every corner (tools/nodeset.py)
 
