@@ -28,6 +28,8 @@ Extracted (Magic, capacitance): core, fbnet, bias, pbias; every other block from
 | out_dc_mc | output DC level in every one of 20 mismatch samples: vcm within the output's 30 mV DC budget; the servo pair's offset sets it | min 0.41 max 0.47 | 0.4368 (tt sample 15) | - | 0.445 (tt sample 16) | V |
 | ready_powerup | supply ramped in 10 us, reset 1 ms, acquire 50 ms, run: time until out stays within 5 mV of its final level (about six time constants of the high-pass) | max 250 | 29.63 (ff_hot) | 36.92 | 268.8 (ss_cold) | ms |
 | final_powerup | out 290-300 ms after power-up against the operating point's out_dc: the sequence leaves the output at its own level | max 5 | 0.7215 (ff_cold) | 0.7601 | 260.9 (ss_hot) | mV |
+| ready_overload | a 20 mV step at vin drives out to each rail, then reset and acquire: time from the step until out stays within 5 mV of its final level, worse rail | max 250 | 17.67 (ff_hot) | 48.58 | 68.86 (ss_hot) | ms |
+| final_overload | out 290-300 ms after each overload against the operating point's out_dc, worse rail | max 5 | 0.2406 (ff_cold) | 1.84 | 9.91 (ss_hot) | mV |
 | boost_buys_db | what the regulated cascodes buy: A0 of the product less A0 of the same circuit with the output cascodes' gates on fixed bias (vcn, vcp) | min 20 | 33.08 (ss_hot) | 34.06 | 34.31 (ss_cold) | dB |
 | cross_gain_err | the specification's crossings: slow and cold at the high supply, fast and hot at the low one (and their own supplies); gain error at 1 kHz | max 2 | 0.2352 (ss_cold vdd=1.32) | - | 0.3994 (ff_hot vdd=1.08) | % |
 | cross_f_hp | the same crossings: high-pass corner within the project's 2-8 Hz band | min 2 max 8 | 2.81 (ss_hot vdd=1.08) | - | 5.901 (ff_hot vdd=1.32) | Hz |
@@ -36,7 +38,3 @@ Extracted (Magic, capacitance): core, fbnet, bias, pbias; every other block from
 | gain_err_g50 | gain 50: closed-loop gain at 1 kHz against Cin over fbnet's in-out capacitance at that setting, magnitude of the error | max 2 | 0.1335 (ff_cold gsel=1) | - | 0.2098 (ff_hot gsel=1) | % |
 | f_hp_g50 | gain 50: high-pass corner within the project's 2-8 Hz band; the replicas' second sinks double the pseudo-resistor's conductance with Cfb | min 2 max 8 | 2.441 (ss_hot gsel=1) | - | 5.632 (ff_cold gsel=1) | Hz |
 | peak_pct_g50 | gain 50: largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: the high-pass of fbnet and the servo stays damped | max 1 | 0.0001801 (ss_hot gsel=1) | - | 0.1577 (ff_cold gsel=1) | % |
-
-No value (not run, or a run of the row gave no figure): ready_overload, final_overload.
-
-Runs that gave no figure: corners: overload ss_cold, corners: overload tt.

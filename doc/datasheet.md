@@ -17,7 +17,7 @@ leaks into the virtual ground, so that the output rests at vcm.
 The OTA is a folded cascode with a PMOS input pair (sg13_lv MOS). Both output cascodes are
 regulated: a booster amplifier holds the source of each (boost_n on the NMOS cascode, boost_p on
 the PMOS cascode) and drives its gate. This lifts the open-loop gain by 33-34 dB, from 56-59 dB
-to 89-93 dB, and the closed-loop gain error from 11-15 % to 0.24-0.39 % (see "What the
+to 89-93 dB, and the closed-loop gain error from 11-15 % to 0.25-0.40 % (see "What the
 regulated cascodes buy"). The pA parts (fbnet's pseudo-resistor, pbias, the servo) are
 thick-oxide sg13_hv devices.
 
@@ -101,22 +101,22 @@ acquire at 0.52 ms and drops it at 51.02 ms, control edges of 10 ns through 10 k
 
 | figure (powerup bench, five corners) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ready: out stays within 5 mV of its final level after (ms) | 58.8 | **274** | 181 | 189 | 29.4 | 250 |
-| out at 290-300 ms against out_dc (mV) | 4.7 | **46.0** | **261** | 0.30 | 0.09 | 5 |
+| ready: out stays within 5 mV of its final level after (ms) | 36.9 | **269** | 185 | 196 | 29.6 | 250 |
+| out at 290-300 ms against out_dc (mV) | 0.76 | **43.5** | **261** | 0.72 | 0.72 | 5 |
 
 ### Overload recovery
 
-A 20 mV step at vin (2 V at out) drives out to a rail; the sequence above then follows: reset
+A 20 mV step at vin (100 us edge; 2 V at out) drives out to a rail; the sequence above then follows: reset
 1 ms from 1 ms after the step, acquire from 1.5 ms to 52 ms after it. The overload bench
 (benches/overload.sp) does it to the low rail and, 300 ms later, to the high rail.
 
 | figure (overload bench, worse rail) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ready after the step (ms) | 62.0 | 44.6 | 83.3 | 46.4 | 17.1 | 250 |
-| out 290-300 ms after the step against out_dc (mV) | 4.8 | 3.0 | **12.4** | 0.17 | 0.92 | 5 |
+| ready after the step (ms) | 48.6 | 50.1 | 68.9 | 46.3 | 17.7 | 250 |
+| out 290-300 ms after the step against out_dc (mV) | 1.8 | **5.9** | **9.9** | 0.24 | 1.4 | 5 |
 
-Both tables: the datasheet's corner run (build/datasheet/corners, below); core and fbnet
-extracted. Bold: not met. The attempts on these rows: design notes, "Reset and acquisition".
+Both tables: the datasheet's corner run (build/datasheet/corners, below; the sign-off run of
+`make test` gave the same figures); core, fbnet, bias and pbias extracted. Bold: not met. The attempts on these rows: design notes, "Reset and acquisition".
 
 ## Electrical characteristics
 
@@ -125,34 +125,40 @@ Five corners: tt (1.2 V, 27 C); ss_cold, ss_hot (slow MOS, worst-case passives, 
 datasheet` (doc/plots.py), which starts `signoff sim signoff/cfamp.toml` of every bench at the
 five corners into build/datasheet/corners, and of the benches with mismatch rows at tt
 (20 samples, fixed seeds) into build/datasheet/mismatch; the whole generated table, every row
-with its limit, is doc/characteristics.md. Core and fbnet extracted, the rest schematic.
+with its limit, is doc/characteristics.md. Core, fbnet, bias and pbias extracted, the rest
+schematic.
 
 | figure | conditions | min | typ (tt) | max | limit | bench |
 |---|---|---|---|---|---|---|
 | open-loop DC gain A0 | out/(vcm - inn) at 1 Hz, in the gain-100 loop | 88.8 (ss_hot) | 92.1 | 93.0 (ff_cold) | >= 80 dB | openloop |
-| A0 over mismatch | 20 samples at tt | 90.9 | | 92.8 | >= 80 dB | openloop |
-| closed-loop gain error | at 1 kHz, against Cin/Cfb of reference instances | 0.24 (ff_cold) | 0.27 | 0.39 (ss_hot) | <= 2 % | closedloop |
-| gain error over mismatch | 20 samples at tt | 0.008 | | 1.33 | <= 2 % | closedloop |
-| gain against the designed 100 | 1 kHz sine, 200 mV p-p out | 0.074 (ss_cold) | 0.23 | 0.72 (ff_hot) | <= 2 % | sine |
-| high-pass corner f_hp | -3 dB below the 1 kHz gain | 2.80 (ss_hot) | 3.37 | 5.85 (ff_hot) | <= 10 Hz (2-8 Hz project) | closedloop |
+| A0 over mismatch | 20 samples at tt | 88.8 | | 92.6 | >= 80 dB | openloop |
+| closed-loop gain error | at 1 kHz, against Cin/Cfb of reference instances | 0.25 (ff_cold) | 0.27 | 0.40 (ss_hot) | <= 2 % | closedloop |
+| gain error over mismatch | 20 samples at tt | 0.028 | | 1.18 | <= 2 % | closedloop |
+| gain against the designed 100 | 1 kHz sine, 200 mV p-p out | 0.14 (ss_cold) | 0.36 | 0.79 (ff_hot) | <= 2 % | sine |
+| high-pass corner f_hp | -3 dB below the 1 kHz gain | 2.81 (ss_hot) | 3.37 | 5.90 (ff_hot) | <= 10 Hz (2-8 Hz project) | closedloop |
 | gain peaking below 1 kHz | | 0.001 (ss_hot) | 0.16 | 0.38 (ff_cold) | <= 1 % | closedloop |
-| settling to 1 % | 200 mV output step into 1 pF, worse edge | 3.47 (ff_cold) | 4.15 | 5.60 (ss_hot) | <= 8 us | step |
-| input-referred noise | 10 Hz-10 MHz, output noise over the mid-band gain | 49.0 (ss_cold) | 62.6 | **95.3 (ff_hot)** | <= 40 uV rms | noise |
-| phase margin, main loop | gain 100, 1 pF | 90.8 (ff_hot) | 91.1 | 91.3 (ss_cold) | >= 60 deg | loop |
-| phase margin, boost_n loop | | 72.7 (ff_cold) | 74.0 | 76.0 (ss_hot) | >= 60 deg | boostloop |
-| phase margin, boost_p loop | | 90.5 (ff_cold) | 91.0 | 91.3 (ss_hot) | >= 60 deg | boostloop |
+| settling to 1 % | 200 mV output step into 1 pF, worse edge | 3.51 (ff_cold) | 4.20 | 5.66 (ss_hot) | <= 8 us | step |
+| input-referred noise | 10 Hz-10 MHz, output noise over the mid-band gain | 49.4 (ss_cold) | 62.9 | **95.5 (ff_hot)** | <= 40 uV rms | noise |
+| phase margin, main loop | gain 100, 1 pF | 90.8 (ff_hot) | 91.1 | 91.2 (ss_cold) | >= 60 deg | loop |
+| phase margin, boost_n loop | | 72.6 (ff_cold) | 74.0 | 75.9 (ss_hot) | >= 60 deg | boostloop |
+| phase margin, boost_p loop | | 90.6 (ff_cold) | 91.0 | 91.3 (ss_hot) | >= 60 deg | boostloop |
 | least A0 over the swing | out_dc and ± 100 mV (row judged at ss_cold: 91.3 dB) | 65.2 (ss_hot) | 82.9 | 92.1 (ff_cold) | >= 60 dB | swing |
-| output DC shift | 200 mV p-p at 1 kHz for 200 ms | 6.1 (ss_hot) | 7.7 | 7.7 (tt) | <= 15 mV | sine |
-| output DC level | 20 mismatch samples at tt | 0.4378 | 0.4406 | 0.4447 | 0.41-0.47 V | openloop |
+| output DC shift | 200 mV p-p at 1 kHz for 200 ms | 1.1 (tt) | 1.1 | 8.5 (ff_cold) | <= 15 mV | sine |
+| output DC level | 20 mismatch samples at tt | 0.4368 | 0.4406 | 0.4450 | 0.41-0.47 V | openloop |
 | supply current | into vdd, iref not counted | 32.0 (ss_hot) | 33.5 | 35.2 (ff_cold) | <= 45 uA at tt | supply |
 | what the boosters buy | A0 less that with fixed cascode gates | 33.1 (ss_hot) | 34.1 | 34.3 (ss_cold) | >= 20 dB | cascode |
+| gain error at gain 50 | gain pin high, closedloop at gsel = 1 | 0.13 (ff_cold) | 0.14 | 0.21 (ff_hot) | <= 2 % (project) | closedloop |
+| f_hp at gain 50 | | 2.44 (ss_hot) | 3.64 | 5.63 (ff_cold) | 2-8 Hz (project) | closedloop |
+| gain peaking at gain 50 | | 0.000 (ss_hot) | 0.11 | 0.16 (ff_cold) | <= 1 % (project) | closedloop |
+| model against transistors | gain error at 1 kHz (model bench) | 0.011 (ss_cold) | 0.014 | 0.034 (ff_hot) | <= 0.3 pp | model |
 
 The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V; rows
-cross_gain_err, cross_f_hp): gain error 0.23-0.40 %, f_hp 2.80-5.85 Hz (closedloop).
+cross_gain_err, cross_f_hp): gain error 0.24-0.40 %, f_hp 2.81-5.90 Hz (closedloop).
 
 ## Typical curves
 
-All from the runs above (`make datasheet`); core and fbnet extracted, the rest schematic.
+All from the runs above (`make datasheet`); core, fbnet, bias and pbias extracted, the rest
+schematic.
 
 Closed-loop gain |out/vin| at tt, ss_cold and ff_hot (closedloop bench):
 
@@ -171,7 +177,9 @@ Step response at tt: out steps to DC - 100, DC + 100 and DC - 100 mV (step bench
 
 The main figures at tt process against temperature (1.2 V) and against supply (27 C):
 `signoff sim ... openloop closedloop step noise --corner tt --samples 0 --at temp=-20,0,27,55,85`
-and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd).
+and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd). At 0 C no
+bench found its operating point from the benches' starting guess (a transient-op fallback, which
+the benches refuse): that point is a gap, marked x. At -20 C, 1.08 V and 1.32 V it is found.
 
 ![against temperature](img/temperature.png)
 
@@ -183,35 +191,36 @@ The cascode bench (benches/cascode.sp, row boost_buys_db) runs the product besid
 of the same circuit in which the output cascodes' gates sit on fixed bias: cfamp_open with its
 gn and gp on the vcn and vcp of a second bias instance fed by its own iref (the bias of the
 left-hand cascodes), the boosters' outputs left open. Nothing in the product is switched. Both
-are measured as in the openloop and closedloop benches. Run: `signoff sim signoff/cfamp.toml
-cascode --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` (build/cascode); core and fbnet
-extracted.
+are measured as in the openloop and closedloop benches. Run: the datasheet's corner run
+(build/datasheet/corners); core, fbnet, bias and pbias extracted.
 
 | corner | A0 regulated (dB) | A0 fixed gates (dB) | bought (dB) | gain error regulated (%) | gain error fixed gates (%) |
 |---|---|---|---|---|---|
-| tt | 92.05 | 57.99 | 34.06 | 0.27 | 12.05 |
-| ss_cold | 92.20 | 57.88 | 34.31 | 0.26 | 12.06 |
-| ss_hot | 88.77 | 55.69 | 33.08 | 0.39 | 15.07 |
-| ff_cold | 92.99 | 59.34 | 33.65 | 0.24 | 10.58 |
-| ff_hot | 89.45 | 56.27 | 33.18 | 0.37 | 14.47 |
+| tt | 92.05 | 57.99 | 34.06 | 0.27 | 12.15 |
+| ss_cold | 92.20 | 57.88 | 34.31 | 0.27 | 12.16 |
+| ss_hot | 88.77 | 55.69 | 33.08 | 0.40 | 15.18 |
+| ff_cold | 92.98 | 59.34 | 33.64 | 0.25 | 10.66 |
+| ff_hot | 89.45 | 56.27 | 33.18 | 0.37 | 14.57 |
 
 With fixed gates the loop gain at 1 kHz (A0 over a noise gain of about 107) leaves 11-15 % of
 gain error, five to seven times the 2 % limit; the boosters bring it to a fifth of the limit.
 
 ## Area and layout
 
-| cell | drawn size | area | figure |
+| cell | drawn by | area | figure |
 |---|---|---|---|
-| core (ota, boost_n, boost_p) | 61.6 x 53.2 um | 3272 um2 | doc/img/core.png |
-| fbnet (Cfb, pseudo-resistor, reset device) | 56.3 x 34.8 um | 1959 um2 | doc/img/fbnet.png |
+| core (ota, boost_n, boost_p) | layout/core.py, by hand | 3272 um2 (61.6 x 53.2 um) | doc/img/core.png |
+| fbnet (Cfb, gain-50 unit, pseudo-resistor, reset) | layout/fbnet.py, by hand | 2176 um2 (62.5 x 34.8 um) | doc/img/fbnet.png |
+| bias | layout/column.py, a column of devices from the schematic | 5667 um2 | - |
+| pbias | layout/column.py | 9657 um2 | - |
 
-Bounding boxes of layout/draw.py's cells (build/layout); `signoff run signoff/core.toml` and
-`signoff run signoff/fbnet.toml` report the same areas (core.area_um2 3272, fbnet.area_um2
-1958.7) and pass whole: DRC with the kit's KLayout deck, netgen LVS, extraction, each block's
-own rows and planted fault (SIGNOFF PASS, both, in this draft's runs). bias, pbias, servo, ctl
-and cin are not drawn; their MIM alone takes
-about 6600 um2 (netlist sizes: Cin 100 x 12.96 um2, the servo's C_int 2 x 2025 um2 and C_z
-1225 um2).
+Areas as `signoff run` reports them (signoff/core.toml, fbnet.toml, bias.toml, pbias.toml; each
+also passes DRC with the kit's KLayout deck, netgen LVS, extraction and its own row). The
+columns of bias and pbias are a first drawing: each device in its own ring, wired by a channel of
+Metal4 trunks, several times the area a hand layout would take. The servo, ctl and cin are not
+drawn; the servo drawn as a column failed the closed loop (mid of R_int unbalanced; design
+notes, "Layout: bias and pbias"). Their MIM alone takes about 6600 um2 (netlist sizes: Cin
+100 x 12.96 um2, the servo's C_int 2 x 2025 um2 and C_z 1225 um2).
 
 ![core](img/core.png)
 
@@ -227,29 +236,70 @@ high.
 
 ## The model
 
-<!-- model: figures to come from the model bench (model/cfamp.py) -->
-*Place for the model's figures, once the model bench runs:*
+model/cfamp.py predicts the gain error at 1 kHz, 1 % settling and the input-referred noise from
+parameters that its command bench (model/bench.py) takes from block runs at the same corner:
+the core's complex A(f) with its load, its input noise density and gate current, Cp at inn, Cin
+and Cfb as transcapacitances, fbnet's conductance and the servo's sink. Its equations and their
+sources: design notes, "Model". Row model (at most 0.3 pp) compares its gain error with the
+whole amplifier's on transistors in the same bench.
 
-- model against transistors: gain error at 1 kHz at each corner (row model, at most 0.3 pp);
-- gain error over supply and temperature from the model;
-- the histogram of the model's 200-sample mismatch run, doc/img/mismatch.png
-  (`make datasheet PARTS=model`).
+| corner | A0 (model) | gain error, model | gain error, transistors | difference | settling, model | noise, model |
+|---|---|---|---|---|---|---|
+| tt | 92.06 dB | 0.260 % | 0.274 % | 0.014 pp | 4.05 us | 60.1 uV |
+| ss_cold | 92.25 dB | 0.255 % | 0.267 % | 0.011 pp | 3.87 us | 48.8 uV |
+| ss_hot | 88.84 dB | 0.376 % | 0.396 % | 0.020 pp | 4.86 us | 58.4 uV |
+| ff_cold | 92.99 dB | 0.235 % | 0.247 % | 0.012 pp | 3.44 us | 68.9 uV |
+| ff_hot | 89.83 dB | 0.337 % | 0.371 % | 0.034 pp | 4.39 us | 84.0 uV |
+
+Run: the datasheet's corner run (build/datasheet/corners, model bench); core, fbnet, bias and
+pbias extracted. Against the transistor benches of the same run: settling 4.20, 3.93, 5.66,
+3.51, 4.94 us (step) and noise 62.9, 49.4, 58.9, 79.3, 95.5 uV (noise): the model's settling is
+one-pole-and-a-half and reads 1-13 % fast, its noise leaves out pbias, the servo's integrator and
+the bias lines and reads 1-13 % low.
+
+Over supply and temperature (a record, not CI: `make model-sweep`, tt process, 1.08/1.2/1.32 V
+at -20/27/85 C):
+
+| temperature, supply | A0 (model) | gain error, model | gain error, transistors | difference | settling, model |
+|---|---|---|---|---|---|
+| -20 C, 1.08 V | 92.23 dB | 0.256 % | 0.267 % | 0.011 pp | 3.74 us |
+| -20 C, 1.2 V | 92.84 dB | 0.239 % | 0.250 % | 0.010 pp | 3.62 us |
+| -20 C, 1.32 V | 93.23 dB | 0.229 % | 0.239 % | 0.010 pp | 3.54 us |
+| 27 C, 1.08 V | 91.46 dB | 0.279 % | 0.293 % | 0.014 pp | 4.17 us |
+| 27 C, 1.2 V | 92.06 dB | 0.260 % | 0.274 % | 0.014 pp | 4.05 us |
+| 27 C, 1.32 V | 92.44 dB | 0.249 % | 0.262 % | 0.013 pp | 3.96 us |
+| 85 C, 1.08 V | 89.12 dB | 0.364 % | 0.389 % | 0.025 pp | 4.70 us |
+| 85 C, 1.2 V | 89.57 dB | 0.346 % | 0.370 % | 0.024 pp | 4.60 us |
+| 85 C, 1.32 V | 89.77 dB | 0.338 % | 0.362 % | 0.024 pp | 4.52 us |
+
+Every one of the nine runs gave its figures (build/model-sweep/model.csv); core, fbnet, bias
+and pbias extracted.
+
+Over mismatch (a record, not CI: the datasheet's run of 200 samples at tt, `signoff sim
+signoff/cfamp.toml model --corner tt --samples 200`, build/datasheet/model): 194 samples gave
+figures; 6 (samples 24, 48, 114, 128, 153, 172) did not, their whole-amplifier deck falling back
+to a transient operating point from the benches' starting guess. Over the 194: the model's gain error
+0.003-1.28 % (mean 0.36 %), the transistors' 0.002-1.30 % (mean 0.37 %), all under the 2 %
+limit; their difference at most 0.185 pp (mean 0.022 pp), under the model row's 0.3 pp; the
+model's A0 89.96-93.18 dB.
+
+![mismatch](img/mismatch.png)
 
 ## What is not met
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| noise | <= 40 uV | 49.0-95.3 uV | every corner | out of reach: the gate current of the thin-oxide input pair and the servo's equal sink current carry full shot noise into inn; a thick-oxide pair does not fit 1.08 V. Three attempts: doc/attempts/noise-1.md, noise-2.md, noise-3.md |
-| ready_powerup | <= 250 ms | 274 ms | ss_cold | pending: the acquisition loop rings where the servo's sink has least gm |
-| final_powerup | <= 5 mV | 46 mV, 261 mV | ss_cold, ss_hot | pending: at ss_hot the power-up leaves the servo's gate far from balance and out ends at the low rail |
-| final_overload | <= 5 mV | 12.4 mV | ss_hot | pending |
-| model | <= 0.3 pp | - | - | the model bench is not built yet |
+| noise | <= 40 uV | 49.4-95.5 uV | every corner | out of reach: the gate current of the thin-oxide input pair and the servo's equal sink current carry full shot noise into inn; a thick-oxide pair does not fit 1.08 V. Three attempts: doc/attempts/noise-1.md, noise-2.md, noise-3.md |
+| ready_powerup (project) | <= 250 ms | 269 ms | ss_cold | pending: the acquisition loop rings where the servo's sink has least gm |
+| final_powerup (project) | <= 5 mV | 43.5 mV, 261 mV | ss_cold, ss_hot | pending: at ss_hot the power-up leaves out at the low rail |
+| final_overload (project) | <= 5 mV | 9.9 mV, 5.9 mV | ss_hot, ss_cold | pending |
+| the servo drawn (beyond the specification) | - | - | - | pending: drawn as a column it failed the closed loop; it is simulated from its schematic |
 
-Each stands in signoff/pending with its reason; the attempts on the power-up rows are in the
+Each stands in signoff/pending with its reason; six attempts on the power-up rows are in the
 design notes ("Reset and acquisition"). The stretch rows (A0 >= 90 dB at tt: 92.05 dB, met;
 noise <= 20 uV: missed) gate nothing.
 
-Outside the sign-off's points, two operating points were not found from the benches' starting
-guess (transient-op fallback, no figure): mismatch sample 12 at ss_hot (openloop, closedloop;
-the sign-off runs mismatch at tt only) and tt at -20 C with vcm at 0.42 V (closedloop). See the
-design notes, "Operating point at every corner".
+Outside the sign-off's points, some operating points are not found from the benches' starting
+guess (transient-op fallback, no figure): tt at 0 C (every bench of the temperature sweep), and
+6 of the model's 200 mismatch samples (above). See the design notes, "Operating point at every
+corner".

@@ -198,18 +198,16 @@ driven by acquire, takes back the switch's charge at release. Every switch is an
 vdd in run. The sequence: reset for 1 ms after the supply, acquire from 0.5 ms before reset falls
 to 50 ms after.
 
-Results (signoff sim of the powerup and overload benches at the five corners; core and fbnet
-extracted, the rest schematic). powerup (supply in 10 us, then the sequence): t_ready 59 ms at
-tt, 274 ss_cold, 181 ss_hot, 38 ff_cold, 29 ff_hot; out at 290-300 ms against out_dc 4.7, 46,
-261, 0.26, 0.09 mV. overload (a 20 mV step at vin drives out to each rail, then the sequence):
-t_ready 62, 45, 83, 46, 17 ms; final level 4.8, 3.0, 12.4, 0.17, 0.93 mV. The step in out at the
-release of acquire is at most 0.32 mV; at the release of reset it is large where the servo's
-gate starts far from balance (625 mV at ss_hot, 862 mV at ff_hot, as out leaves for a rail).
-
-The datasheet's corner run of the design as it stands (`make datasheet`, build/datasheet/corners;
-core and fbnet extracted) repeats these but at ff_cold: ready after 189 ms, not 38, and out
-0.30 mV from out_dc at 290-300 ms (both within their rows); and the sine bench's dc_shift reads
-6.1-7.7 mV over the five corners. The earlier figures are kept above as they were recorded.
+Results (the sign-off run of `make test`, powerup and overload at the five corners; core,
+fbnet, bias and pbias extracted, the rest schematic; with the gain setting at gain 100).
+powerup (supply in 10 us, then the sequence): t_ready 36.9 ms at tt, 269 ss_cold, 185 ss_hot,
+196 ff_cold, 29.6 ff_hot; out at 290-300 ms against out_dc 0.76, 43.5, 261, 0.72, 0.72 mV.
+overload (a 20 mV step at vin drives out to each rail, then the sequence): t_ready 48.6, 50.1,
+68.9, 46.3, 17.7 ms; final level 1.8, 5.9, 9.9, 0.24, 1.4 mV. Before the gain setting and the
+drawn bias and pbias (core and fbnet extracted): powerup 59, 274, 181, 189, 29 ms and 4.7, 46,
+261, 0.30, 0.09 mV; overload 62, 45, 83, 46, 17 ms and 4.8, 3.0, 12.4, 0.17, 0.93 mV. At the
+release of reset the step in out is large where the servo's gate starts far from balance
+(548-625 mV at ss_hot, ~860 mV at ff_hot, as out leaves for a rail).
 
 Attempts on the power-up rows (the same bench, the five corners; signoff sim with core and fbnet
 extracted, but for the run marked schematic):
@@ -291,6 +289,14 @@ used. Every bench at every corner and every mismatch sample converged (signoff s
   mismatch; the pA nodes inn and the servo's gate leave Newton no margin. Not fixed: the
   datasheet runs mismatch at tt, as the sign-off does, and lists every run that gave no figure;
   a set solved per temperature is the way weighed.
+- **After the gain setting, tt at 0 and -20 C failed in every bench** (the temperature sweep at
+  1.2 V; 1.08 and 1.32 V, whose sets are solved at -20 C, converged). The gain setting's first
+  starting guess left out every node that the gain input switches (g, gb, s, xl, xr); xl and xr
+  are pA nodes between a sink and an off switch. Fix: only the inverter outputs g and gb are left
+  out; s, xl and xr keep gain 100's levels, from which gain 50 solves at every corner too. -20 C
+  converges again; 0 C at 1.2 V still does not (every bench of the sweep), a gap in the
+  datasheet's temperature plot. 6 of the model's 200 mismatch samples at tt (24, 48, 114, 128,
+  153, 172) fall back too (whole-amplifier deck); the ten that CI runs converge.
 
 ## Crossings (run once, outside CI; schematic; benches of each block)
 
