@@ -518,6 +518,11 @@ reads 1-12 % low, most at the fast corners. Over the supply
 and temperature at tt (`make model-sweep`: 1.08-1.32 V, -20 to 85 C) the difference stays
 within 0.025 pp.
 
+With the gain setting and bias and pbias drawn (the datasheet's corner run, build/datasheet/
+corners; core, fbnet, bias and pbias extracted) the row's figure is 0.011-0.034 pp over the five
+corners, Cp 53.6-57.3 fF (the gain-50 unit hangs on inn at gain 100); 200 samples at tt: at most
+0.185 pp over the 194 that gave figures (doc/datasheet.md, "The model").
+
 - **The core deck's A0 read 2.3 dB low with the core_a0 bench's DC loop**: 89.7 against
   92.1 dB at tt. Cause: the 1 Gohm from out to the AC-grounded inn loads the output, whose own
   resistance is about 0.3 Gohm; the gate current through it also moved out by 3.5 mV. Fix: the
