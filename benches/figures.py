@@ -215,6 +215,29 @@ def value(text, name):
     return float(found[0])
 
 
+def columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: a header
+    of the vector names, then two or more rows of finite numbers."""
+    try:
+        with open(path) as f:
+            lines = [line.split() for line in f if line.strip()]
+    except OSError as e:
+        raise Refused(f"cannot read {path}: {e.strerror}") from None
+    if not lines or lines[0] != list(names):
+        raise Refused(f"{path}: header {lines[0] if lines else 'missing'}, not {list(names)}")
+    if len(lines) < 3:
+        raise Refused(f"{path}: {len(lines) - 1} data lines")
+    cols = [[] for _ in names]
+    for n, line in enumerate(lines[1:], 2):
+        if len(line) != len(names):
+            raise Refused(f"{path}:{n}: {len(line)} fields, not {len(names)}")
+        for c, x in zip(cols, line):
+            if not NUMBER.fullmatch(x) or not math.isfinite(float(x)):
+                raise Refused(f"{path}:{n}: {x!r} is not a number")
+            c.append(float(x))
+    return cols
+
+
 def failed_measure(line, name):
     """Whether the line is ngspice's report that the measure `name` failed."""
     return bool(re.match(rf"(?i)\s*(error: measure\s+{name}\s|\.?meas\w*\s+\w+\s+{name}\s.*failed!|"

@@ -158,26 +158,9 @@ def bench_names(config=CONFIG):
 def read_columns(path, names):
     """Columns of an ngspice wrdata file (one scale column, header of vector names)."""
     try:
-        with open(path) as f:
-            lines = [line.split() for line in f if line.strip()]
-    except OSError as e:
-        raise DataError(f"cannot read {path}: {e.strerror}") from None
-    if not lines or lines[0] != list(names):
-        raise DataError(f"{path}: header {lines[0] if lines else 'missing'}, not {list(names)}")
-    if len(lines) < 3:
-        raise DataError(f"{path}: {len(lines) - 1} data lines")
-    cols = [[] for _ in names]
-    for n, line in enumerate(lines[1:], 2):
-        if len(line) != len(names):
-            raise DataError(f"{path}:{n}: {len(line)} fields, not {len(names)}")
-        for c, x in zip(cols, line):
-            try:
-                c.append(float(x))
-            except ValueError:
-                raise DataError(f"{path}:{n}: {x!r} is not a number") from None
-            if not math.isfinite(c[-1]):
-                raise DataError(f"{path}:{n}: {x}")
-    return cols
+        return figures.columns(path, names)
+    except figures.Refused as e:
+        raise DataError(str(e)) from None
 
 
 def printed(path, name):

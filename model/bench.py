@@ -4,7 +4,6 @@
     python3 model/bench.py      # under signoff: SIGNOFF_DIR, _HEADER, _NETLIST and _TEMP set
 """
 import json
-import math
 import os
 import re
 import shutil
@@ -15,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from figures import ERROR, INN_WINDOW, OUT_RANGE, Refused, value  # noqa: E402
+from figures import ERROR, INN_WINDOW, OUT_RANGE, Refused, columns, value  # noqa: E402
 from tools.corners import fell_back, prepare  # noqa: E402
 import cfamp  # noqa: E402
 
@@ -117,28 +116,12 @@ def numbers(text, deck, names):
         raise BenchError(f"{deck}: {e}") from None
 
 
-def table(path, columns):
-    """Rows of a wrdata file: x then each vector's value (x repeated per vector)."""
-    if not os.path.exists(path):
-        raise BenchError(f"{os.path.basename(path)} was not written")
-    rows, name = [], os.path.basename(path)
-    with open(path) as f:
-        for line in f:
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != 2 * columns:
-                raise BenchError(f"{name}: unreadable line {line.strip()!r}")
-            try:
-                vals = [float(p) for p in parts]
-            except ValueError:
-                raise BenchError(f"{name}: unreadable line {line.strip()!r}") from None
-            if not all(math.isfinite(v) for v in vals):
-                raise BenchError(f"{name}: not a number in {line.strip()!r}")
-            rows.append([vals[0]] + vals[1::2])
-    if len(rows) < 2:
-        raise BenchError(f"{name}: fewer than two rows")
-    return rows
+def table(path, names):
+    """Columns of a wrdata file of a deck, by figures.columns."""
+    try:
+        return columns(path, names)
+    except Refused as e:
+        raise BenchError(str(e)) from None
 
 
 def run(deck, out):
@@ -200,8 +183,8 @@ def block_runs(out, temp_c):
     if core["out_ac"] > 1e-3:
         raise BenchError(f"core: out moved {core['out_ac']:.3g} of inn in the capacitance run, "
                          "not held at AC ground")
-    a_f = table(os.path.join(out, "a_f.dat"), 2)
-    vn_f = table(os.path.join(out, "vn_f.dat"), 1)
+    a_f_hz, a_re, a_im = table(os.path.join(out, "a_f.dat"), ("frequency", "a_re", "a_im"))
+    vn_f_hz, vn = table(os.path.join(out, "vn_f.dat"), ("frequency", "inoise_spectrum"))
 
     # fbnet's in-side run holds Cfb too
     c_fb_junctions = caps["c_fb_in_ff"] - caps["cfb_ff"]
@@ -226,11 +209,11 @@ def block_runs(out, temp_c):
         "c_int_pf": 1e12 * C_INT,
         "temp_c": temp_c,
         "step_v": STEP_V,
-        "a_f_hz": [r[0] for r in a_f],
-        "a_re": [r[1] for r in a_f],
-        "a_im": [r[2] for r in a_f],
-        "vn_f_hz": [r[0] for r in vn_f],
-        "vn_v_rthz": [r[1] for r in vn_f],
+        "a_f_hz": a_f_hz,
+        "a_re": a_re,
+        "a_im": a_im,
+        "vn_f_hz": vn_f_hz,
+        "vn_v_rthz": vn,
     }
     transistors = {"gain_1k_tr": op["gain_1k"], "out_dc": op["out_dc"],
                    "c_core_in_ff": core["c_core_in_ff"], "c_servo_in_ff": caps["c_servo_in_ff"],

@@ -240,14 +240,15 @@ def test_log_of_another_deck_or_missing_number_fails():
 
 
 def test_tables():
-    rows = bench.table(os.path.join(CASES, "model_a_f.dat"), 2)
-    assert rows[1] == pytest.approx([1.12201845, 40089.7128, -94.1986913])
+    names = ("frequency", "a_re", "a_im")
+    f, re_, im = bench.table(os.path.join(CASES, "model_a_f.dat"), names)
+    assert (f[1], re_[1], im[1]) == pytest.approx((1.12201845, 40089.7128, -94.1986913))
     with pytest.raises(bench.BenchError, match="not a number"):
-        bench.table(os.path.join(CASES, "model_a_f_garbled.dat"), 2)
-    with pytest.raises(bench.BenchError, match="unreadable"):
-        bench.table(os.path.join(CASES, "model_a_f.dat"), 1)
-    with pytest.raises(bench.BenchError, match="not written"):
-        bench.table(os.path.join(CASES, "none.dat"), 1)
+        bench.table(os.path.join(CASES, "model_a_f_garbled.dat"), names)
+    with pytest.raises(bench.BenchError, match="header"):
+        bench.table(os.path.join(CASES, "model_a_f.dat"), ("frequency", "a_re"))
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.table(os.path.join(CASES, "none.dat"), names)
 
 
 def test_mims_of_an_extracted_netlist():

@@ -45,6 +45,8 @@ ac dec 20 1 100meg
 let a = v(out) / (v(inp) - v(inn))
 let a_re = real(a)
 let a_im = imag(a)
+set wr_singlescale
+set wr_vecnames
 wrdata a_f.dat a_re a_im
 noise v(out) vinp dec 20 10 10meg
 setplot noise1
