@@ -1,5 +1,6 @@
 * cfamp cascode: A0 and gain error with the output cascodes regulated and with their gates fixed
 .include ../ip/cfamp.spice
+.include cfamp_fixed.spice
 
 vdd  vdd  0    {vdd}
 vct  ct0  0    0
@@ -18,8 +19,7 @@ racq ct0  acq  10k noisy=0
 rgs  ct0  gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
-* bench copy: gn, gp on the left-hand cascodes' bias (vcn, vcp) from a second bias with its own
-* iref; the boosters' outputs gn_b, gp_b left open
+* the bench copy, cascode gates on fixed bias
 vcmf vcm0f 0   0.44
 rcmf vcm0f vcmf 1k noisy=0
 vinf vin0f 0   dc 0.44 ac 1
@@ -31,12 +31,7 @@ clf  outf 0    1p
 rrsf ct0  rstf 10k noisy=0
 racf ct0  acqf 10k noisy=0
 rgsf ct0  gainf 10k noisy=0
-xfix vdd 0 vinf vcmf ireff rstf acqf gainf outf outf fvcn fgnb fvcp fgpb cfamp_open
-* its inb to vdd, as in the core a0 bench
-vrfb nrefb 0   {vdd}
-irfb nrefb irefb 2u
-rrfb nrefb irefb 100meg noisy=0
-xbf  vdd 0 irefb fvbp fvcp fvbn fvcn fvrn fvrp vdd bias
+xfix vdd 0 vinf vcmf ireff rstf acqf gainf outf cfamp_fixed
 
 * reference cin and fbnet of each amplifier, at its bias (as in the closedloop bench)
 vra  ra   0    dc 0.44 ac 1
@@ -66,20 +61,20 @@ xfrf fif fof fcf 0 fnf frf 0 frf fbnet
 .control
 echo "cfamp bench: cascode"
 save v(out) v(vin) v(vcm) v(xdut.x1.inn) v(xdut.x1.vnpr) i(vrb) i(vfi)
-save v(outf) v(vinf) v(vcmf) v(xfix.inn) v(xfix.vnpr) i(vrbf) i(vfif)
+save v(outf) v(vinf) v(vcmf) v(xfix.x1.inn) v(xfix.x1.vnpr) i(vrbf) i(vfif)
 op
 let out_dc = v(out)
 let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
 let fig_out_fix = v(outf)
-let fig_inn_fix = v(xfix.inn)
+let fig_inn_fix = v(xfix.x1.inn)
 let fig_vcm_fix = v(vcmf)
 print fig_out_fix fig_inn_fix fig_vcm_fix
 let vin_dc = v(vin)
 let vnpr_dc = v(xdut.x1.vnpr)
 let vinf_dc = v(vinf)
-let vnprf_dc = v(xfix.vnpr)
+let vnprf_dc = v(xfix.x1.vnpr)
 alter vra dc = $&vin_dc
 alter vrb dc = $&inn_dc
 alter vfi dc = $&inn_dc
@@ -94,7 +89,7 @@ alter vfcf dc = $&fig_vcm_fix
 alter vfnf dc = $&vnprf_dc
 ac lin 1 1 1
 let fig_a0_db = db(v(out) / (v(vcm) - v(xdut.x1.inn)))
-let fig_a0_fix_db = db(v(outf) / (v(vcmf) - v(xfix.inn)))
+let fig_a0_fix_db = db(v(outf) / (v(vcmf) - v(xfix.x1.inn)))
 print fig_a0_db fig_a0_fix_db
 ac lin 1 1k 1k
 let fig_gain_1k = mag(v(out) / v(vin))

@@ -76,8 +76,9 @@ def test_names_for_the_fixed_copy(tmp_path):
     n = {**nodeset.parse_ic(WRNODEV), "xdut.fvcn": 0.533, "xdut.xbf.n4a": 0.0868}
     del n["xdut.gn"]                                           # cfamp_fixed has no gn of its own
     path = tmp_path / "f.inc"
-    nodeset.write({"tt": n}, path, open_top=True, inst="xfix", out="outf", gates=False)
+    nodeset.write({"tt": n}, path, open_top=False, inst="xfix", out="outf")
     f = path.read_text()
-    assert ".nodeset v(xfix.inn)=0.4401" in f and ".nodeset v(outf)=0.4613" in f
-    assert ".nodeset v(fvcn)=0.533" in f and ".nodeset v(xbf.n4a)=0.0868" in f
-    assert ".nodeset v(xfix.xfb.gl)=0.252" in f and "xdut" not in f and "v(out)" not in f
+    assert ".nodeset v(xfix.x1.inn)=0.4401" in f and ".nodeset v(outf)=0.4613" in f
+    assert ".nodeset v(xfix.fvcn)=0.533" in f and ".nodeset v(xfix.xbf.n4a)=0.0868" in f
+    assert ".nodeset v(xfix.x1.xfb.gl)=0.252" in f and "xdut" not in f and "v(out)" not in f
+    assert "vdd" not in f.replace(".if (vdd", "")

@@ -96,17 +96,8 @@ VG = "xdut.x1.xservo.vg"
 AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx", "xdut.x1.xservo.w",
           "xdut.x1.xservo.m2", "xdut.x1.xservo.z")
 DUT = "xdut vdd 0 vin vcm iref rst acq gain out {cell}\n"
-# the cascode bench's copy: the output cascodes' gates on a second bias's vcn and vcp, its own
-# iref; the boosters' outputs open. Its nets are named as in that deck.
-FIXED = """\
-.subckt cfamp_fixed vdd vss vin vcm iref reset acquire gain out
-x1   vdd vss vin vcm iref reset acquire gain out out fvcn fgnb fvcp fgpb cfamp_open
-vrfb nrefb vss {vdd}
-irfb nrefb irefb 2u
-rrfb nrefb irefb 100meg
-xbf  vdd vss irefb fvbp fvcp fvbn fvcn fvrn fvrp vdd bias
-.ends cfamp_fixed
-"""
+# the cascode bench's copy with its output cascodes' gates on fixed bias
+FIXED = os.path.join(ROOT, "benches", "cfamp_fixed.spice")
 
 
 def sets(nodes, held=()):
@@ -154,7 +145,7 @@ def solve(corner, out, cell="cfamp"):
     for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY), ("nocin", ("xcin",)),
                        ("full", ())):
         with open(os.path.join(out, name + ".spice"), "w") as f:
-            f.write(ip_text(drop) + (FIXED if cell == "cfamp_fixed" else ""))
+            f.write(ip_text(drop) + (f".include {FIXED}\n" if cell == "cfamp_fixed" else ""))
     for name in ("step0", "step1", "step2", "step3", "step4"):
         if os.path.exists(os.path.join(out, name + ".ic")):
             os.remove(os.path.join(out, name + ".ic"))
@@ -238,26 +229,27 @@ def extracted(name):
 BY_GAIN = ("xdut.x1.g", "xdut.x1.gb")
 
 
-def named(nodes, open_top, inst="xdut", out="out", gates=True):
-    """The amplifier's nodes (under xdut, and out), named for cfamp or for cfamp_open as `inst`
-    with its output on `out`; a drawn cell's inner nets twice, as in its schematic and as in its
-    extracted netlist (the name that the netlist lacks is ignored by ngspice with a warning).
-    Without `gates`, the top is cfamp_fixed: its own nets (fvcn, xbf.n4a, ...) as the deck's.
-    The nodes of BY_GAIN are left out."""
+def named(nodes, open_top, inst="xdut", out="out"):
+    """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open, or for a
+    cfamp_fixed instance `inst` with its output on `out`; a drawn cell's inner nets twice, as in its
+    schematic and as in its extracted netlist (the name that the netlist lacks is ignored by
+    ngspice with a warning). The nodes of BY_GAIN are left out."""
     for k, v in sorted(nodes.items()):
         if k in BY_GAIN:
             continue
-        if k.startswith("xdut.x1."):
-            name = (f"{inst}." + k[len("xdut.x1."):]) if open_top else k
-            yield name, v
-            if extracted(name) and not name.endswith(".1"):
-                yield extracted(name), v
-        elif k == "out":
+        if k == "out":
             yield out, v
-        elif k in ("xdut.gn", "xdut.gp") and gates:
-            yield (k[len("xdut."):] if open_top else k), v
-        elif k.startswith("xdut.") and not gates:
-            yield k[len("xdut."):], v
+            continue
+        if not k.startswith("xdut."):
+            continue
+        rest = k[len("xdut."):]
+        if open_top:
+            name = "xdut." + rest[len("x1."):] if rest.startswith("x1.") else rest
+        else:
+            name = f"{inst}.{rest}"
+        yield name, v
+        if extracted(name) and not name.endswith(".1"):
+            yield extracted(name), v
 
 
 def write(guesses, path, open_top, **top):
@@ -314,8 +306,8 @@ def main(argv=None):
     write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
     write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
     # the cascode bench's copy with its cascode gates on fixed bias
-    write(fixed, os.path.join(ROOT, "benches", "nodeset_fixed.inc"), open_top=True,
-          inst="xfix", out="outf", gates=False)
+    write(fixed, os.path.join(ROOT, "benches", "nodeset_fixed.inc"), open_top=False,
+          inst="xfix", out="outf")
     return 0
 
 
