@@ -11,6 +11,7 @@ import gdstk
 
 from layout import devices as d
 from layout.devices import M1, M2, VIA1, VIA, rect, snap
+from tools.spice import subckt
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FEOL = {d.ACTIV, d.POLY, d.PSD, d.CONT, d.TGO}
@@ -52,18 +53,16 @@ def length(text):
 
 def schematic(cell):
     """Ports and MOS devices of .subckt cell in ip/CELL.spice."""
-    text = open(os.path.join(ROOT, "ip", cell + ".spice")).read()
-    m = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text)
-    if not m:
-        raise ValueError(f"no .subckt {cell} in ip/{cell}.spice")
-    ports, devs = m.group(1).split(), []
-    for line in m.group(2).splitlines():
-        line = line.split("*")[0].strip()
-        if not line:
-            continue
-        f = line.split()
+    with open(os.path.join(ROOT, "ip", cell + ".spice")) as fh:
+        text = fh.read()
+    try:
+        ports, lines = subckt(text, cell)
+    except ValueError:
+        raise ValueError(f"no .subckt {cell} in ip/{cell}.spice") from None
+    devs = []
+    for f in lines:
         if not f[0].upper().startswith("X") or len(f) < 8 or "mos" not in f[5]:
-            raise ValueError(f"not a MOS device: {line}")
+            raise ValueError(f"not a MOS device: {' '.join(f)}")
         p = dict(kv.split("=") for kv in f[6:])
         devs.append(Device(f[0], *f[1:6], length(p["w"]), length(p["l"]), int(p.get("ng", 1))))
     return ports, devs

@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from figures import ERROR, INN_WINDOW, OUT_RANGE, Refused, columns, value  # noqa: E402
 from tools.corners import fell_back, prepare  # noqa: E402
+from tools.spice import subckt  # noqa: E402
 import cfamp  # noqa: E402
 
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -53,13 +54,11 @@ def wire(name, text):
 
 
 def subckt_lines(text, name):
-    """Instance lines of subcircuit `name` in a netlist text, continuations joined."""
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"(?ims)^\s*\.subckt\s+{name}\b[^\n]*\n(.*?)^\s*\.ends\b", text)
-    if not m:
-        raise BenchError(f"SIGNOFF_NETLIST: no subcircuit {name}")
-    return [ln.split() for ln in m.group(1).splitlines()
-            if ln.strip() and not ln.lstrip().startswith("*")]
+    """Instance lines of subcircuit `name` in a netlist text, as word lists."""
+    try:
+        return subckt(text, name)[1]
+    except ValueError:
+        raise BenchError(f"SIGNOFF_NETLIST: no subcircuit {name}") from None
 
 
 def mims(netlist):
