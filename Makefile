@@ -5,7 +5,7 @@ JOBS    ?= 2
 BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload cascode model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout rules benches test unit signoff pending op gmid inn nodeset model model-sweep model-mc datasheet clean
+.PHONY: all setup layout rules benches test unit signoff pending op headroom gmid inn nodeset model model-sweep model-mc datasheet clean
 
 # set up, draw, every bench at one corner, results table
 all: setup layout benches
@@ -33,7 +33,7 @@ benches:
 	@cat build/signoff/cfamp.sim/spec/table.md
 
 # unit tests, rules, signoff run on every configuration, pending list
-test: setup unit rules signoff pending
+test: setup unit rules headroom signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +48,10 @@ pending:
 
 op:
 	$(PYTHON) tools/opreport.py --corner $(CORNER)
+
+# the input pair's well bias and margins at the five corners and fast-cold 1.08 V (R22)
+headroom:
+	$(PYTHON) tools/opreport.py --headroom
 
 gmid:
 	$(PYTHON) tools/gmid.py --corner $(CORNER)

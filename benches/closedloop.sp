@@ -12,10 +12,12 @@ vrf  nref 0    {vdd}
 iref nref iref 2u
 rref nref iref 100meg noisy=0
 cl   out  0    1p
-* control inputs low: run
+* control inputs low: run; acq 1 for the acquire mode's fast high-pass
 vct  ct0  0    0
 rrst ct0  rst  10k noisy=0
-racq ct0  acq  10k noisy=0
+.param acq=0
+vaq  aq0  0    {acq*vdd}
+racq aq0  acq  10k noisy=0
 * gain input: gsel 1 for gain 50
 .param gsel=0
 vgn  gn0  0    {gsel*vdd}

@@ -29,6 +29,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools.corners import fell_back  # noqa: E402
+from tools.spice import subckt  # noqa: E402
 
 INN_WINDOW = 0.020              # V, |inn_dc - vcm_dc|
 OUT_RANGE = (0.25, 0.85)        # V, out_dc
@@ -110,6 +111,82 @@ def noise(f, op):
             "gain_mid": f["gain_mid"]}
 
 
+# noise shares: the integrated output noise of each device (ngspice's noise2 plot, printed to
+# noise_parts.txt by the noise deck) summed in power by the part of the amplifier it belongs to
+NOISE_PARTS = "noise_parts.txt"
+SHARES = ("pair", "sinks_mirror", "core_other", "well", "fbnet", "bias", "cin", "other")
+DEVICE_TOTAL = re.compile(r"^\s*onoise_total_[a-z]\.xdut\.x1\.(\S+)\.(nsg13_[lh]v_[np]mos|nr1|r1)\s*=\s*(\S+)\s*$",
+                          re.I | re.M)
+TOTAL = re.compile(r"^\s*onoise_total\s*=\s*(\S+)\s*$", re.M)
+SHARE_TOL = 0.02                # the shares' sum against onoise_total, in power
+
+
+def device(netlist, path):
+    """(model, words) of the device at path (xcore.xota.xm3, or xcore.x12 in an extracted cell)
+    below cfamp_open, resolved through the netlist's subcircuits; None where it is not found."""
+    cell, words = "cfamp_open", None
+    for name in path.lower().split("."):
+        try:
+            _, lines = subckt(netlist, cell)
+        except ValueError:
+            return None
+        words = next((w for w in lines if w[0].lower() == name), None)
+        if words is None:
+            return None
+        cell = [x for x in words if "=" not in x][-1].lower()
+    return cell, words
+
+
+def share_of(netlist, path, model):
+    """The part that the device at path belongs to: pair, folding sinks and top mirror, the rest of
+    the core (tail, cascodes, boosters), the well divider, fbnet, the bias blocks, Cin, other."""
+    block = path.split(".")[0].lower()
+    if block != "xcore":
+        return {"xfb": "fbnet", "xbias": "bias", "xpbias": "bias", "xctl": "bias",
+                "xcin": "cin"}.get(block, "other")
+    if model == "nr1":
+        return "well"
+    if "hv_pmos" in model:
+        return "pair"
+    found = device(netlist, path)
+    if found is None:
+        raise Refused(f"noise part {path}: no such device in the netlist")
+    kind, words = found
+    gate = words[2].lower()
+    length = next((x.split("=")[1] for x in words if x.lower().startswith("l=")), "")
+    if kind == "sg13_lv_nmos" and gate == "vbn" and length == "8u":
+        return "sinks_mirror"
+    if kind == "sg13_lv_pmos" and gate.endswith("d9"):
+        return "sinks_mirror"
+    return "core_other"
+
+
+def noise_shares(parts, netlist, gain):
+    """Input-referred rms of each part, in uV: the devices' integrated output noise summed in
+    power by part, over the mid-band gain; refused unless the parts add up to onoise_total."""
+    total = TOTAL.findall(parts)
+    if len(total) != 1 or not NUMBER.fullmatch(total[0]):
+        raise Refused(f"{NOISE_PARTS}: no single onoise_total")
+    power = dict.fromkeys(SHARES, 0.0)
+    for path, model, v in DEVICE_TOTAL.findall(parts):
+        if not NUMBER.fullmatch(v) or not math.isfinite(float(v)):
+            raise Refused(f"{NOISE_PARTS}: {path}: {v!r} is not a number")
+        power[share_of(netlist, path, model.lower())] += float(v) ** 2
+    whole = float(total[0]) ** 2
+    if whole <= 0 or abs(sum(power.values()) / whole - 1.0) > SHARE_TOL:
+        raise Refused(f"{NOISE_PARTS}: the parts add up to {math.sqrt(sum(power.values())):.4g} V, "
+                      f"not onoise_total {math.sqrt(whole):.4g} V")
+    return {f"vn_{k}_uv": 1e6 * math.sqrt(p) / gain for k, p in power.items()}
+
+
+def read_text(path):
+    try:
+        with open(path, errors="replace") as f:
+            return f.read()
+    except OSError as e:
+        raise Refused(f"cannot read {path}: {e.strerror}") from None
+
+
 def phase_margin(ph0, phc, which="the loop"):
     """PM = 180 + phase of T at the crossover, the continuous phase counted from its value at the
     sweep's low end, which must be near 0 (mod 360): a negative-feedback loop's T is positive."""
@@ -135,7 +212,7 @@ def boostloop(f, op):
 def powerup(f, op):
     return {"t_ready_ms": f["t_ready_ms"], "final_err_mv": 1e3 * abs(f["out_final"] - op["out_dc"]),
             "step_rst_mv": f["step_rst_mv"], "step_acq_mv": f["step_acq_mv"],
-            "out_final": f["out_final"]}
+            "out_final": f["out_final"], "t_release_ms": f["t_release_ms"]}
 
 
 def overload(f, op):
@@ -186,7 +263,7 @@ BENCHES = {
     "supply": (("idd_ua", "ivcm_pa"), supply),
     "cascode": (("out_fix", "inn_fix", "vcm_fix", "a0_db", "a0_fix_db", "gain_1k", "cin_ff",
                  "cfb_ff", "gain_fix_1k", "cin_fix_ff", "cfb_fix_ff"), cascode),
-    "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv"), powerup),
+    "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv", "t_release_ms"), powerup),
     "overload": (("out_lo", "out_hi", "final_lo", "final_hi", "t_ready_lo_ms", "t_ready_hi_ms",
                   "step_rst_lo_mv", "step_acq_lo_mv", "step_rst_hi_mv", "step_acq_hi_mv"), overload),
 }
@@ -244,8 +321,9 @@ def failed_measure(line, name):
                          rf"{name}\s*=\s*failed\s*$)", line))
 
 
-def figures(text, bench=None):
-    """{name: value} of a clean run's log text; raises Refused otherwise."""
+def figures(text, bench=None, folder=None):
+    """{name: value} of a clean run's log text; raises Refused otherwise. folder: the run's folder,
+    for the noise bench's shares (its noise_parts.txt, cells.spice and run.sp)."""
     if not text.strip():
         raise Refused("the log is empty")
     named = BENCH_LINE.findall(text)
@@ -271,7 +349,12 @@ def figures(text, bench=None):
     op = {name: value(text, name) for name in OP}
     held(op)
     raw, derive = BENCHES[bench]
-    return derive({name: value(text, "fig_" + name) for name in raw if name not in failed}, op)
+    found = derive({name: value(text, "fig_" + name) for name in raw if name not in failed}, op)
+    if bench == "noise" and folder is not None:
+        netlist = read_text(os.path.join(folder, "cells.spice")) + read_text(os.path.join(folder, "run.sp"))
+        found.update(noise_shares(read_text(os.path.join(folder, NOISE_PARTS)), netlist,
+                                  found["gain_mid"]))
+    return found
 
 
 def main(argv=None):
@@ -281,12 +364,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     path = a.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        try:
-            with open(path, errors="replace") as f:
-                text = f.read()
-        except OSError as e:
-            raise Refused(f"cannot read {path}: {e.strerror}") from None
-        found = figures(text, a.bench)
+        found = figures(read_text(path), a.bench, os.path.dirname(os.path.abspath(path)))
     except Refused as e:
         print(f"figures.py: no figures from {path}: {e}")
         return 1

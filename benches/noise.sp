@@ -35,9 +35,12 @@ let fig_gain_mid = mag(v(out) / v(vin))
 print fig_gain_mid
 * .noise saves nothing under a save list
 save all
-noise v(out) vin0 dec 20 10 10meg
+* a summary point count past the sweep's: each device's integrated noise, in noise2
+noise v(out) vin0 dec 20 10 10meg 1000
 let fig_vn_out_uv = onoise_total * 1e6
 print fig_vn_out_uv
+* each device's share, for the post script
+print all > noise_parts.txt
 * spectra for the datasheet, in the run folder
 setplot noise1
 set wr_singlescale

@@ -6,8 +6,8 @@ iinb inb  0    200n
 * run: reset and acquire off
 vrb  rstb 0    {vdd}
 vab  acqb 0    {vdd}
-xdut vdd 0 inb vnpr vnacq acqb rstb pbias
-* one sink unit as fbnet and the servo use it, drain at vcm
+xdut vdd 0 inb vnpr acqb rstb pbias
+* one sink unit as fbnet uses it, drain at vcm
 xsk  dk   vnpr 0    0    sg13_hv_nmos w=0.3u l=10u
 vdk  vdk0 0    dc 0.44
 vik  vdk0 dk   dc 0
@@ -19,7 +19,7 @@ echo "pbias bench: ref"
 op
 let i_sink_pa = i(vik) * 1e12
 let vnpr = v(vnpr)
-let vnacq = v(vnacq)
-print i_sink_pa vnpr vnacq
+
+print i_sink_pa vnpr
 .endc
 .end

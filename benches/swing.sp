@@ -16,7 +16,7 @@ rrst ct0  rst  10k noisy=0
 racq ct0  acq  10k noisy=0
 rgn  ct0  gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out oa gn gn gp gp cfamp_open
-* DC shift of the core's output alone: servo, fbnet and inn stay put
+* DC shift of the core's output alone: fbnet and inn stay put
 vsh  out  oa   dc 0
 
 * starting guess of the operating point (tools/nodeset.py)

@@ -2,16 +2,16 @@
 .subckt bias vdd vss iref vbp vcp vbn vcn vrn vrp inb
 * reference diode, 2 NMOS units: gm/ID ~12
 XMR  iref iref vss  vss  sg13_lv_nmos w=4.6u l=8u ng=2
-* vbp: bias PMOS unit as diode, gm/ID ~19
+* vbp: bias PMOS unit as diode, 8.8u/1u: gm/ID ~21, low Vdsat for the tail at ss_cold
 XMN1 vbp  iref vss  vss  sg13_lv_nmos w=2.1u l=8u
-XMP1 vbp  vbp  vdd  vdd  sg13_lv_pmos w=4.4u l=1u
+XMP1 vbp  vbp  vdd  vdd  sg13_lv_pmos w=8.8u l=1u
 * vbn, vrn: replica of sink and NMOS cascode (vrn ~ xn)
 * replica cascode in weak inversion: its margin closes hot, triode at ff_hot (replica only)
-XMP2 vbn  vbp  vdd  vdd  sg13_lv_pmos w=4.4u l=1u
+XMP2 vbn  vbp  vdd  vdd  sg13_lv_pmos w=8.8u l=1u
 XMRC vbn  vcn  vrn  vss  sg13_lv_nmos w=6u l=2u
 XMRS vrn  vbn  vss  vss  sg13_lv_nmos w=1.1u l=8u
 * vcn: strong-inversion diode, gm/ID ~6.6; its W sets vrn
-XMP3 vcn  vbp  vdd  vdd  sg13_lv_pmos w=4.4u l=1u
+XMP3 vcn  vbp  vdd  vdd  sg13_lv_pmos w=8.8u l=1u
 XMCN vcn  vcn  vss  vss  sg13_lv_nmos w=0.55u l=8u
 * vcp: strong-inversion diode, gm/ID ~7
 XMN2 vcp  iref vss  vss  sg13_lv_nmos w=2.1u l=8u

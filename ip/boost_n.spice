@@ -1,7 +1,7 @@
 * boost_n: booster of the NMOS output cascode (M6)
 .subckt boost_n vdd vss inp inm out vb
 * tail, 1 bias PMOS unit: 1 uA
-XM0  t    vb   vdd  vdd  sg13_lv_pmos w=4.4u l=1u
+XM0  t    vb   vdd  vdd  sg13_lv_pmos w=8.8u l=1u
 * pair, 0.5 uA each: gm/ID ~13, L = 4u for gm/gds
 * well on vdd, not on t: body effect lifts Vsg to ~0.53 V, which keeps M2 saturated
 XM1  d1   inp  t    vdd  sg13_lv_pmos w=2.8u l=4u

@@ -4,19 +4,17 @@
 .include bias.spice
 .include pbias.spice
 .include fbnet.spice
-.include servo.spice
 .include ctl.spice
 .include cin.spice
 
 * the three loops brought out (oa, gn_b, gp_b) for the loop benches; cfamp joins them
 .subckt cfamp_open vdd vss vin vcm iref reset acquire gain out oa gn gn_b gp gp_b
 xbias  vdd vss iref vbp vcp vbn vcn vrn vrp inb bias
-xpbias vdd vss inb vnpr vnacq acqb rstb pbias
-xctl   vdd vss reset acquire gain rstb acqb g gb ctl
+xpbias vdd vss inb vnpr acqb rstb pbias
+xctl   vdd vss vnpr reset acquire gain rstb acqb g gb ctl
 xcore  vdd vss vcm inn oa vbp vcp vbn vcn vrn vrp gn gn_b gp gp_b core
 xcin   vin inn cin
 xfb    inn out vcm vss vnpr rstb g gb fbnet
-xservo vdd vss out vcm inn inb vnpr vnacq acquire acqb servo
 * estimated wire loads, to substrate
 cw_inn inn vss 8f
 cw_out out vss 10f

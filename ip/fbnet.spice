@@ -1,9 +1,9 @@
 * fbnet: Cfb, its gain-50 unit and the current-set pseudo-resistor, with its reset device
 .subckt fbnet in out vcm vss vnpr rstb g gb
 * feedback capacitor: the whole in-out capacitance, reset junction and wiring with it, 20.0 fF
-XCFB in  out  cap_cmim w=3.565u l=3.565u
+XCFB out in cap_cmim w=3.56u l=3.56u
 * second unit, gain 50: s on out, else on vcm; no switch on in
-XCFB2 in s    cap_cmim w=3.58u l=3.58u
+XCFB2 s in cap_cmim w=3.58u l=3.58u
 * s switches, lv: an hv one passes nothing at 1.08 V; L 0.5u for low Vt, 47k at ss_cold
 XSO  s   g    out  vss  sg13_lv_nmos w=0.3u l=0.5u
 XSV  s   gb   vcm  vss  sg13_lv_nmos w=0.3u l=0.5u

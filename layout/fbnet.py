@@ -12,7 +12,7 @@ SK_W, SK_L = 0.3, 10.0                  # XSL, XSR
 RS_W, RS_L = 0.3, 1.0                   # XMRS
 SW_W, SW_L = 0.3, 0.5                   # XSO, XSV (lv)
 # drawn MIM: with XMRS's in junction and Magic's plate fringe, 20.0 fF in-out at tt
-CFB_W, CFB_L = 3.565, 3.565
+CFB_W, CFB_L = 3.56, 3.56
 # the second unit, XCFB2: in-s 20.0 fF at tt with its own strip and the s switch
 CFB2_W, CFB2_L = 3.58, 3.58
 CB = 1.15                               # XCMV, XCMO: the least MIM (MIM.a 1.14, MIM.f 1.30 um2)
@@ -25,8 +25,8 @@ NW_GAP = 2.0        # NW.b1 1.8: PWell between the vcm and out wells
 NW_N = 0.62         # NW.d1 / NW.f1: NWell to N+ or a substrate tie in ThickGateOx
 TIE = 0.42          # tie and ring width
 BAR = 1.5           # row to replica: room for both poly heads and their Metal1
-ISLAND = 6.0        # in's Metal5 island to the out plate, edge to edge: less fringe on in
-ISLAND_X = 1.0      # in's stack outside the ring
+ISLAND = 6.0        # out's and s's Metal5 islands to in's plates, edge to edge: less fringe on in
+ISLAND_X = 1.0      # in's plates outside the ring
 CFB_UP = 4.0        # Cfb and in's stack above XML's row, clear of the out well
 HEAD = 0.16, 0.42   # Metal1 of mos()'s gate heads, from the active's edge
 CB_GAP = 0.3        # mid's plate to the TopVia1 island of XCMV's or XCMO's top plate
@@ -48,29 +48,25 @@ def pad_via1(cell, x, y):
     rect(cell, M2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
 
 
-def cfb(cell, xs, ys, w=CFB_W, l=CFB_L, yc=None):
-    """The MIM left of in's Metal5 island at (xs, ys): one Vmim at its right edge and a TopMetal1
-    strip of the least width from it to a TopVia1 on the island. Returns the Metal5 plate's box.
-    With yc, the MIM is centred at yc and the strip runs across at yc, then down to the island.
+def cfb(cell, xs, yc, w=CFB_W, l=CFB_L):
+    """The MIM right of its top plate's Metal5 island at (xs, yc): one Vmim at the MIM's left edge
+    and a TopMetal1 strip of the least width from it to a TopVia1 on the island. Returns the Metal5
+    bottom plate's box.
 
-    Magic puts TopMetal1-to-Metal5 fringe on the plate's rim wherever TopMetal1 comes near it: the
-    kit's full top plate adds 0.14 fF, one cut at the edge with this strip 0.17 fF to 6 um out."""
+    Magic puts TopMetal1-to-Metal5 fringe on the plate's rim wherever TopMetal1 comes near it; the
+    drawn sizes are trimmed with it."""
     h = TV1_A / 2
     isl = h + TV1_M5
-    yc = ys if yc is None else yc
-    x1 = snap(xs - isl - ISLAND - MIM_C)
-    x0, y0 = x1 - w, snap(yc - l / 2)
-    rect(cell, MIM, x0, y0, x1, y0 + l)
-    plate = rect(cell, M5, x0 - MIM_C, y0 - MIM_C, x1 + MIM_C, y0 + l + MIM_C)
-    vx = x1 - MIM_D - h
+    x0 = snap(xs + isl + ISLAND + MIM_C)
+    y0 = snap(yc - l / 2)
+    rect(cell, MIM, x0, y0, x0 + w, y0 + l)
+    plate = rect(cell, M5, x0 - MIM_C, y0 - MIM_C, x0 + w + MIM_C, y0 + l + MIM_C)
+    vx = x0 + MIM_D + h
     rect(cell, VMIM, vx - h, yc - h, vx + h, yc + h)
-    if yc == ys:
-        rect(cell, TV1, xs - h, ys - h, xs + h, ys + h)
-        rect(cell, M5, xs - isl, ys - isl, xs + isl, ys + isl)
+    rect(cell, TV1, xs - h, yc - h, xs + h, yc + h)
+    rect(cell, M5, xs - isl, yc - isl, xs + isl, yc + isl)
     # TopMetal1 covers Magic's contact region (Vmim grown by 0.36) or its edges add fringe
-    rect(cell, TM1, vx - h - TV1_D, yc - TM1_A / 2, xs + h + TV1_D, yc + TM1_A / 2)
-    if yc != ys:
-        rect(cell, TM1, xs - TM1_A / 2, ys, xs + TM1_A / 2, yc + TM1_A / 2)
+    rect(cell, TM1, xs - h - TV1_D, yc - TM1_A / 2, vx + h + TV1_D, yc + TM1_A / 2)
     return plate
 
 
@@ -248,36 +244,44 @@ def draw():
     wire(c, 2, xo, y_lo + RS_W / 2, xo, y_ot + TIE / 2)
     pad_via1(c, xo, y_ot + TIE / 2)
 
-    # Cfb left of the ring; its top plate's strip ends on in's island
-    xs, ys = rx0 - ISLAND_X, yi + CFB_UP
+    # Cfb and XCFB2 left of the ring, one above the other, their top plates' islands (out, s) in
+    # a column ISLAND left of the plates; in on the bottom plates, out and s kept off in's side.
+    # Top plates on the driven side: the model's 55 mohm on in left the amplifier with no Newton
+    # operating point at the hot corners
+    isl = TV1_A / 2 + TV1_M5
+    ys = yi + CFB_UP
+    xs = rx0 - ISLAND_X - max(CFB_W, CFB2_W) - 2 * MIM_C - ISLAND - isl
     plate = cfb(c, xs, ys)
-    # XCFB2 above it, its strip across and down to the same island
-    plate2 = cfb(c, xs, ys, CFB2_W, CFB2_L, plate[3] + CFB_GAP + MIM_C + CFB2_L / 2)
-    # in: Metal2 over the ring to the island, up to Metal5
+    ys2 = plate[3] + CFB_GAP + MIM_C + CFB2_L / 2
+    plate2 = cfb(c, xs, ys2, CFB2_W, CFB2_L)
+    # in: Metal2 over the ring to Cfb's plate, up to Metal5 in its rim; the plates joined there
+    xp = min(plate[2], plate2[2]) - MIM_C / 2
     wire(c, 2, xi, yi, xi, ys)
-    wire(c, 2, xi, ys, xs, ys)
-    stack(c, xs, ys, 2, 5)
-    # out: the bottom plate down its far edge and across to the out bus
-    rect(c, M5, plate[0], y_ot - 0.3, plate[0] + 1.0, plate[1] + 0.1)
-    rect(c, M5, plate[0], y_ot - 0.3, xo - 1.0, y_ot + TIE + 0.3)
-    stack(c, xo - 1.5, y_ot + TIE / 2, 1, 5)
+    wire(c, 2, xi, ys, xp, ys)
+    stack(c, xp, ys, 2, 5)
+    rect(c, M5, xp - MIM_C / 2, plate[3] - 0.1, xp + MIM_C / 2, plate2[1] + 0.1)
 
-    # the lv switches left of the out strip, gates below: out, s and vcm strips go up, out to
-    # Cfb's plate and s to XCFB2's on Metal5 tabs, vcm on Metal2 over the ring to XRL's tie
+    # the lv switches left of the island column, gates below: out, s and vcm strips go up, out and
+    # s to their islands on Metal5, vcm on Metal2 over the ring to XRL's tie
     seg = [["out", "g", "s", "gb", "vcm"]]
     length = mos(gdstk.Cell("probe"), "n", 0.0, 0.0, SW_W, seg, SW_L).x1
     y_o, y_s = plate[3] - 0.6, plate2[1] + 0.8
     y_w = y_o - 0.9
-    sw = mos(c, "n", plate[0] - SW_OFF - length, y_w, SW_W, seg, SW_L, gate_side="s")
+    sw = mos(c, "n", xs - 0.5 - SW_OFF - length, y_w, SW_W, seg, SW_L, gate_side="s")
+    # out: Cfb's island down the column and across to the out bus
+    rect(c, M5, xs - 0.5, y_ot - 0.3, xs + 0.5, y_o + 0.3)
+    rect(c, M5, xs - 0.5, y_ot - 0.3, xo - 1.0, y_ot + TIE + 0.3)
+    stack(c, xo - 1.5, y_ot + TIE / 2, 1, 5)
     for net, y, top in (("out", y_o, 5), ("s", y_s, 5), ("vcm", y_o, 2)):
         d0, d1 = finger(sw, net)
         xc = (d0 + d1) / 2
         rect(c, M1, d0, y_w + SW_W - 0.1, d1, y)
         stack(c, xc, y, 1, top)
         if net == "out":
-            rect(c, M5, xc - 0.3, y - 0.3, plate[0] + 0.3, y + 0.3)
+            rect(c, M5, xc - 0.3, y - 0.3, xs, y + 0.3)
         elif net == "s":
-            rect(c, M5, xc - 0.3, y - 0.3, plate2[0] + 0.3, y + 0.3)
+            rect(c, M5, xc - 0.3, y - 0.3, xs + 0.5, y + 0.3)
+            rect(c, M5, xs - 0.5, y - 0.3, xs + 0.5, ys2)
         else:
             y_vc = y_vt + TIE / 2
             wire(c, 2, xc, y, xc, y_vc)

@@ -155,13 +155,13 @@ def as_bench(name, lines):
 
 def test_powerup_final_level_against_out_dc():
     lines = [("out_final", "0.4321"), ("t_ready_ms", "75.0"), ("step_rst_mv", "-1.5"),
-             ("step_acq_mv", "0.2")]
+             ("t_release_ms", "1.7"), ("step_acq_mv", "0.2")]
     f = figures.figures(as_bench("powerup", lines))
     out_dc = figures.value(as_bench("powerup", lines), "out_dc")
-    assert f["t_ready_ms"] == pytest.approx(75.0)
+    assert f["t_ready_ms"] == pytest.approx(75.0) and f["t_release_ms"] == pytest.approx(1.7)
     assert f["final_err_mv"] == pytest.approx(1e3 * abs(0.4321 - out_dc))
     with pytest.raises(figures.Refused, match="fig_step_acq_mv"):
-        figures.figures(as_bench("powerup", lines[:3]))
+        figures.figures(as_bench("powerup", lines[:4]))
 
 
 def test_overload_worse_event_in_both_orders():
@@ -314,3 +314,42 @@ def test_nonconverging_deck_prints_no_figure(tmp_path):
     done = run(["--log", str(log)])
     assert done.returncode == 1 and printed(done.stdout) == []
 
+
+
+def noise_case():
+    with open(os.path.join(CASES, "noise_parts.txt")) as f, \
+            open(os.path.join(CASES, "noise_netlist.spice")) as g:
+        return f.read(), g.read()
+
+
+def test_noise_shares_known_answer():
+    parts, netlist = noise_case()
+    s = figures.noise_shares(parts, netlist, 100.0)
+    # input-referred: each part's rms over the gain of 100, in uV
+    assert s["vn_pair_uv"] == pytest.approx(3.0)               # the hv pair, not its flicker twice
+    assert s["vn_sinks_mirror_uv"] == pytest.approx(5 ** 0.5)   # folding sink (vbn, 8u) and mirror (d9)
+    assert s["vn_core_other_uv"] == pytest.approx(5 ** 0.5)     # cascode, and boost_p's tail on vbn at 2u
+    assert s["vn_well_uv"] == pytest.approx(1.0)
+    assert s["vn_fbnet_uv"] == pytest.approx(2.0) and s["vn_cin_uv"] == pytest.approx(1.0)
+    assert s["vn_bias_uv"] == 0 and s["vn_other_uv"] == 0
+
+
+def test_noise_shares_must_add_up_and_be_readable():
+    parts, netlist = noise_case()
+    with pytest.raises(figures.Refused, match="add up"):
+        figures.noise_shares(parts.replace("xm3.nsg13_lv_nmos = 2.0", "xm3.nsg13_lv_nmos = 4.0"),
+                             netlist, 100.0)
+    with pytest.raises(figures.Refused):
+        figures.noise_shares(parts.replace("xm7.nsg13_lv_pmos = 1.000000e-04", "xm7.nsg13_lv_pmos = 1.0e-O4"),
+                             netlist, 100.0)
+    with pytest.raises(figures.Refused, match="onoise_total"):
+        figures.noise_shares(parts.replace("onoise_total = ", "onoise_totl = "), netlist, 100.0)
+    with pytest.raises(figures.Refused, match="no such device"):
+        figures.noise_shares(parts.replace("xota.xm6.", "xota.xm66."), netlist, 100.0)
+
+
+def test_noise_bench_needs_its_parts_file(tmp_path):
+    base = read("figures_openloop.log").replace("cfamp bench: openloop", "cfamp bench: noise")
+    text = base.replace("fig_a0_db", "fig_vn_out_uv") + "fig_gain_mid = 100\n"
+    with pytest.raises(figures.Refused, match="cannot read"):
+        figures.figures(text, folder=str(tmp_path))

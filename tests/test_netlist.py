@@ -31,8 +31,24 @@ def test_no_well_on_inn_or_on_the_pseudo_resistors_middle():
     assert wells, "fbnet has no PMOS"
     assert all(w not in ("in", "mid") for _, w in wells), wells
     # nor do the other blocks on inn (their port of that name)
-    for cell, port in (("servo", "inn"), ("ota", "inn")):
-        assert all(w != port for _, w in pmos_wells(b[cell])), cell
+    assert all(w != "inn" for _, w in pmos_wells(b["ota"]))
+
+
+def models(lines):
+    return {line.split()[0]: [w for w in line.split() if "=" not in w][-1] for line in lines}
+
+
+def test_thick_oxide_pair_on_its_own_well_and_thin_oxide_boosted_cascodes():
+    """The specification's regulated cascodes and both boosters are sg13_lv MOS only; the input
+    pair is thick oxide (no gate current into inn) on a shared well of its own, wl."""
+    b = blocks()
+    ota = models(b["ota"])
+    assert ota["xm1"] == ota["xm2"] == "sg13_hv_pmos"
+    assert {w for i, w in pmos_wells(b["ota"]) if i in ("xm1", "xm2")} == {"wl"}
+    assert all(ota[m].startswith("sg13_lv_") for m in ("xm5", "xm6", "xm9", "xm10"))
+    for cell in ("boost_n", "boost_p"):
+        mos = [m for m in models(b[cell]).values() if "mos" in m]
+        assert mos and all(m.startswith("sg13_lv_") for m in mos), cell
 
 
 def test_cin_is_a_hundred_units_of_cfbs_size():

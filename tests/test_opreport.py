@@ -77,3 +77,35 @@ def test_fallback_lines_found_and_normal_runs_pass():
     assert fell_back("Note: Transient op finished successfully") is not None
     assert fell_back("Warning: True gmin stepping failed\nNote: Source stepping completed\n") is None
     assert fell_back("") is None
+
+
+def hr_dev(tail, m1, m2):
+    return {opreport.TAIL: {"vsat": tail}, opreport.PAIR[0]: {"vsat": m1},
+            opreport.PAIR[1]: {"vsat": m2}}
+
+
+HR_NODES = {"tail": 0.90, "wl": 0.58, "xn": 0.25}
+
+
+def test_headroom_known_answer_and_either_pair_device():
+    h = opreport.headroom(hr_dev(0.040, 0.300, 0.200), HR_NODES)
+    assert h["fwd"] == pytest.approx(0.32) and h["wl_xn"] == pytest.approx(0.33)
+    assert h["tail"] == pytest.approx(0.040) and h["pair"] == pytest.approx(0.200)
+    assert opreport.headroom(hr_dev(0.040, 0.200, 0.300), HR_NODES)["pair"] == pytest.approx(0.200)
+
+
+def test_headroom_missing_device_fails():
+    dev = hr_dev(0.04, 0.3, 0.2)
+    del dev[opreport.PAIR[1]]
+    with pytest.raises(opreport.ReportError):
+        opreport.headroom(dev, HR_NODES)
+
+
+def test_headroom_table_marks_short_margins_at_the_slow_corners_only():
+    ok = opreport.headroom(hr_dev(0.040, 0.3, 0.2), HR_NODES)
+    short = opreport.headroom(hr_dev(0.025, 0.3, 0.2), HR_NODES)
+    text, flagged = opreport.headroom_table([("tt", short, short), ("ss_cold", ok, short),
+                                             ("ss_hot", ok, ok)])
+    assert flagged == ["ss_cold"]
+    assert "SHORT: tail" in text and text.count("SHORT") == 1
+    assert "  25.0" in text and " 320.0" in text                # mV, not V

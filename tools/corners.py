@@ -24,6 +24,16 @@ def load_corners(path=LIMITS):
 
 CORNERS = load_corners()
 
+
+def corner(name):
+    """A corner of the limits, or CORNER@VDD: that corner at another supply, added to CORNERS."""
+    base, _, vdd = name.partition("@")
+    if base not in CORNERS:
+        raise KeyError(f"unknown corner {base!r}")
+    if vdd:
+        CORNERS[name] = dict(CORNERS[base], vdd=float(vdd))
+    return name
+
 # The transient operating point that ngspice 45 takes, silently, when Newton, gmin stepping and
 # source stepping all fail ("Warning: source stepping failed", "Note: Transient op started",
 # then "... finished successfully" or "Error: Transient op failed"): a level that nothing holds.

@@ -13,6 +13,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from tools import corners  # noqa: E402
 from tools.corners import CORNERS, fell_back, header  # noqa: E402
 
 SOURCES = """\
@@ -86,15 +87,14 @@ def operating_point(out, name, title, netlist):
 
 
 # blocks of cfamp_open left out in each step, and nodes held by bench sources
-BIAS_ONLY = ("xcore", "xcin", "xfb", "xservo")
+BIAS_ONLY = ("xcore", "xcin", "xfb")
 BLOCKS_ONLY = ("xcore", "xcin")
-CORE_ONLY = ("xpbias", "xctl", "xcin", "xfb", "xservo")
-HOLD = "vhi xdut.x1.inn 0 0.44\nvho out 0 0.44\nvhx xdut.x1.xservo.vx 0 0.44\n"
-HELD = ("xdut.x1.inn", "out", "xdut.x1.xservo.vx")
+CORE_ONLY = ("xpbias", "xctl", "xcin", "xfb")
+HOLD = "vhi xdut.x1.inn 0 0.44\nvho out 0 0.44\n"
+HELD = ("xdut.x1.inn", "out")
 TIED = ("xdut.gn", "xdut.gp")
-VG = "xdut.x1.xservo.vg"
-AT_VCM = ("xdut.x1.xfb.mid", "xdut.x1.xservo.mid", "xdut.x1.xservo.vx", "xdut.x1.xservo.w",
-          "xdut.x1.xservo.m2", "xdut.x1.xservo.z")
+# fbnet's inner nodes, at vcm by symmetry
+AT_VCM = ("xdut.x1.xfb.mid",)
 DUT = "xdut vdd 0 vin vcm iref rst acq gain out {cell}\n"
 # the cascode bench's copy with its output cascodes' gates on fixed bias
 FIXED = os.path.join(ROOT, "benches", "cfamp_fixed.spice")
@@ -106,106 +106,48 @@ def sets(nodes, held=()):
                    if (k.startswith("xdut.") or k == "out") and k not in held)
 
 
-def sink_balance(out, head, guess, dut):
-    """The servo's gate voltage at which its sink takes all the current that leaks into inn,
-    with inn and out held at vcm: where the current in inn's source changes sign."""
-    deck = (f"sweep of vg\n{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}vhg {VG} 0 0.3\n"
-            f"{sets(guess, HELD + (VG,))}{OPTIONS}.control\nset wr_singlescale\ndc vhg 0.1 0.7 2m\n"
-            "wrdata sweep.txt i(vhi)\n.endc\n.end\n")
-    with open(os.path.join(out, "sweep.sp"), "w") as f:
-        f.write(deck)
-    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=out, capture_output=True, text=True)
-    rows = []
-    try:
-        with open(os.path.join(out, "sweep.txt")) as f:
-            rows = [tuple(map(float, line.split()[:2])) for line in f if line.strip()]
-    except (OSError, ValueError):
-        pass
-    for (v0, i0), (v1, i1) in zip(rows, rows[1:]):
-        if i0 * i1 < 0:
-            return v0 - i0 * (v1 - v0) / (i1 - i0)
-    raise NodesetError("the servo's sink does not cancel the current into inn between 0.1 and 0.7 V")
-
-
 def solve(corner, out, cell="cfamp"):
     """The whole amplifier's operating point at one corner, from block-level guesses:
-    0. bias, pbias and ctl alone (gmin stepping; the core's cascode gates, left open, tied down);
-    1. with fbnet and the servo, from step 0 and their nodes at vcm, inn, out and the
-       integrator's input vx held at vcm;
-    2. bias and the core alone, inn and out held;
-    3. the whole, inn and out held, the servo's gate at the vg where its sink cancels the
-       leakage (two recipes, below: the first whose step 4 converges is kept);
-    Cin is left out of all but the last step: its hundred 55 mohm series resistors,
-    against the pA nodes, defeat gmin stepping, and it carries no DC;
-    4. the whole, free, from the merged guess: must converge with no fallback.
+    0. bias, pbias and ctl alone (the core's cascode gates, left open, tied down);
+    1. with fbnet, from step 0, its replica gates a diode's drop below vcm, inn and out held
+       at vcm;
+    2. bias and the core with its well divider alone, inn and out held;
+    3. the whole but Cin, inn and out held, from the merged guess;
+    4. the whole, free, from step 3: must converge with no fallback.
+    Cin is left out of all but the last step: its hundred 55 mohm series resistors, against the
+    pA nodes, defeat gmin stepping, and it carries no DC.
     cell: cfamp, or cfamp_fixed for the cascode bench's copy."""
     os.makedirs(out, exist_ok=True)
     dut = DUT.format(cell=cell)
     head = header(corner, out, include_ip=False)
-    for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY), ("nocin", ("xcin",)),
-                       ("full", ())):
+    for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY),
+                       ("nocin", ("xcin",)), ("full", ())):
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(ip_text(drop) + (f".include {FIXED}\n" if cell == "cfamp_fixed" else ""))
     for name in ("step0", "step1", "step2", "step3", "step4"):
         if os.path.exists(os.path.join(out, name + ".ic")):
             os.remove(os.path.join(out, name + ".ic"))
+    tie = "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
     guess = operating_point(out, "step0", "step 0: bias, pbias, ctl",
-                            f"{head}.include biasonly.spice\n{SOURCES}{dut}{HOLD}"
-                            "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n")
-    # rough levels of the nodes that step 0 leaves out: replica gates a diode's drop below
-    # vcm, the integrator's tail a PMOS drop above it
-    near_vcm = {**{k: 0.44 for k in AT_VCM}, **{f"xdut.x1.{n}": v for n, v in (("xfb.gl", 0.24),
-        ("xfb.gr", 0.24), ("xservo.gl", 0.24), ("xservo.gr", 0.24), ("xservo.t", 0.85),
-        ("xservo.d1", 0.45))}}
-    guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet, servo",
-                            f"{head}.include blocks.spice\n{SOURCES}{dut}{HOLD}vhg {VG} 0 0.35\n"
-                            "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
-                            f"{sets({**guess, **near_vcm}, HELD + (VG,))}")
+                            f"{head}.include biasonly.spice\n{SOURCES}{dut}{HOLD}{tie}")
+    near_vcm = {**{k: 0.44 for k in AT_VCM}, "xdut.x1.xfb.gl": 0.24, "xdut.x1.xfb.gr": 0.24}
+    guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet",
+                            f"{head}.include blocks.spice\n{SOURCES}{dut}{HOLD}{tie}"
+                            f"{sets({**guess, **near_vcm}, HELD)}")
     # step 1 wins but for the cascode gates, which it ties down; step 2 leaves pbias out, and
     # its inb floats
     guess = {**operating_point(out, "step2", "step 2: bias and core",
                                f"{head}.include coreonly.spice\n{SOURCES}{dut}{HOLD}"),
              **{k: v for k, v in guess.items() if k not in TIED}}
     guess = {k: v for k, v in guess.items() if k.startswith("xdut.") or k == "out"}
-    vg = sink_balance(out, head, guess, dut)
-    held = (f"{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}")
-    tried = []
-    for recipe in ("op", "sweep"):
-        try:
-            nodes = dict(guess)
-            nodes.update(step3(out, recipe, held, vg, guess))
-            # the pseudo-resistors' inner nodes carry fA, below abstol: Newton takes any level
-            # there as converged, so they are put back at vcm, where they sit by symmetry; so
-            # are the servo's acquire nodes (w is held at vcm in run, z floats on C_z)
-            nodes.update({k: 0.44 for k in AT_VCM})
-            return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
-                                   f"{head}.include full.spice\n{SOURCES}{dut}{sets(nodes)}")
-        except NodesetError as e:
-            tried.append(f"{recipe}: {e}")
-    raise NodesetError("; ".join(tried))
-
-
-def step3(out, recipe, held, vg, guess):
-    """The whole amplifier with inn and out held and the servo's gate at vg: by a plain op, or by
-    continuation (a sweep of vg from 0.1 V, whose first point may take ngspice's transient
-    fallback, in steps of about 2 mV that end on vg); only step 4 is the result."""
-    others = sets(guess, HELD + (VG,))
-    if recipe == "op":
-        return operating_point(out, "step3", "step 3: the whole, inn, out and vg held",
-                               f"{held}vhg {VG} 0 {vg:.9f}\n{others}")
-    step = (vg - 0.1) / max(1, round((vg - 0.1) / 2e-3))
-    with open(os.path.join(out, "step3.sp"), "w") as f:
-        f.write(f"step 3: the whole, inn, out and vg held, vg swept\n{held}vhg {VG} 0 0.1\n"
-                f"{others}{OPTIONS}.control\ndc vhg 0.1 {vg:.9f} {step:.9f}\nwrnodev step3.ic\n"
-                ".endc\n.end\n")
-    r = subprocess.run(["ngspice", "-b", "step3.sp"], cwd=out, capture_output=True, text=True)
-    with open(os.path.join(out, "step3.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    try:
-        with open(os.path.join(out, "step3.ic")) as f:
-            return parse_ic(f.read())
-    except OSError:
-        raise NodesetError("step 3: the sweep of vg wrote no node voltages") from None
+    nodes = {**guess, **operating_point(out, "step3", "step 3: the whole but Cin, inn and out held",
+                                        f"{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}"
+                                        f"{sets(guess, HELD)}")}
+    # fbnet's mid carries fA, below abstol: Newton takes any level there as converged, so it is
+    # put back at vcm, where it sits by symmetry; inn and out start at vcm
+    nodes.update({k: 0.44 for k in AT_VCM + HELD})
+    return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
+                           f"{head}.include full.spice\n{SOURCES}{dut}{sets(nodes)}")
 
 
 # drawn cells: their extracted netlist is flat, its nets named by the schematic path with "_"
@@ -275,13 +217,11 @@ def write(guesses, path, open_top, **top):
 
 
 def corner(name):
-    """A corner of the limits, or CORNER@VDD: that corner at another supply, added to CORNERS."""
-    base, _, vdd = name.partition("@")
-    if base not in CORNERS:
-        raise NodesetError(f"unknown corner {base!r}")
-    if vdd:
-        CORNERS[name] = dict(CORNERS[base], vdd=float(vdd))
-    return name
+    """A corner of the limits, or CORNER@VDD (tools/corners.py)."""
+    try:
+        return corners.corner(name)
+    except KeyError as e:
+        raise NodesetError(e.args[0]) from None
 
 
 def main(argv=None):
@@ -302,7 +242,7 @@ def main(argv=None):
         fixed[c] = solve(c, os.path.join(a.out, c + "_fixed"), cell="cfamp_fixed")
         for what, g in (("", guesses[c]), (" (fixed cascode gates)", fixed[c])):
             print(f"nodeset at {c}{what}: out = {g['out']:.4f} V, "
-                  f"inn = {g['xdut.x1.inn']:.4f} V, vg = {g[VG]:.4f} V")
+                  f"inn = {g['xdut.x1.inn']:.4f} V")
     write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
     write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
     # the cascode bench's copy with its cascode gates on fixed bias

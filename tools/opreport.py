@@ -7,7 +7,12 @@ region, and the nodes that decide headroom (inn, out, xn, xp, gn, gp).
 
 The device names come from walking the IP's netlist (ip/cfamp.spice and its includes); one
 ngspice run in the output folder solves the operating point and prints each device's parameters.
+With --headroom it prints instead the input pair's headroom at the five corners and fast-cold at
+1.08 V: the well's forward bias (tail - wl), wl - xn, and the tail's and the pair's saturation
+margins, with the well divider as drawn and with the well held 50 mV nearer the tail by a bench
+source.
 Usage: python3 tools/opreport.py [--corner tt] [--out build/op]
+       python3 tools/opreport.py --headroom [--out build/op]
 """
 import argparse
 import os
@@ -17,7 +22,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import CORNERS, fell_back, header  # noqa: E402
+from tools.corners import CORNERS, corner, fell_back, header  # noqa: E402
 
 PARAMS = ("ids", "gm", "vgs", "vds", "vdss", "vsat")
 # Nodes reported, as hierarchical names below the bench's instance xdut.
@@ -29,8 +34,15 @@ NODES = {
     "gn": "xdut.gn",
     "gp": "xdut.gp",
     "vnpr": "xdut.x1.vnpr",
-    "servo_vg": "xdut.x1.xservo.vg",
+    "tail": "xdut.x1.xcore.xota.tail",
+    "wl": "xdut.x1.xcore.xota.wl",
 }
+# the pair's tail and its two devices
+TAIL = "n.xdut.x1.xcore.xota.xm0.nsg13_lv_pmos"
+PAIR = ("n.xdut.x1.xcore.xota.xm1.nsg13_hv_pmos", "n.xdut.x1.xcore.xota.xm2.nsg13_hv_pmos")
+HEADROOM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_cold@1.08")
+LOW = 0.050                     # V, the forward bias less than the divider's
+MARGIN_MIN = 0.030              # V, tail and pair above Vds,sat at ss_cold and ss_hot (R22)
 
 BENCH = """\
 * bench sources as in benches/: vcm through 1 k, vin through 10 k, iref 2 uA with 100 Meg, 1 pF load
@@ -60,6 +72,7 @@ class ReportError(RuntimeError):
 
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+KIT_RES = ("rhigh", "rppd", "rsil")
 
 
 def subckts(text):
@@ -97,7 +110,7 @@ def device_names(text, top="cfamp", path="xdut"):
                 names.append(f"n.{prefix}.{name}.n{model}")
             elif model in blocks:
                 walk(model, f"{prefix}.{name}")
-            elif not model.startswith("cap_"):
+            elif not model.startswith("cap_") and model not in KIT_RES:
                 raise ReportError(f"{cell}: {name} instantiates unknown {model}")
 
     walk(top, path)
@@ -175,6 +188,49 @@ def table(dev, nodes):
     return "\n".join(lines)
 
 
+def headroom(dev, nodes):
+    """The pair's headroom: forward bias of its well, the well above xn, the tail's margin and the
+    smaller of the two pair devices' margins (PSP's vsat), in volts."""
+    for name in (TAIL,) + PAIR:
+        if name not in dev:
+            raise ReportError(f"no device {name} in the report")
+    return {"fwd": nodes["tail"] - nodes["wl"], "wl_xn": nodes["wl"] - nodes["xn"],
+            "tail": dev[TAIL]["vsat"], "pair": min(dev[n]["vsat"] for n in PAIR)}
+
+
+def solve(name, corner_name, out, names, extra=""):
+    """Devices and nodes at one corner, from one ngspice run in out/name."""
+    os.makedirs(out, exist_ok=True)
+    head = header(corner_name, out)
+    bench = BENCH.replace("{nodeset}", os.path.join(ROOT, "benches", "nodeset.inc"))
+    prints = "\n".join(f"print @{n}[{p}]" for n in names for p in PARAMS)
+    nodes = "\n".join(f"print v({n})" for n in NODES.values())
+    log = run((name + ".sp", f"op report\n{head}{bench}{extra}.control\nop\n{prints}\n{nodes}\n"
+                             ".endc\n.end\n"), out)
+    if fell_back(log):
+        raise ReportError(f"{corner_name}: the operating point fell back to a transient one")
+    return parse_values(log, names)
+
+
+def headroom_table(rows):
+    """rows: [(corner, nominal headroom, headroom with the well 50 mV low)]; the margins at
+    ss_cold and ss_hot under MARGIN_MIN are marked."""
+    mv = lambda v: f"{v * 1e3:7.1f}"
+    lines = [f"{'corner':14s} {'fwd':>7s} {'wl-xn':>7s} {'tail':>7s} {'pair':>7s}   "
+             f"{'fwd':>7s} {'tail':>7s} {'pair':>7s}   (mV; right: forward bias {LOW * 1e3:.0f} mV low)"]
+    short = []
+    for c, a, b in rows:
+        flag = ""
+        if c in ("ss_cold", "ss_hot"):
+            low = [k for k in ("tail", "pair") for h in (a, b) if h[k] < MARGIN_MIN]
+            if low:
+                flag = "  SHORT: " + ", ".join(sorted(set(low)))
+                short.append(c)
+        lines.append(f"{c:14s} {mv(a['fwd'])} {mv(a['wl_xn'])} {mv(a['tail'])} {mv(a['pair'])}   "
+                     f"{mv(b['fwd'])} {mv(b['tail'])} {mv(b['pair'])}{flag}")
+    return "\n".join(lines), short
+
+
 def run(deck, out):
     path = os.path.join(out, deck[0])
     with open(path, "w") as f:
@@ -190,18 +246,27 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "op"))
+    ap.add_argument("--headroom", action="store_true", help="the pair's headroom at the corners")
     a = ap.parse_args(argv)
-    out = os.path.join(a.out, a.corner)
-    os.makedirs(out, exist_ok=True)
-    head = header(a.corner, out)
-    bench = BENCH.replace("{nodeset}", os.path.join(ROOT, "benches", "nodeset.inc"))
-    names = device_names(netlist_text())
-    prints = "\n".join(f"print @{n}[{p}]" for n in names for p in PARAMS)
-    nodes = "\n".join(f"print v({n})" for n in NODES.values())
-    log = run(("op.sp", f"op report\n{head}{bench}.control\nop\n{prints}\n{nodes}\n.endc\n.end\n"), out)
-    if fell_back(log):
-        raise ReportError("the operating point fell back to a transient one; no report")
-    dev, nodev = parse_values(log, names)
+    if a.headroom:
+        names = device_names(netlist_text())
+        rows = []
+        for c in HEADROOM_CORNERS:
+            corner(c)
+            out = os.path.join(a.out, "headroom", c.replace("@", "_"))
+            dev, nodes = solve("nominal", c, out, names)
+            h = headroom(dev, nodes)
+            hold = (f"* the well {LOW * 1e3:.0f} mV nearer the tail than the divider holds it\n"
+                    f"vwl xdut.x1.xcore.xota.tail xdut.x1.xcore.xota.wl {h['fwd'] - LOW:.6f}\n")
+            rows.append((c, h, headroom(*solve("low", c, out, names, hold))))
+        text, short = headroom_table(rows)
+        print("cfamp input pair headroom (schematic)")
+        print(text)
+        if short:
+            print(f"margin under {MARGIN_MIN * 1e3:.0f} mV at {', '.join(short)}")
+            return 1
+        return 0
+    dev, nodev = solve("op", a.corner, os.path.join(a.out, a.corner), device_names(netlist_text()))
     print(f"cfamp operating point, corner {a.corner} (schematic)")
     print(table(dev, nodev))
     return 0
