@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 from figures import ERROR, INN_WINDOW, OUT_RANGE, Refused, columns, value  # noqa: E402
 from tools.corners import fell_back, prepare  # noqa: E402
+from tools.nodeset import NodesetError, parse_ic, sets  # noqa: E402
 from tools.spice import subckt  # noqa: E402
 import cfamp  # noqa: E402
 
@@ -25,19 +26,11 @@ NODESET = os.path.join(ROOT, "benches", "nodeset.inc")
 TIMEOUT_S = 1800
 
 # op values the amplifier deck prints, in the order of op.inc
-OP = ("out_dc", "inn_dc", "vcm_dc", "vin_dc", "vnpr_dc", "vnacq_dc", "inb_dc", "rstb_dc",
-      "acq_dc", "acqb_dc", "vg_dc")
-# the servo's inner nodes, printed as sv_NAME: starting guess of its instance xs in the caps deck
-SERVO_NODES = ("d1", "gl", "gr", "m2", "mid", "t", "vx", "w", "z", "xci1.1", "xci2.1", "xcz.1")
-CAPS = ("mim_cin", "mim_cfb", "cin_ff", "cfb_ff", "c_fb_out_ff", "c_servo_out_ff", "c_fb_in_ff",
-        "c_servo_in_ff", "g_fb")
+OP = ("out_dc", "inn_dc", "vcm_dc", "vin_dc", "vnpr_dc", "rstb_dc")
+CAPS = ("mim_cin", "mim_cfb", "cin_ff", "cfb_ff", "c_fb_out_ff", "c_fb_in_ff", "g_fb")
 
 C_BENCH = 1e-12            # F, the benches' load on out
-TAIL_UNITS = 16            # ota's XM0: 16 bias PMOS units
-# servo integrator (ip/servo.spice): R_int's W/L 0.15/180 against fbnet's 0.3/26.8, both two
-# devices from the same replica current; C_int two 45u x 45u MIMs at 1.5 fF/um2 + 40 aF/um
-R_INT_OVER_R_FB = (180 / 0.15) / (26.8 / 0.3)
-C_INT = 2 * (45 * 45 * 1.5e-15 + 4 * 45 * 40e-18)
+TAIL_UNITS = 16            # ota's XM0: 16 of its 17 bias PMOS units feed the pair
 STEP_V = 0.200             # V, output step of the settle row
 
 
@@ -149,8 +142,8 @@ def block_runs(out, temp_c):
         f.write(f".include {os.environ['SIGNOFF_HEADER']}\n"
                 f".include {os.environ['SIGNOFF_NETLIST']}\n"
                 f".include top.spice\n")
-    with open(os.path.join(out, "start.inc"), "w") as f:
-        f.write(f".include {NODESET}\n")
+    # a copy: the run keeps the guess it started from
+    shutil.copyfile(NODESET, os.path.join(out, "start.inc"))
     with open(os.environ["SIGNOFF_NETLIST"]) as f:
         cin_units, cfb_unit = mims(f.read())
     with open(os.path.join(out, "mims_amp.inc"), "w") as f:
@@ -158,38 +151,47 @@ def block_runs(out, temp_c):
     with open(os.path.join(out, "mims_caps.inc"), "w") as f:
         f.write(mim_lines("xcr", "xfr", cin_units, cfb_unit))
 
-    text = run("amp", out)
-    sv = {n: "sv_" + n.replace(".", "_") for n in SERVO_NODES}
-    op = numbers(text, "amp", OP + tuple(sv.values())
-                 + ("i_sink", "gm_sink", "gain_1k", "mim_cin", "mim_cfb"))
+    # inn and out held at vcm, then free from there: tools/nodeset.py's last two steps, under
+    # this run's own models and draws (from the benches' guess alone, a mismatch sample fell
+    # back to a transient op)
+    run("hold", out)
+    try:
+        with open(os.path.join(out, "hold.ic")) as f:
+            held = parse_ic(f.read())
+    except (OSError, NodesetError) as e:
+        raise BenchError(f"hold: no node voltages: {e}") from None
+    with open(os.path.join(out, "held.inc"), "w") as f:
+        f.write(sets(held))
+    op = numbers(run("amp", out), "amp", OP + ("gain_1k", "mim_cin", "mim_cfb"))
     if abs(op["inn_dc"] - op["vcm_dc"]) > INN_WINDOW:
         raise BenchError(f"amp: inn_dc - vcm_dc = {1e3 * (op['inn_dc'] - op['vcm_dc']):.1f} mV: "
                          "the loop does not hold inn")
     if not OUT_RANGE[0] <= op["out_dc"] <= OUT_RANGE[1]:
         raise BenchError(f"amp: out_dc = {op['out_dc']:.4f} V, outside {OUT_RANGE} V")
     with open(os.path.join(out, "op.inc"), "w") as f:
-        f.write("".join(f".param {n}={op[n]:.9g}\n" for n in OP + (sv["vx"],)))
-        f.write("".join(f".nodeset v(xs.{n})={op[s]:.9g}\n" for n, s in sv.items()))
+        f.write("".join(f".param {n}={op[n]:.9g}\n" for n in OP))
 
     caps = numbers(run("caps", out), "caps", CAPS)
     top = top_text()
-    c_load = C_BENCH + wire("cw_out", top) + 1e-15 * (caps["c_fb_out_ff"] + caps["c_servo_out_ff"])
+    c_load = C_BENCH + wire("cw_out", top) + 1e-15 * caps["c_fb_out_ff"]
     with open(os.path.join(out, "op.inc"), "a") as f:
         f.write(f".param c_load={c_load:.9g}\n")
 
     core = numbers(run("core", out), "core",
-                   ("out_core", "i_inn", "i_unit", "c_core_in_ff", "out_ac"))
+                   ("out_core", "i_inn", "i_unit", "c_core_in_ff", "out_ac", "c_oi_ff",
+                    "inn_ac"))
     if core["out_ac"] > 1e-3:
         raise BenchError(f"core: out moved {core['out_ac']:.3g} of inn in the capacitance run, "
+                         "not held at AC ground")
+    if core["inn_ac"] > 1e-3:
+        raise BenchError(f"core: inn moved {core['inn_ac']:.3g} of out in the feedthrough run, "
                          "not held at AC ground")
     a_f_hz, a_re, a_im = table(os.path.join(out, "a_f.dat"), ("frequency", "a_re", "a_im"))
     vn_f_hz, vn = table(os.path.join(out, "vn_f.dat"), ("frequency", "inoise_spectrum"))
 
-    # fbnet's in-side run holds Cfb too
+    # fbnet's in-side run holds Cfb too; the core's share is the hv pair's Cgg with its well
     c_fb_junctions = caps["c_fb_in_ff"] - caps["cfb_ff"]
-    cp_ff = (core["c_core_in_ff"] + caps["c_servo_in_ff"] + c_fb_junctions
-             + 1e15 * wire("cw_inn", top))
-    i_sink = abs(op["i_sink"])
+    cp_ff = core["c_core_in_ff"] + c_fb_junctions + 1e15 * wire("cw_inn", top)
     # the reference instances draw their own mismatch: the amplifier's own Cin and Cfb are the
     # references' transcapacitances moved by the difference of the MIM values
     params = {
@@ -198,14 +200,10 @@ def block_runs(out, temp_c):
         "cin_ref_ff": caps["cin_ff"],
         "cfb_ref_ff": caps["cfb_ff"],
         "cp_ff": cp_ff,
+        "c_oi_ff": core["c_oi_ff"],
         "c_load_pf": 1e12 * c_load,
         "g_fb_ps": 1e12 * caps["g_fb"],
-        "i_inn_pa": 1e12 * abs(core["i_inn"]),
-        "i_sink_pa": 1e12 * i_sink,
-        "gm_sink_ps": 1e12 * abs(op["gm_sink"]),
         "i_tail_ua": 1e6 * TAIL_UNITS * abs(core["i_unit"]),
-        "r_int_over_r_fb": R_INT_OVER_R_FB,
-        "c_int_pf": 1e12 * C_INT,
         "temp_c": temp_c,
         "step_v": STEP_V,
         "a_f_hz": a_f_hz,
@@ -215,8 +213,8 @@ def block_runs(out, temp_c):
         "vn_v_rthz": vn,
     }
     transistors = {"gain_1k_tr": op["gain_1k"], "out_dc": op["out_dc"],
-                   "c_core_in_ff": core["c_core_in_ff"], "c_servo_in_ff": caps["c_servo_in_ff"],
-                   "c_fb_in_ff": c_fb_junctions}
+                   "i_inn_pa": 1e12 * abs(core["i_inn"]),
+                   "c_core_in_ff": core["c_core_in_ff"], "c_fb_in_ff": c_fb_junctions}
     return params, transistors
 
 
@@ -246,23 +244,23 @@ def main():
         "t_settle_us": res["t_settle_us"],
         "vn_in_uv": res["vn_in_uv"],
         "beta": res["beta"],
+        "noise_gain_in": res["noise_gain_in"],
         "cin_ff": params["cin_ff"],
         "cfb_ff": params["cfb_ff"],
         "cin_ref_ff": params["cin_ref_ff"],
         "cfb_ref_ff": params["cfb_ref_ff"],
         "cp_ff": params["cp_ff"],
+        "c_oi_ff": params["c_oi_ff"],
         "c_load_pf": params["c_load_pf"],
         "f_p1_hz": res["f_p1_hz"],
         "gbw_hz": res["gbw_hz"],
         "fc_hz": res["fc_hz"],
         "pm_deg": res["pm_deg"],
         "f_hp_hz": res["f_hp_hz"],
-        "i_inn_pa": params["i_inn_pa"],
-        "i_sink_pa": params["i_sink_pa"],
+        "i_inn_pa": tr["i_inn_pa"],
         "i_tail_ua": params["i_tail_ua"],
         "sr_v_us": res["sr_v_us"],
         "c_core_in_ff": tr["c_core_in_ff"],
-        "c_servo_in_ff": tr["c_servo_in_ff"],
         "c_fb_in_ff": tr["c_fb_in_ff"],
         "gain_1k_tr": tr["gain_1k_tr"],
         "out_dc": tr["out_dc"],

@@ -7,17 +7,15 @@ import json
 import math
 import sys
 
-Q_E = 1.602176634e-19      # C
 K_B = 1.380649e-23         # J/K
 F_GAIN = 1e3               # Hz, where gain error and mid-band gain are taken
 NOISE_BAND = (10.0, 10e6)  # Hz, the noise row's band
 SETTLE_TOL = 0.01          # of the step
 
-SCALARS = ("cin_ff", "cfb_ff", "cin_ref_ff", "cfb_ref_ff", "cp_ff", "c_load_pf", "g_fb_ps",
-           "gm_sink_ps", "i_inn_pa", "i_sink_pa", "i_tail_ua", "r_int_over_r_fb", "c_int_pf",
-           "temp_c", "step_v")
-POSITIVE = ("cin_ff", "cfb_ff", "cin_ref_ff", "cfb_ref_ff", "c_load_pf", "g_fb_ps",
-            "r_int_over_r_fb", "c_int_pf", "step_v")
+SCALARS = ("cin_ff", "cfb_ff", "cin_ref_ff", "cfb_ref_ff", "cp_ff", "c_oi_ff", "c_load_pf",
+           "g_fb_ps", "i_tail_ua", "temp_c", "step_v")
+POSITIVE = ("cin_ff", "cfb_ff", "cin_ref_ff", "cfb_ref_ff", "c_load_pf", "g_fb_ps", "i_tail_ua",
+            "step_v")
 TABLES = {"a": ("a_f_hz", "a_re", "a_im"), "vn": ("vn_f_hz", "vn_v_rthz")}
 
 
@@ -50,6 +48,11 @@ def load(path):
     for name in POSITIVE:
         if p[name] <= 0:
             raise ParamError(f"{path}: parameter '{name}' must be positive, is {p[name]}")
+    if p["cp_ff"] < 0:
+        raise ParamError(f"{path}: parameter 'cp_ff' must not be negative, is {p['cp_ff']}")
+    if p["cfb_ff"] + p["c_oi_ff"] <= 0:
+        raise ParamError(f"{path}: parameter 'c_oi_ff' ({p['c_oi_ff']}) cancels Cfb "
+                         f"({p['cfb_ff']})")
     for cols in TABLES.values():
         n = None
         for name in cols:
@@ -108,6 +111,9 @@ class Model:
         self.cin = p["cin_ff"] * 1e-15
         self.cfb = p["cfb_ff"] * 1e-15
         self.cp = p["cp_ff"] * 1e-15
+        # the core's own feedthrough from out to inn (its pair's Cgd on the boosted xn) adds
+        # to Cfb: the whole in-out capacitance
+        self.cf = self.cfb + p["c_oi_ff"] * 1e-15
         self.cl = p["c_load_pf"] * 1e-12
         self.g_fb = p["g_fb_ps"] * 1e-12
         # A(f) tabulated: ln|A| and continuous phase, interpolated in log f
@@ -122,7 +128,7 @@ class Model:
     # Razavi, "Design of Analog CMOS Integrated Circuits", chapter "Switched-Capacitor
     # Circuits", section "Precision Considerations": feedback factor of a capacitive amplifier
     def beta(self):
-        return self.cfb / (self.cin + self.cfb + self.cp)
+        return self.cf / (self.cin + self.cfb + self.cp)
 
     def a(self, f):
         lf = math.log(f)
@@ -131,46 +137,27 @@ class Model:
     def t(self, f):
         return self.a(f) * self.beta()
 
-    # fbnet's conductance in parallel with Cfb, and the servo's integrating sink
-    # i = gm_s / (s R_int C_int) * v_out: doc/design-notes.md, "The node inn" (damping rule)
-    # and "The servo: an integrator"
-    def w_fb(self):
-        return self.g_fb / self.cfb
-
-    def w_s(self):
-        gm = self.p["gm_sink_ps"] * 1e-12
-        return gm / (self.p["r_int_over_r_fb"] * self.p["c_int_pf"] * 1e-12)
-
+    # fbnet: the pseudo-resistor's conductance in parallel with Cfb, a first-order high-pass
     def y_fb(self, f):
-        s = 2j * math.pi * f
-        return self.g_fb + s * self.cfb + self.w_fb() * self.w_s() * self.cfb / s
+        return self.g_fb + 2j * math.pi * f * self.cf
 
     def h_hp(self, f):
-        """s^2 / (s^2 + s w_fb + w_fb w_s): the high-pass of fbnet and the servo."""
-        s = 2j * math.pi * f
-        return s * self.cfb / self.y_fb(f)
+        """s Cf / (G + s Cf)"""
+        return 2j * math.pi * f * self.cf / self.y_fb(f)
+
+    def f_hp(self):
+        return self.g_fb / (2 * math.pi * self.cf)
 
     # Razavi, chapter "Feedback", section "General Considerations": closed-loop gain T/(1+T)
     def gain(self, f):
         t = self.t(f)
-        return -(self.cin / self.cfb) * t / (1 + t) * self.h_hp(f)
+        return -(self.cin / self.cf) * t / (1 + t) * self.h_hp(f)
 
     # against the bench's reference instances, as the transistors' figure (their own draws
     # under mismatch; equal to the amplifier's Cin / Cfb at a corner)
     def gain_err_pct(self, f=F_GAIN):
         ideal = self.p["cin_ref_ff"] / self.p["cfb_ref_ff"]
         return 100.0 * abs(abs(self.gain(f)) / ideal - 1.0)
-
-    def f_hp(self):
-        """-3 dB corner of h_hp, by bisection in log f."""
-        lo, hi = 1e-6, 1e6
-        for _ in range(200):
-            mid = math.sqrt(lo * hi)
-            if abs(self.h_hp(mid)) < 1 / math.sqrt(2):
-                lo = mid
-            else:
-                hi = mid
-        return math.sqrt(lo * hi)
 
     # dominant pole and gain-bandwidth of the tabulated A(f); crossover fc = beta GBW
     # (Razavi, chapter "Stability and Frequency Compensation", section "Frequency Compensation")
@@ -246,16 +233,19 @@ class Model:
         t_slew = (step - left) / self.sr()
         return t_slew + self.t_linear(SETTLE_TOL * step / left)
 
-    # Razavi, chapter "Noise": input-referred voltage noise times the noise gain, and the shot
-    # noise 2qI of the currents into inn through the feedback impedance
+    # Razavi, chapter "Noise": the core's input-referred density times the noise gain, and the
+    # pseudo-resistor's 4kTG through the feedback admittance (no gate current into inn)
     def s_i(self):
-        kt = K_B * (self.p["temp_c"] + 273.15)
-        shot = 2 * Q_E * (self.p["i_inn_pa"] + self.p["i_sink_pa"]) * 1e-12
-        return shot + 4 * kt * self.g_fb
+        return 4 * K_B * (self.p["temp_c"] + 273.15) * self.g_fb
 
     def noise_gain(self, f):
+        """(Cin + Cfb + Cp) / Cf in band: 1 / beta"""
         s = 2j * math.pi * f
-        return 1 + s * (self.cin + self.cp) / self.y_fb(f)
+        return (self.g_fb + s * (self.cin + self.cfb + self.cp)) / self.y_fb(f)
+
+    def noise_gain_in(self):
+        """(Cin + Cfb + Cp) / Cin: the core's input noise at the amplifier's input"""
+        return (self.cin + self.cfb + self.cp) / self.cin
 
     def s_out(self, f, vn):
         t = self.t(f)
@@ -279,6 +269,7 @@ class Model:
         return {
             "a0_db": 20 * math.log10(self.a0()),
             "beta": self.beta(),
+            "noise_gain_in": self.noise_gain_in(),
             "f_p1_hz": self.f_p1(),
             "gbw_hz": self.gbw(),
             "fc_hz": self.fc(),

@@ -18,14 +18,13 @@ import summary  # noqa: E402
 
 def params(a=lambda f: 1e4 + 0j, vn=0.0, **over):
     """Parameters of a gain-100 amplifier (Cin 2000 fF, Cfb 20 fF, no Cp: beta = 1/101), A(f)
-    and a flat input noise tabulated at 100 points a decade from 1 Hz to 100 MHz, no leakage,
-    a high-pass far below 1 Hz."""
+    and a flat input noise tabulated at 100 points a decade from 1 Hz to 100 MHz, a high-pass
+    far below 1 Hz."""
     f = [10 ** (k / 100) for k in range(801)]
     p = {"cin_ff": 2000.0, "cfb_ff": 20.0, "cin_ref_ff": 2000.0, "cfb_ref_ff": 20.0, "cp_ff": 0.0,
-         "c_load_pf": 1.0, "g_fb_ps": 1e-6, "gm_sink_ps": 0.0, "i_inn_pa": 0.0, "i_sink_pa": 0.0,
-         "i_tail_ua": 1e3, "r_int_over_r_fb": 13.4, "c_int_pf": 6.1, "temp_c": 27.0, "step_v": 0.2,
-         "a_f_hz": f, "a_re": [a(x).real for x in f], "a_im": [a(x).imag for x in f],
-         "vn_f_hz": f, "vn_v_rthz": [vn] * len(f)}
+         "c_oi_ff": 0.0, "c_load_pf": 1.0, "g_fb_ps": 1e-6, "i_tail_ua": 1e3, "temp_c": 27.0,
+         "step_v": 0.2, "a_f_hz": f, "a_re": [a(x).real for x in f],
+         "a_im": [a(x).imag for x in f], "vn_f_hz": f, "vn_v_rthz": [vn] * len(f)}
     p.update(over)
     return p
 
@@ -49,11 +48,27 @@ def test_real_loop_gain_error_by_hand():
     assert m.gain(1e3).real < 0                          # inverting
 
 
-def test_parasitic_capacitance_lowers_beta_by_hand():
-    # Cp 20 fF: beta = 20 / 2040 = 1/102, T = 98.039, error 1/99.039 = 1.00971 %
-    m = model(cp_ff=20.0)
-    assert m.beta() == pytest.approx(1 / 102, rel=1e-12)
-    assert m.gain_err_pct() == pytest.approx(1.00971, rel=1e-4)
+def test_input_pair_capacitance_lowers_beta_by_hand():
+    # gain 80 with the pair's Cp: Cin 1600, Cfb 20, Cp 400 fF: beta = 20 / 2020 = 1/101,
+    # A0 80 dB: error 0.99990 %, |gain| 79.2001. Cp taken twice (beta 1/121) reads 1.1955 %.
+    m = model(cin_ff=1600.0, cin_ref_ff=1600.0, cp_ff=400.0)
+    assert m.beta() == pytest.approx(1 / 101, rel=1e-12)
+    assert m.gain_err_pct() == pytest.approx(0.99990, rel=1e-4)
+    assert abs(m.gain(1e3)) == pytest.approx(79.2001, rel=1e-6)
+    assert m.gain(1e3).real < 0
+    assert model(cin_ff=1600.0, cin_ref_ff=1600.0, cp_ff=800.0).gain_err_pct() == pytest.approx(
+        1.19553, rel=1e-4)
+
+
+def test_core_feedthrough_adds_to_cfb_by_hand():
+    # 0.2 fF from out into inn through the core, beside Cfb 20 fF: Cin / 20.2 = 99.0099, beta
+    # 20.2 / 2020 = 0.01, T = 100: |gain| 98.0296, 1.9704 % under the references' 100. With
+    # its sign swapped: 101.0101, T = 98.02, |gain| 99.9900, 0.0100 %.
+    m = model(c_oi_ff=0.2)
+    assert m.beta() == pytest.approx(0.01, rel=1e-12)
+    assert abs(m.gain(1e3)) == pytest.approx(98.0296, rel=1e-6)
+    assert m.gain_err_pct() == pytest.approx(1.97040, rel=1e-4)
+    assert model(c_oi_ff=-0.2).gain_err_pct() == pytest.approx(0.0100, rel=1e-3)
 
 
 def test_complex_loop_past_its_pole_by_hand():
@@ -71,17 +86,14 @@ def test_gain_error_against_the_reference_ratio():
     assert m.gain_err_pct() == pytest.approx(100 * (1 - 20.0 / 20.1), rel=1e-6)
 
 
-def test_high_pass_second_order_and_negligible_at_1k():
-    # G 5.0265e-13 S over 20 fF: w_fb = 25.13 rad/s (4 Hz); no servo: first order, -3 dB at 4 Hz
+def test_high_pass_first_order_and_negligible_at_1k():
+    # G 5.0265e-13 S over 20 fF: 4.000 Hz; s / (s + w): -3 dB and +45 deg there; at 1 kHz
+    # |H| = 1 / sqrt(1 + 0.004^2) = 1 - 8.0e-6
     m = model(g_fb_ps=0.50265)
-    assert m.f_hp() == pytest.approx(4.0, rel=1e-3)
-    # servo with w_s = w_fb = w: s^2 / (s^2 + s w + w^2), Q = 1. At 1 kHz, r = w / (2 pi 1 kHz)
-    # = 0.004: |H| = 1 / sqrt(1 - r^2 + r^4) = 1 + 8.0e-6; -3 dB where x^4 + w^2 x^2 - w^4 = 0,
-    # x = 0.78615 w: 3.1446 Hz
-    gm = 25.133 * 13.4 * 6.1               # pS: w_s = gm / (13.4 * 6.1 pF) = 25.13 rad/s
-    m = model(g_fb_ps=0.50265, gm_sink_ps=gm)
-    assert abs(m.h_hp(1e3)) - 1 == pytest.approx(8.0e-6, rel=1e-2)
-    assert m.f_hp() == pytest.approx(3.1446, rel=1e-3)
+    assert m.f_hp() == pytest.approx(4.0, rel=1e-4)
+    assert abs(m.h_hp(4.0)) == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+    assert math.degrees(cmath.phase(m.h_hp(4.0))) == pytest.approx(45.0, rel=1e-3)
+    assert 1 - abs(m.h_hp(1e3)) == pytest.approx(8.0e-6, rel=1e-2)
 
 
 # --- settling ------------------------------------------------------------------------------
@@ -123,19 +135,22 @@ def test_two_pole_settling_by_hand():
 # --- noise ---------------------------------------------------------------------------------
 
 def test_white_voltage_noise_by_hand():
-    # 10 nV/rtHz, noise gain 101, 10 Hz-10 MHz: 10n x 101 x sqrt(9999990) / 100 = 31.939 uV
-    m = model(a=lambda f: 1e12 + 0j, vn=10e-9)
-    assert m.vn_in() * 1e6 == pytest.approx(31.939, rel=1e-3)
+    # 10 nV/rtHz, Cin 1600, Cfb 20, Cp 400 fF: input-referred noise gain 2020 / 1600 = 1.2625,
+    # 10 Hz-10 MHz: 10n x 1.2625 x sqrt(9999990) = 39.924 uV (Cp left out: 31.939 uV)
+    m = model(a=lambda f: 1e12 + 0j, vn=10e-9, cin_ff=1600.0, cin_ref_ff=1600.0, cp_ff=400.0)
+    assert m.vn_in() * 1e6 == pytest.approx(39.924, rel=1e-3)
+    assert m.noise_gain_in() == pytest.approx(1.2625, rel=1e-12)
+    assert abs(m.noise_gain(1e3)) == pytest.approx(101, rel=1e-6)
 
 
-def test_shot_noise_through_cfb_by_hand():
-    # 1 pA into inn: 2qI = 3.2044e-31 A2/Hz through 1 / (2 pi f Cfb), integrated from 10 Hz:
-    # 2qI (1/10 Hz) / (2 pi Cfb)^2, sqrt(3.2044e-32) / (2 pi 20 fF) = 1.4245 mV out, 14.245 uV in
-    m = model(a=lambda f: 1e12 + 0j, i_inn_pa=1.0)
-    assert m.vn_in() * 1e6 == pytest.approx(14.245, rel=1e-3)
-    # the servo's equal sink doubles the power
-    m2 = model(a=lambda f: 1e12 + 0j, i_inn_pa=1.0, i_sink_pa=1.0)
-    assert m2.vn_in() / m.vn_in() == pytest.approx(math.sqrt(2), rel=1e-6)
+def test_pseudo_resistor_noise_by_hand():
+    # 4kTG of 1 pS at 300.15 K, 1.6576e-32 A2/Hz, through 1 / |G + j w Cfb| (corner 7.958 Hz):
+    # S / (2 pi Cfb G) (atan(2 pi 10 MHz Cfb / G) - atan(10 / 7.958)) = 8.8663e-8 V2, 297.76 uV
+    # out; over |gain(1 kHz)| = 100 / sqrt(1 + 7.958e-3^2): 2.9777 uV in
+    m = model(a=lambda f: 1e12 + 0j, g_fb_ps=1.0)
+    assert m.vn_in() * 1e6 == pytest.approx(2.9777, rel=1e-3)
+    hot = model(a=lambda f: 1e12 + 0j, g_fb_ps=1.0, temp_c=327.15)    # 600.3 K: twice the power
+    assert hot.vn_in() / m.vn_in() == pytest.approx(math.sqrt(2), rel=1e-6)
 
 
 def test_noise_table_must_cover_the_band():
@@ -182,6 +197,10 @@ def test_missing_parameter_fails(tmp_path):
 @pytest.mark.parametrize("name, bad, says", [
     ("cfb_ff", "20 fF", "not a finite number"),
     ("cfb_ff", 0, "must be positive"),
+    ("cp_ff", float("nan"), "not a finite number"),
+    ("cp_ff", -1.0, "must not be negative"),
+    ("c_oi_ff", None, "not a finite number"),
+    ("c_oi_ff", -20.0, "cancels Cfb"),
     ("a_re", [1.0], "two or more"),
     ("a_im", [0.0] * 5, "rows"),
     ("a_f_hz", [1.0, 0.5] + [2.0] * 799, "rising"),
@@ -215,9 +234,9 @@ def read(name):
 def test_clean_log_gives_its_numbers():
     text = read("model_amp.log")
     bench.check_log(text, "amp")
-    v = bench.numbers(text, "amp", ("out_dc", "i_sink", "gain_1k"))
-    assert v == {"out_dc": pytest.approx(0.4405989), "i_sink": pytest.approx(3.50974e-12),
-                 "gain_1k": pytest.approx(99.77127)}
+    v = bench.numbers(text, "amp", ("out_dc", "vnpr_dc", "gain_1k"))
+    assert v == {"out_dc": pytest.approx(0.4400952), "vnpr_dc": pytest.approx(0.3276084),
+                 "gain_1k": pytest.approx(101.0879)}
 
 
 def test_fallback_log_fails():
@@ -233,8 +252,8 @@ def test_ngspice_error_fails():
 def test_log_of_another_deck_or_missing_number_fails():
     with pytest.raises(bench.BenchError, match="control block"):
         bench.check_log(read("model_amp.log"), "caps")
-    with pytest.raises(bench.BenchError, match="no line 'vg_dc"):
-        bench.numbers(read("model_amp.log"), "amp", ("vg_dc",))
+    with pytest.raises(bench.BenchError, match="no line 'i_sink"):
+        bench.numbers(read("model_amp.log"), "amp", ("i_sink",))
     with pytest.raises(bench.BenchError, match="empty"):
         bench.check_log("", "amp")
 
@@ -252,10 +271,15 @@ def test_tables():
 
 
 def test_mims_of_an_extracted_netlist():
+    # Cfb's MIM either way round, the gain-50 unit (on in and s) left out
     cin, cfb = bench.mims(read("model_netlist.spice"))
     assert cin == ["xc000", "xc001"] and cfb == "x5"
+    cin, cfb = bench.mims(read("model_netlist.spice").replace("X5 out in", "X5 in out"))
+    assert cfb == "x5"
     with pytest.raises(bench.BenchError, match="not one"):
-        bench.mims(read("model_netlist.spice").replace("X5 in out", "X5 in mid"))
+        bench.mims(read("model_netlist.spice").replace("X5 out in", "X5 mid in"))
+    with pytest.raises(bench.BenchError, match="not one"):
+        bench.mims(read("model_netlist.spice").replace("X7 s in", "X7 out in"))
 
 
 def test_wire_loads_of_the_top():

@@ -1,5 +1,4 @@
-* model: core and bias, open-loop gain with its load, input noise and capacitance, gate current
-* of inn
+* model: core and bias, open-loop gain with its load, input noise and capacitance
 .include kit.inc
 .include op.inc
 
@@ -16,16 +15,17 @@ ldc  out  ld   1e12
 vdl  ld   innx dc {out_dc - inn_dc}
 cdc  innx nd   1
 vdn  nd   0    dc 0 ac 0
-* gate current into inn
+* current into inn: none by dc (thick-oxide pair); the input capacitance by ac
 vig  innx inn  0
-* load: bench, wire, and what fbnet and the servo hang on out
+* load: bench, wire, and what fbnet hangs on out
 cl   out  0    {c_load}
-* AC ground on out for the input capacitance, 1 F there (altered)
-cho  out  0    1e-24
+* out held (input capacitance) or driven (feedthrough) through 1 F there (altered)
+cho  out  no   1e-24
+vno  no   0    dc 0 ac 0
 xdut vdd 0 inp inn out vbp vcp vbn vcn vrn vrp gn gn gp gp core
 * one bias PMOS unit on vbp, drain near the tail's level: a device of the bench, since the drawn
 * bias has its devices renumbered
-xpu  du   vbp  vdd  vdd  sg13_lv_pmos w=4.4u l=1u
+xpu  du   vbp  vdd  vdd  sg13_lv_pmos w=8.8u l=1u
 vdu  du   0    dc 0.85
 
 .nodeset v(inn)={inn_dc} v(out)={out_dc}
@@ -38,8 +38,8 @@ echo "model deck: core"
 op
 let out_core = v(out)
 let i_inn = i(vig)
-* tail: 16 units of the vbp diode (ota's XM0)
-let i_unit = -i(vdu)
+* tail: 16 of ota's 17 units go to the pair, one to its well divider
+let i_unit = i(vdu)
 print out_core i_inn i_unit
 ac dec 20 1 100meg
 let a = v(out) / (v(inp) - v(inn))
@@ -59,5 +59,12 @@ ac lin 1 1k 1k
 let c_core_in_ff = imag(i(vig) / v(inn)) / (2 * pi * real(frequency)) * 1e15
 let out_ac = mag(v(out) / v(inn))
 print c_core_in_ff out_ac
+* feedthrough from out into the held inn: the pair's Cgd on the boosted xn, in parallel with Cfb
+alter @vdn[acmag] = 0
+alter @vno[acmag] = 1
+ac lin 1 1k 1k
+let c_oi_ff = -imag(i(vig) / v(out)) / (2 * pi * real(frequency)) * 1e15
+let inn_ac = mag(v(inn) / v(out))
+print c_oi_ff inn_ac
 .endc
 .end
