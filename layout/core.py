@@ -35,12 +35,12 @@ class Island:
                 ys += [y0, y1]
         return min(xs), min(ys), max(xs), max(ys)
 
-    def ring(self, kind, net, box=None, margin=0.25, width=0.42):
+    def ring(self, kind, net, box=None, margin=0.25, width=0.42, hv=False):
         """A ring of ties around box (default: all that is drawn); the tracks of its net are
         carried over its sides, with Via1 there, where no other net's track is in the way."""
         x0, y0, x1, y1 = box or self.extent()
         b = (x0 - margin - width, y0 - margin - width, x1 + margin + width, y1 + margin + width)
-        d.ring(self.cell, kind, *b, width=width)
+        d.ring(self.cell, kind, *b, width=width, hv=hv)
         for t in self.tracks:
             if t[0] != net or not b[1] < t[1] < b[3]:
                 continue
@@ -86,21 +86,20 @@ def gate_stubs(isl, row, ys):
 def island_tail():
     isl = Island("tail")
     c = isl.cell
-    # M0: 16 units in two rows of 8, dummies on the vdd ends
-    m0 = [["vdd", ("vdd", 1.0), "vdd"] + ["vbp", "tail", "vbp", "vdd"] * 4 + [("vdd", 1.0), "vdd"]]
-    lo = d.mos(c, "p", 0, 0, 4.4, m0, 1.0, "s")
-    ys = {"vdd": lo.y1 + 0.45, "tail": lo.y1 + 0.45 + P}
-    hi = d.mos(c, "p", 0, ys["tail"] + 0.45, 4.4, m0, 1.0, "n")
-    for row in (lo, hi):
-        for net in ys:
-            land(isl, row, net, ys[net])
-        bar_tracks(isl, row)
+    # M0: 17 units of 8.8u/1u in one row; an odd count ends the row on tail, so one dummy
+    # sits on vdd and the other on tail
+    m0 = ["vdd", "vdd", "vdd"] + ["vbp", "tail", "vbp", "vdd"] * 8 + ["vbp", "tail", "tail", "tail"]
+    r = d.mos(c, "p", 0, 0, 8.8, [m0], 1.0, "n")
+    ys = {"tail": -0.45, "vdd": -0.45 - P, "xpl": -0.45, "xp": -0.45 - 2 * P}
+    for net in ("tail", "vdd"):
+        land(isl, r, net, ys[net])
+    bar_tracks(isl, r)
     # M7/M8: xpl A vdd B xp B vdd A xpl, dummies apart beside the drains
     dm = ["vdd", "vdd", "vdd"]
-    m78 = d.mos(c, "p", lo.x1 + 1.2, 0, 4.0,
+    m78 = d.mos(c, "p", r.x1 + 1.2, 0, 4.0,
                 [dm, ["xpl", "d9", "vdd", "d9", "xp", "d9", "vdd", "d9", "xpl"], dm], 2.0, "n")
-    for k, net in enumerate(["vdd", "xpl", "xp"]):
-        land(isl, m78, net, m78.y0 - 0.45 - k * P)
+    for net in ("vdd", "xpl", "xp"):
+        land(isl, m78, net, ys[net])
     bar_tracks(isl, m78)
     isl.ring("n", "vdd")
     return isl
@@ -108,15 +107,61 @@ def island_tail():
 
 def island_pair():
     isl = Island("pair")
-    # M1/M2: xnl A tail B xn B tail A xnl, dummies apart; well on tail
-    dm = ["tail", "tail", "tail"]
-    r = d.mos(isl.cell, "p", 0, 0, 6.0,
-              [dm, ["xnl", "inp", "tail", "inn", "xn", "inn", "tail", "inp", "xnl"], dm], 0.5, "n")
+    c = isl.cell
+    # M1 (A: inp, xnl) / M2 (B: inn, xn): two-finger units on shared tail sources,
+    # A B B A x5 over B A A B x5, common centroid in x and y; a dummy at each row end
+    unit = {"A": ["inp", "xnl", "inp", "tail"], "B": ["inn", "xn", "inn", "tail"]}
+
+    def fingers(order):
+        s = ["tail", "tail", "tail"]
+        for u in order:
+            s += unit[u]
+        return [s + ["tail", "tail"]]
+
+    lo = d.mos(c, "p", 0, 0, 10.0, fingers("ABBA" * 5), 0.5, "n", hv=True)
+    ys = {"inn": lo.y1 + 0.29 + P, "inp": lo.y1 + 0.29 + 2 * P}
+    hi = d.mos(c, "p", 0, ys["inp"] + 0.89, 10.0, fingers("BAAB" * 5), 0.5, "s", hv=True)
+    # gate bars face each other across the inn and inp tracks; the two rows' stubs sit at
+    # opposite ends of their bars, so that none passes another net's pad
+    for row, left in ((lo, True), (hi, False)):
+        for net, x0, x1, yc in row.bars:
+            x, y = (x0 + 0.3 if left else x1 - 0.3), ys[net]
+            d.rect(c, d.M1, x - 0.08, min(yc, y), x + 0.08, max(yc, y))
+            d.rect(c, d.M1, x - 0.13, y - 0.15, x + 0.13, y + 0.15)
+            d.via(c, 1, x, y, pads=(False, False))
+            isl.track(net, y, x, x)
     for k, net in enumerate(["tail", "xnl", "xn"]):
-        land(isl, r, net, -0.45 - k * P)
-    # inn nearest its gates, inp beyond
-    gate_stubs(isl, r, {"inn": r.y1 + 0.29 + P, "inp": r.y1 + 0.29 + 2 * P})
-    isl.ring("n", "tail")
+        land(isl, lo, net, lo.y0 - 0.45 - k * P)
+        land(isl, hi, net, hi.y1 + 0.45 + k * P)
+    rn = isl.ring("n", "wl", hv=True)
+    # well divider beside the pair, past a channel for the xn, xnl and tail spines:
+    # R1 (XRA1, tail) nearest the pair .. R16 (XRB10, vss); joined in a meander
+    isl.spines = [d.snap(rn[2] + 0.62 + 0.5 + k * P) for k in range(3)]
+    xb = rn[2] + 0.62 + 2.6
+    pads = d.rhigh(c, xb, lo.y0 + 0.6, 0.5, 19.5, 16, 0.9)
+    for i in range(15):
+        end = 0 if i % 2 == 0 else 1
+        a, b = pads[i][end], pads[i + 1][end]
+        d.rect(c, d.M1, a[0], a[1], b[2], b[3])
+    # tail: R1's top onto the pair's upper tail track
+    top = pads[0][1]
+    xr, y_t = (top[0] + top[2]) / 2, hi.y1 + 0.45
+    d.rect(c, d.M1, xr - 0.13, top[1], xr + 0.13, y_t + 0.15)
+    d.via(c, 1, xr, y_t, pads=(False, False))
+    isl.track("tail", y_t, xr, xr)
+    # wl: the R6-R7 join over to the ring on Metal2
+    j = pads[5][1]
+    xw, y_w = (j[0] + pads[6][1][2]) / 2, top[3] + 0.6
+    d.rect(c, d.M1, xw - 0.13, j[1], xw + 0.13, y_w + 0.15)
+    d.via(c, 1, xw, y_w, pads=(False, False))
+    x_r = rn[2] - 0.21
+    d.wire(c, 2, x_r, y_w, xw, y_w)
+    d.via(c, 1, x_r, y_w, pads=(False, False))
+    # substrate ring round the pair's well and the divider; R16's top onto it
+    x1 = xb + 15 * 0.9 + 0.5 + 0.2 + 0.5
+    rp = isl.ring("p", "vss", box=(rn[0] - 0.62 - 0.5, rn[1] - 0.62 - 0.5, x1, rn[3] + 0.62 + 0.5), margin=0)
+    v = pads[15][1]
+    d.rect(c, d.M1, v[0], v[1], v[2], rp[3] - 0.1)
     return isl
 
 
@@ -184,7 +229,7 @@ def island_boost_n():
     ys = {net: pr.y1 + 0.45 + k * P for k, net in enumerate(["gn_b", "d1n", "tn", "vdd"])}
     for net in ("gn_b", "d1n", "tn"):
         land(isl, pr, net, ys[net])
-    tl = d.mos(c, "p", 0.5, ys["vdd"] + 0.45, 4.4, [["vdd", "vbp", "tn"]], 1.0, "n")
+    tl = d.mos(c, "p", 0.5, ys["vdd"] + 0.45, 8.8, [["vdd", "vbp", "tn"]], 1.0, "n")
     for net in ("vdd", "tn"):
         land(isl, tl, net, ys[net])
     bar_tracks(isl, tl)
@@ -289,87 +334,106 @@ def draw():
     lib = gdstk.Library("core", unit=1e-6, precision=1e-9)
     cell = lib.new_cell("core")
     top = Top(cell)
-    y = top.y
 
-    # sinks at the bottom; casn, boost_n's cap and boost_n above; pair, M9, M10 (wells 1.8 apart),
-    # boost_p and its cap above those; tail and top mirror at the top
+    # sinks at the bottom; boost_n, its cap, casn, M9 and M10 above them; the pair and its
+    # divider above those, boost_p and its cap to their right; tail and top mirror on top
     b_d = top.place(island_sinks(), 0, 0)
     yc = b_d[3] + 1.0
-    b_cn = top.place(island_casn(), 0, yc)
-    capn_x = b_cn[2] + 1.5
-    b_bn = top.place(island_boost_n(), capn_x + 10.2 + 1.5, yc)
-    yb = b_cn[3] + 1.0 + W
-    b_pr = top.place(island_pair(), 0, yb)
-    b_c9 = top.place(island_casp("xpl", "vcp", "d9", "casp9"), b_pr[2] + 2 * W + 1.9, yb)
-    b_c10 = top.place(island_casp("xp", "gp", "out", "casp10"), b_c9[2] + 2 * W + 1.9, yb)
+    pair = island_pair()
+    pe = pair.extent()
+    x_sp = [x - pe[0] for x in pair.spines]  # xn, xnl, tail spines in the pair's channel
+    b_cn = top.place(island_casn(), x_sp[0] - 2.7, yc)
+    b_bn = top.place(island_boost_n(), b_cn[0] - 1.5 - 18.5, yc)
+    capn_x = b_bn[0] - 1.5 - 10.2
+    yp = max(b_cn[3], b_bn[3]) + 1.0 + W
+    b_pr = top.place(pair, 0, yp)
+    x_ch = b_pr[2] + 0.5  # channel of vss, vbn, d9, xpl spines right of the pair
+    b_c9 = top.place(island_casp("xpl", "vcp", "d9", "casp9"), max(x_ch + 3 * P + 0.8, b_cn[2] + 1.0) + W, yc)
+    b_c10 = top.place(island_casp("xp", "gp", "out", "casp10"), b_c9[2] + 2 * W + 1.9, yc)
+    b_bp = top.place(island_boost_p(), b_c9[0], max(b_c9[3], b_c10[3]) + W + 1.5)
     tail = island_tail()
-    a = tail.extent()
-    b_bp = top.place(island_boost_p(), max(b_c10[2] + 2 * W + 1.9, a[2] - a[0] + 1.5), b_bn[3] + 1.0)
-    b_a = top.place(tail, 0, max(b_pr[3], b_c9[3], b_c10[3]) + 2 * W + 1.9)
+    te = tail.extent()
+    x_tail_end = max(t[3] for t in tail.tracks if t[0] == "tail")
+    b_a = top.place(tail, x_sp[2] - (x_tail_end - te[0]), b_pr[3] + W + 1.5)
     bot_n, top_n = d.cmim(cell, capn_x + 0.6, yc + 0.6, 9.0, 9.0)
-    bot_p, top_p = d.cmim(cell, b_bp[2] + 2.1, b_bp[1] + 0.6, 17.5, 17.5)
-
-    # ota: xnl, xn down the left edge, clear of the pair's gate tracks; tail at the pair's side
-    top.spine("xnl", 3.0, [y("sinks", "xnl"), y("casn", "xnl"), y("pair", "xnl")])
-    top.spine("xn", 4.8, [y("sinks", "xn"), y("casn", "xn"), y("pair", "xn")])
-    top.spine("xn", b_cn[2] + 0.65, [y("casn", "xn"), y("boost_n", "xn")])
-    top.spine("tail", 7.5, [y("pair", "tail"), y("tail", "tail")])
-    top.spine("d9", 16.0, [y("casn", "d9"), y("casp9", "d9"), y("tail", "d9")])
-    top.spine("xpl", 18.0, [y("casp9", "xpl"), y("tail", "xpl")])
-    x_xp = next(t[2] for t in top.tracks if t[0] == "xp" and b_a[1] < t[1] < b_a[3])
-    top.spine("xp", x_xp, [y("casp10", "xp"), y("tail", "xp")])
-    # M10's source to boost_p's input: a Metal2 jog in the gap between them
-    x_j, y0, y1 = b_c10[2] + 1.45, y("casp10", "xp"), y("boost_p", "xp")
-    top.reach("xp", y0, x_j)
-    top.reach("xp", y1, x_j)
-    d.wire(cell, 2, x_j, y0, x_j, y1)
-    # out: up through the top mirror to the top edge, far from inn
-    x_out = 25.5
-    top.spine("out", x_out, [y("casn", "out"), y("casp10", "out")], b_a[3] + 0.3)
-
-    # bias
-    top.spine("vbn", b_bn[0] - 1.3, [y("sinks", "vbn", 0), y("sinks", "vbn", 1), y("boost_p", "vbn")])
-    top.spine("vbp", 2.8, [y("tail", "vbp", 0), y("tail", "vbp", 1)])
-    top.spine("vbp", 15.0, [y("tail", "vbp", 0), y("boost_n", "vbp")])
-
-    # boosters
-    top.spine("d1n", b_bn[0] + 1.25, [y("boost_n", "d1n", k) for k in range(3)])
-    x_gnb = max(t[3] for t in top.tracks if t[0] == "gn_b")
-    top.spine("gn_b", x_gnb, [y("boost_n", "gn_b", 0), y("boost_n", "gn_b", 1)])
-    top.spine("d1p", b_bp[0] + 1.4, [y("boost_p", "d1p", k) for k in range(3)])
+    # boost_p's cap above boost_p; gp_b beside boost_p, vdd and xp past the cap
     x_gpb = b_bp[2] + 0.75
-    top.spine("gp_b", x_gpb, [y("boost_p", "gp_b", 0), y("boost_p", "gp_b", 1)])
-    # boost_p's cap: bottom plate (Metal5) gp_b, a tab to Via4, Via3 on the spine
-    y_gpb = (y("boost_p", "gp_b", 0) + y("boost_p", "gp_b", 1)) / 2
-    d.rect(cell, d.M5, x_gpb - 0.3, y_gpb - 0.4, bot_p[0] + 0.1, y_gpb + 0.4)
-    d.stack(cell, x_gpb, y_gpb, 3, 5)
+    bot_p, top_p = d.cmim(cell, b_bp[0] + 0.6, b_bp[3] + 1.5, 17.5, 17.5)
+    x_vdd, x_xp = bot_p[2] + 0.9, bot_p[2] + 0.9 + P + 0.1
+
+    # every track's y before any is carried out of its island
+    Y = {}
+    for name, net, n in (("sinks", "xn", 1), ("sinks", "xnl", 1), ("sinks", "vss", 1), ("sinks", "vbn", 2),
+                         ("casn", "xn", 1), ("casn", "xnl", 1), ("casn", "d9", 1), ("casn", "out", 1),
+                         ("casn", "vcn", 1), ("casn", "gn", 1),
+                         ("pair", "xn", 2), ("pair", "xnl", 2), ("pair", "tail", 2), ("pair", "inn", 1),
+                         ("pair", "inp", 1),
+                         ("casp9", "xpl", 1), ("casp9", "d9", 1), ("casp9", "vcp", 1),
+                         ("casp10", "xp", 1), ("casp10", "out", 1), ("casp10", "gp", 1),
+                         ("tail", "tail", 1), ("tail", "vdd", 1), ("tail", "vbp", 1), ("tail", "xpl", 1),
+                         ("tail", "xp", 1), ("tail", "d9", 1),
+                         ("boost_n", "xn", 1), ("boost_n", "vrn", 1), ("boost_n", "vbp", 1),
+                         ("boost_n", "vdd", 1), ("boost_n", "vss", 1), ("boost_n", "d1n", 3),
+                         ("boost_n", "gn_b", 2),
+                         ("boost_p", "xp", 1), ("boost_p", "vrp", 1), ("boost_p", "vbn", 1),
+                         ("boost_p", "vdd", 1), ("boost_p", "vss", 1), ("boost_p", "d1p", 3),
+                         ("boost_p", "gp_b", 2)):
+        Y[name, net] = [top.y(name, net, k) for k in range(n)]
+
+    # ota: the pair's drains and tail in its channel, down to casn and the sinks, up to M0
+    top.spine("xn", x_sp[0], Y["pair", "xn"] + Y["casn", "xn"] + Y["sinks", "xn"] + Y["boost_n", "xn"])
+    top.spine("xnl", x_sp[1], Y["pair", "xnl"] + Y["casn", "xnl"] + Y["sinks", "xnl"])
+    top.spine("tail", x_sp[2], Y["pair", "tail"] + Y["tail", "tail"])
+    # right of the pair: vss and vbn up to boost_p, d9 and xpl up to the top mirror
+    top.spine("vss", x_ch, Y["sinks", "vss"] + Y["boost_p", "vss"])
+    top.spine("vbn", x_ch + P, Y["sinks", "vbn"] + Y["boost_p", "vbn"])
+    top.spine("d9", x_ch + 2 * P, Y["casn", "d9"] + Y["casp9", "d9"] + Y["tail", "d9"])
+    top.spine("xpl", x_ch + 3 * P, Y["casp9", "xpl"] + Y["tail", "xpl"])
+    # xp past boost_p's cap; out from casn to M10, right of the pair's well
+    top.spine("xp", x_xp, Y["casp10", "xp"] + Y["boost_p", "xp"] + Y["tail", "xp"])
+    x_out = (b_c10[0] + b_c10[2]) / 2 + 0.6
+    top.spine("out", x_out, Y["casn", "out"] + Y["casp10", "out"])
+
+    # boost_n: vbp and vdd down the left edge from the tail island
+    top.spine("vbp", -1.0, Y["tail", "vbp"] + Y["boost_n", "vbp"])
+    top.spine("vdd", -1.0 - P, Y["tail", "vdd"] + Y["boost_n", "vdd"])
+    top.spine("vss", b_bn[0] + 0.35, Y["boost_n", "vss"] + Y["sinks", "vss"])
+    top.spine("d1n", b_bn[0] + 1.25, Y["boost_n", "d1n"])
+    x_gnb = max(t[3] for t in top.tracks if t[0] == "gn_b")
+    top.spine("gn_b", x_gnb, Y["boost_n", "gn_b"])
     # boost_n's cap: top plate gn_b, down onto the gn_b track carried left of boost_n
-    y_gnb = y("boost_n", "gn_b", 1)
+    y_gnb = Y["boost_n", "gn_b"][1]
     x_cn = b_bn[0] - 0.35
     top.reach("gn_b", y_gnb, x_cn)
     plate_down(cell, x_cn, y_gnb, 2, (top_n[2] - 2.0, top_n[3] - 0.6, x_cn + 0.82, y_gnb + 0.82))
-
-    # supplies
-    x_vdd = b_a[2] - 0.5
-    y_tv = b_a[1] + 8.0
-    top.spine("vdd", x_vdd, [y("boost_n", "vdd"), y("boost_p", "vdd"), y("tail", "vdd", 1)], y_tv)
-    # boost_p's cap: top plate vdd, a tab over to the vdd spine
-    assert top_p[3] > y_tv - 0.32
-    plate_down(cell, x_vdd, y_tv, 3, (x_vdd - 0.82, y_tv - 0.82, top_p[0] + 2.0, y_tv + 0.82))
-    top.spine("vss", b_bn[0] + 0.35, [y("boost_n", "vss"), y("boost_p", "vss")])
-    # boost_n's cap: bottom plate vss, Via4 and Via3 in its margin, on a spine to the sinks' vss
+    # bottom plate vss, Via4 and Via3 in its margin, on a spine to the sinks' vss
     x_vs, y_vs = capn_x + 0.3, yc + 0.3
-    top.spine("vss", x_vs, [y("sinks", "vss")], y_vs)
+    top.spine("vss", x_vs, Y["sinks", "vss"], y_vs)
     d.stack(cell, x_vs, y_vs, 3, 5)
-    # casn's and boost_n's rings to the sinks' ring, in Metal1 over the gap
+
+    # boost_p
+    top.spine("d1p", b_bp[0] + 1.4, Y["boost_p", "d1p"])
+    # its cap: bottom plate (Metal5) gp_b, on the spine through Via3 and Via4 under the plate's rim
+    y_gpb = bot_p[1] + 0.3
+    top.spine("gp_b", x_gpb, Y["boost_p", "gp_b"], y_gpb)
+    d.stack(cell, x_gpb, y_gpb, 3, 5)
+    # top plate vdd, a tab over to the vdd spine from the tail island
+    y_tv = (top_p[1] + top_p[3]) / 2
+    top.spine("vdd", x_vdd, Y["tail", "vdd"] + Y["boost_p", "vdd"], y_tv)
+    plate_down(cell, x_vdd, y_tv, 3, (top_p[2] - 2.0, y_tv - 0.82, x_vdd + 0.82, y_tv + 0.82))
+
+    # rings: casn's and boost_n's to the sinks' in Metal1 over the gap
     for x0, x1 in ((b_cn[0] + 1.0, b_cn[2] - 1.0), (b_bn[0] + 0.5, b_bn[0] + 3.0)):
         d.rect(cell, d.M1, x0, b_d[3] - 0.4, x1, yc + 0.4)
-    # inn: out to the left edge under a grounded Metal3 shield
-    y_inn = y("pair", "inn")
-    top.reach("inn", y_inn, b_pr[0] + 0.3)
-    top.reach("inp", y("pair", "inp"), b_pr[0] + 0.3)
-    top.spine("vss", 0.8, [y("sinks", "vss")], y_inn)
-    d.rect(cell, d.M3, 0.65, y_inn - 0.3, top.track("inn", y_inn)[3] + 0.4, y_inn + 0.3)
+    # inn and inp out to the left edge, inn under a grounded Metal3 shield; the shield's
+    # spine on the pair's substrate ring, down to the sinks' vss
+    y_inn, y_inp = Y["pair", "inn"][0], Y["pair", "inp"][0]
+    x_ps = b_pr[0] + 0.21
+    top.reach("inn", y_inn, x_ps + 0.1)
+    top.reach("inp", y_inp, x_ps + 0.1)
+    top.spine("vss", x_ps, Y["sinks", "vss"], y_inn)
+    d.stack(cell, x_ps, y_inn - 0.9, 1, 3)
+    d.rect(cell, d.M3, x_ps - 0.15, y_inn - 0.3, top.track("inn", y_inn)[3] + 0.4, y_inn + 0.3)
     top.finish()
 
     # ports: a label on each net's metal
@@ -380,19 +444,19 @@ def draw():
         t = top.track(net, yy)
         return (t[3] if right else t[2]), t[1]
 
-    label("vdd", 3, x_vdd, y_tv - 1.0)
-    label("vss", 2, *end("vss", y("sinks", "vss")))
-    label("inp", 2, *end("inp", y("pair", "inp")))
+    label("vdd", 3, x_vdd, y_tv - 1.5)
+    label("vss", 2, *end("vss", Y["sinks", "vss"][0]))
+    label("inp", 2, *end("inp", y_inp))
     label("inn", 2, *end("inn", y_inn))
-    label("out", 3, x_out, b_a[3] + 0.2)
-    label("vbp", 2, *end("vbp", y("tail", "vbp", 1)))
-    label("vcp", 2, *end("vcp", y("casp9", "vcp")))
-    label("vbn", 2, *end("vbn", y("sinks", "vbn", 0)))
-    label("vcn", 2, *end("vcn", y("casn", "vcn")))
-    label("vrn", 2, *end("vrn", y("boost_n", "vrn"), True))
-    label("vrp", 2, *end("vrp", y("boost_p", "vrp")))
-    label("gn", 2, *end("gn", y("casn", "gn"), True))
-    label("gn_b", 2, *end("gn_b", y("boost_n", "gn_b", 0), True))
-    label("gp", 2, *end("gp", y("casp10", "gp"), True))
-    label("gp_b", 3, x_gpb, y_gpb + 1.0)
+    label("out", 2, *end("out", Y["casp10", "out"][0], True))
+    label("vbp", 2, *end("vbp", Y["tail", "vbp"][0]))
+    label("vcp", 2, *end("vcp", Y["casp9", "vcp"][0]))
+    label("vbn", 2, *end("vbn", Y["sinks", "vbn"][0]))
+    label("vcn", 2, *end("vcn", Y["casn", "vcn"][0]))
+    label("vrn", 2, *end("vrn", Y["boost_n", "vrn"][0], True))
+    label("vrp", 2, *end("vrp", Y["boost_p", "vrp"][0]))
+    label("gn", 2, *end("gn", Y["casn", "gn"][0], True))
+    label("gn_b", 2, *end("gn_b", Y["boost_n", "gn_b"][0], True))
+    label("gp", 2, *end("gp", Y["casp10", "gp"][0], True))
+    label("gp_b", 3, x_gpb, y_gpb - 1.0)
     return lib

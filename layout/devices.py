@@ -1,4 +1,4 @@
-"""Drawing primitives for IHP SG13G2 in gdstk: MOS rows, cuts, vias, taps, rings, cmim, labels.
+"""Drawing primitives for IHP SG13G2 in gdstk: MOS rows, cuts, vias, taps, rings, rhigh, cmim, labels.
 
 Lengths in um, snapped to the kit's 5 nm grid. Each function draws into a gdstk.Cell.
 """
@@ -8,9 +8,11 @@ import gdstk
 ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 M1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
+SALBLOCK = (28, 0)
 M2 = (10, 0)
 VIA2 = (29, 0)
 M3 = (30, 0)
@@ -24,6 +26,8 @@ M5 = (67, 0)
 TV1 = (125, 0)
 TM1 = (126, 0)
 VMIM = (129, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 METALS = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5, 6: TM1}
 VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4, 5: TV1}
 PIN, LABEL = 2, 25  # datatypes of a metal's pin shape and net label
@@ -262,6 +266,32 @@ def ring(cell, kind, x0, y0, x1, y1, width=0.42, hv=False):
     if hv:
         g = well if k == "n" else 0.27  # TGO.a
         rect(cell, TGO, x0 - g, y0 - g, x1 + g, y1 + g)
+
+
+def rhigh(cell, x, y, w, l, n=1, pitch=None):
+    """n rhigh resistors of w by l side by side, bodies vertical, the first body's lower left corner
+    at (x, y). Each as the kit's PCell draws one: a PolyRes body under SalBlock, GatPoly heads with
+    one row of contacts 0.20 from the SalBlock (Rhi.d) under a Metal1 pad. pSD, nSD and EXTBlock are
+    one rectangle over the array, 0.2 beyond the poly (Rhi.b, Rhi.c, Rhi.e), which leaves no implant
+    gap between bodies. Returns [(bottom pad, top pad)], Metal1 boxes."""
+    pitch = pitch or w + 0.4
+    head = CNT + 0.07 + 0.20   # Cnt.d, Rhi.d
+    pads = []
+    for i in range(n):
+        x0 = x + i * pitch
+        rect(cell, POLYRES, x0, y, x0 + w, y + l)
+        ends = []
+        for sgn, edge in ((-1, y), (1, y + l)):
+            rect(cell, POLY, x0, edge, x0 + w, edge + sgn * head)
+            c0, c1 = sorted((edge + sgn * 0.20, edge + sgn * (0.20 + CNT)))
+            cuts(cell, CONT, x0 + 0.07, c0, x0 + w - 0.07, c1, CNT, 0.18)
+            ends.append(rect(cell, M1, x0 + 0.02, c0 - M1_END, x0 + w - 0.02, c1 + M1_END))
+        pads.append(tuple(ends))
+    x1 = x + (n - 1) * pitch + w
+    rect(cell, SALBLOCK, x - 0.2, y, x1 + 0.2, y + l)
+    for layer in (PSD, NSD, EXTBLOCK):
+        rect(cell, layer, x - 0.2, y - head - 0.18, x1 + 0.2, y + l + head + 0.18)
+    return pads
 
 
 def cmim(cell, x, y, w, l):
