@@ -39,8 +39,12 @@ vfg  fg   0    {gsel*vdd}
 vfb  fgb  0    {vdd-gsel*vdd}
 xfr  fi fo fc 0 fn fr fg fgb fbnet
 
-* starting guess of the operating point (tools/nodeset.py)
+* starting guess of the operating point (tools/nodeset.py), acquire's own with acq 1
+.if (acq > 0.5)
+.include nodeset_acq.inc
+.else
 .include nodeset.inc
+.endif
 .options method=gear reltol=1e-4 abstol=1e-15
 
 .control

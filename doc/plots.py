@@ -26,6 +26,7 @@ IMG = "doc/img"
 TABLE = "doc/characteristics.md"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
+GAIN_FROM_HZ = 0.1
 TEMPS = (-20, 0, 27, 55, 85)
 SUPPLIES = (1.08, 1.14, 1.2, 1.26, 1.32)
 # row, label, unit: the main figures against temperature and supply
@@ -288,7 +289,9 @@ def plot_gain(run):
     for c in GAIN_CORNERS:
         f, g = read_columns(os.path.join(run, "spec", "closedloop", c, "closedloop_gain.txt"),
                             ("frequency", "g"))
-        ax.semilogx(f, [20 * math.log10(x) for x in g], label=c)
+        # from 0.1 Hz: the sweep's decades below it show only the high-pass's slope
+        f, g = zip(*[(x, y) for x, y in zip(f, g) if x >= GAIN_FROM_HZ])
+        ax.semilogx(f, [20 * math.log10(y) for y in g], label=c)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("|out / vin| (dB)")
     ax.set_ylim(0, 45)

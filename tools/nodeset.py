@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/nodeset.inc, nodeset_open.inc and nodeset_fixed.inc: the operating point of cfamp
+"""Write benches/nodeset.inc, nodeset_open.inc, nodeset_fixed.inc and nodeset_acq.inc: the operating point of cfamp
 as .nodeset lines, the starting guess of every bench's operating point, one set a supply voltage.
 
 Generated: do not edit the files by hand; rerun `make nodeset` after a circuit change.
@@ -106,7 +106,11 @@ def sets(nodes, held=()):
                    if (k.startswith("xdut.") or k == "out") and k not in held)
 
 
-def solve(corner, out, cell="cfamp"):
+# the acquire input driven high (the fast high-pass) in place of tied low
+ACQUIRE = ("racq ct0  acq  10k\n", "vaq  aq0  0    {vdd}\nracq aq0  acq  10k\n")
+
+
+def solve(corner, out, cell="cfamp", acquire=False):
     """The whole amplifier's operating point at one corner, from block-level guesses:
     0. bias, pbias and ctl alone (the core's cascode gates, left open, tied down);
     1. with fbnet, from step 0, its replica gates a diode's drop below vcm, inn and out held
@@ -116,9 +120,10 @@ def solve(corner, out, cell="cfamp"):
     4. the whole, free, from step 3: must converge with no fallback.
     Cin is left out of all but the last step: its hundred 55 mohm series resistors, against the
     pA nodes, defeat gmin stepping, and it carries no DC.
-    cell: cfamp, or cfamp_fixed for the cascode bench's copy."""
+    cell: cfamp, or cfamp_fixed for the cascode bench's copy; acquire: the acquire input high."""
     os.makedirs(out, exist_ok=True)
     dut = DUT.format(cell=cell)
+    sources = SOURCES.replace(*ACQUIRE) if acquire else SOURCES
     head = header(corner, out, include_ip=False)
     for name, drop in (("biasonly", BIAS_ONLY), ("blocks", BLOCKS_ONLY), ("coreonly", CORE_ONLY),
                        ("nocin", ("xcin",)), ("full", ())):
@@ -129,25 +134,25 @@ def solve(corner, out, cell="cfamp"):
             os.remove(os.path.join(out, name + ".ic"))
     tie = "rgn xdut.gn 0 1g\nrgp xdut.gp 0 1g\n"
     guess = operating_point(out, "step0", "step 0: bias, pbias, ctl",
-                            f"{head}.include biasonly.spice\n{SOURCES}{dut}{HOLD}{tie}")
+                            f"{head}.include biasonly.spice\n{sources}{dut}{HOLD}{tie}")
     near_vcm = {**{k: 0.44 for k in AT_VCM}, "xdut.x1.xfb.gl": 0.24, "xdut.x1.xfb.gr": 0.24}
     guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet",
-                            f"{head}.include blocks.spice\n{SOURCES}{dut}{HOLD}{tie}"
+                            f"{head}.include blocks.spice\n{sources}{dut}{HOLD}{tie}"
                             f"{sets({**guess, **near_vcm}, HELD)}")
     # step 1 wins but for the cascode gates, which it ties down; step 2 leaves pbias out, and
     # its inb floats
     guess = {**operating_point(out, "step2", "step 2: bias and core",
-                               f"{head}.include coreonly.spice\n{SOURCES}{dut}{HOLD}"),
+                               f"{head}.include coreonly.spice\n{sources}{dut}{HOLD}"),
              **{k: v for k, v in guess.items() if k not in TIED}}
     guess = {k: v for k, v in guess.items() if k.startswith("xdut.") or k == "out"}
     nodes = {**guess, **operating_point(out, "step3", "step 3: the whole but Cin, inn and out held",
-                                        f"{head}.include nocin.spice\n{SOURCES}{dut}{HOLD}"
+                                        f"{head}.include nocin.spice\n{sources}{dut}{HOLD}"
                                         f"{sets(guess, HELD)}")}
     # fbnet's mid carries fA, below abstol: Newton takes any level there as converged, so it is
     # put back at vcm, where it sits by symmetry; inn and out start at vcm
     nodes.update({k: 0.44 for k in AT_VCM + HELD})
     return operating_point(out, "step4", "step 4: the whole amplifier from the merged guess",
-                           f"{head}.include full.spice\n{SOURCES}{dut}{sets(nodes)}")
+                           f"{head}.include full.spice\n{sources}{dut}{sets(nodes)}")
 
 
 # drawn cells: their extracted netlist is flat, its nets named by the schematic path with "_"
@@ -236,15 +241,18 @@ def main(argv=None):
     corners = [corner(c) for c in a.corners.split(",")]
     if "tt" not in corners:
         ap.error("tt is needed")
-    guesses, fixed = {}, {}
+    guesses, fixed, acq = {}, {}, {}
     for c in corners:
         guesses[c] = solve(c, os.path.join(a.out, c))
+        acq[c] = solve(c, os.path.join(a.out, c + "_acq"), acquire=True)
         fixed[c] = solve(c, os.path.join(a.out, c + "_fixed"), cell="cfamp_fixed")
         for what, g in (("", guesses[c]), (" (fixed cascode gates)", fixed[c])):
             print(f"nodeset at {c}{what}: out = {g['out']:.4f} V, "
                   f"inn = {g['xdut.x1.inn']:.4f} V")
     write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
     write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
+    # acquire high: pbias's vnpr and fbnet's replica gates sit higher (closedloop with acq = 1)
+    write(acq, os.path.join(ROOT, "benches", "nodeset_acq.inc"), open_top=False)
     # the cascode bench's copy with its cascode gates on fixed bias
     write(fixed, os.path.join(ROOT, "benches", "nodeset_fixed.inc"), open_top=False,
           inst="xfix", out="outf")

@@ -3,6 +3,71 @@
 Each note: what failed, its cause, its fix. Figures name the run that made them; all are from
 ngspice on the schematic with the kit's models unless a note says otherwise.
 
+## Revision two: a thick-oxide input pair, and no servo
+
+The sections after this one keep the notes of the first revision (a thin-oxide pair whose gate
+current a servo cancelled) as history; the servo, its acquire paths and pbias's servo outputs are
+gone. Figures here: signoff sim on the schematic core with fbnet, bias and pbias extracted, or
+the project's scratch decks where a note says so.
+
+**The thin pair's gate current set noise, power-up and the operating point.** Its tunnelling
+(1.1-5.6 pA a device) and the servo's equal sink carried full shot noise into inn: 62.9 uV at tt,
+95.5 uV at ff_hot against 40 (doc/attempts/noise-1..3). Fix: the pair is sg13_hv_pmos 400u/0.5u
+(no gate current in the model), the servo is removed and the current-set pseudo-resistor alone
+holds out at vcm; noise 19.2-23.0 uV at the five corners (doc/attempts/noise-4.md).
+
+**A thick pair on its source's well has no headroom at ss_cold.** Its Vsg at 8 uA is ~0.17 V
+above the thin pair's. Fix: the shared well wl sits below the common source by a divider of
+rhigh units from the tail (6 of 16 units above wl, ~0.9 uA): forward bias 0.34 V at ss_cold,
+0.26 V at ff_hot, so it follows the pair's Vsg, and wl stays 142 mV or more above xn. A first
+trial at 200u/0.5u with the tail at 17 units of 4.4u/1u left the tail 18 mV above its Vds,sat at
+ss_cold (scratch decks); 400u/0.5u, the bias PMOS unit at 8.8u/1u (Vdsat ~100 mV) and the 6/16
+ratio give 66 mV, and 39 mV with the forward bias 50 mV low (`make headroom`). A sink from bias
+instead of the lower resistors would add its flicker through the upper ones (50 uV in the
+revision's trial) and give a fixed forward bias, which ran wl into xn at ff_hot.
+
+**No Newton operating point at the hot corners.** With the servo gone, the whole amplifier fell
+back to a transient operating point at ss_hot and ff_hot (out 18 mV below vcm), from the staged
+guess and even from the fallback's own solution; ideal resistors for the divider and a tied-off
+power-on reset changed nothing. Cause: Cfb's PLUS terminal on inn: the kit's cap_cmim puts its
+55 mohm series resistor there, 18 S on the fA node, and ngspice's roundoff on it exceeded the
+current tolerance. Fix: both Cfb units turned, top plates on out and s, Metal5 bottom plates on
+in (drawn so; Cfb re-trimmed to 3.56 um for 20.0 fF); every corner converges, and out now sits
+within 0.5 mV of inn at all five.
+
+**The power-on reset charged its own capacitor at once.** A hv PMOS unit mirrored from pbias's
+inb charged cp in the first 10 us of the ramp (its gate starts at 0 V, fully on), so the reset
+released after ~5 us and out ran to the rail, as R25 found with no reset. Fix: cp from vdd to vp
+(vp follows the ramp), discharged by two fbnet sink units on vnpr, whose diode starts off.
+
+**A short power-on reset left out at the rail.** With an lv NMOS stack on the iref diode the
+reset lasted 0.11-0.22 ms and out ran to the rail at tt and ss_hot: the core had not settled, and
+inn's error at the release (34 mV at tt) comes back at out times (Cin + Cfb + Cp)/Cfb, ~125.
+Fix: vnpr's units: 0.6 nA while reset boosts vnpr, a release 1.1-2.2 ms after the ramp (0.1 ms
+at ff_hot, where the hv sink leaks; still ready in 13 us there).
+
+**vp stalled at the inverter's trip.** Rising rstb turns pbias's reset boost off, so vp's
+discharge fell 100 times just as it crossed the trip point, and rstb hung mid-rail. Fix: a snap
+NMOS on vp driven by the first inverter's output.
+
+**The power-up bench began from a wrong state.** `tran ... uic` after the bench's `op` put vp at
+-0.8 V and out at 0.34 V at the first time point; a `reset` before it changed nothing. Fix: the
+transient starts from its own operating point with the supply at 0 V (no uic). With steps of up
+to 100 us ngspice then stopped at the reset's release at tt (timestep too small); 10 us works.
+
+**Acquire lost the operating point cold.** With acquire high (pbias adds one 2 nA unit into
+vnpr's diode, 11 times the pseudo-resistor's current) the closed-loop bench fell back at ss_cold
+and ff_cold from the run mode's guess. Fix: tools/nodeset.py solves the acquire mode too and
+writes benches/nodeset_acq.inc, which the closed-loop bench includes when acq is 1; f_hp 21-75 Hz.
+
+**The model missed the core's out-to-inn coupling.** It read 0.22 pp under the transistors at
+tt (0.204 % against 0.425 %). Cause: the 400u pair's Cgd on the boosted node xn couples out to
+inn, 0.044 fF beside Cfb. Fix: the model's core deck measures it (c_oi_ff, 0.04-0.07 fF) and the
+model adds it to Cfb in beta, the gain and the high-pass: 0.002-0.004 pp at the five corners.
+Mismatch sample 10 of the 200 fell back in the model's whole-amplifier deck: a held solve
+(model/decks/hold.sp, inn and out at vcm) now comes first; 200 of 200 samples give figures.
+
+
 ## The node inn (study: `make inn`, tools/inn_study.py, five locked corners)
 
 Currents in fA, magnitudes (run: tools/inn_study.py, schematic devices):
@@ -103,7 +168,7 @@ benches cannot show yet (no operating point at the cold corners).
 - **Two ngspice runs in one folder raced on .spiceinit** and one ran without models: one
   folder per concurrent run.
 
-## Noise (row noise, limit 40 uV): open
+## Noise with the thin-oxide pair (first revision; met since revision two)
 
 The input PMOS's gate current carries full shot noise in the kit's PSP model (a one-device run:
 ~1.25e-15 A/sqrt(Hz) at 4.9 pA). A current noise i_n into inn reaches the output through Cfb:
@@ -126,7 +191,7 @@ scratch decks, not kept); pair 12u/0.5u in the whole amplifier with the servo: 6
 bench, `make`). The row stays pending: 62.6 uV at tt, 95.3 uV at ff_hot with the IP as it stands
 (noise bench, core and fbnet extracted); the attempts are recorded in doc/attempts/.
 
-## The servo: an integrator (figures: signoff sim of every bench at the five corners; core and fbnet extracted, the rest schematic)
+## The servo: an integrator (first revision, removed in revision two; figures: signoff sim of every bench at the five corners; core and fbnet extracted, the rest schematic)
 
 The first servo was proportional, its slow element two thick-oxide PMOS at Vsg = 0: a resistance
 set by leakage, ~9e12 ohm at tt and ~100 times more cold, so the cold operating point was lost
@@ -183,7 +248,7 @@ whose current spread 164-237 nA over the corners; now five 2.3u/8u devices, 192-
 - **A stack of ten units for 200 pA left nine pA nodes** that defeated the operating-point
   search. Fix: one device ten units long.
 
-## Reset and acquisition (powerup and overload benches)
+## Reset and acquisition with the servo (first revision; powerup and overload benches)
 
 reset and acquire are top-cell inputs with lv pull-downs (about 2.3 uA from a pin held high);
 run is both low. reset turns on an hv PMOS across fbnet (XMRS, well on out; off by vdd in run)
@@ -260,7 +325,7 @@ extracted, but for the run marked schematic):
   recovery, by hand). Fix: 100 us edges (a 20 mV step into a sensor input is no faster) and a
   5 us ceiling; the run takes about twice as long.
 
-## Operating point at every corner (tools/nodeset.py)
+## Operating point at every corner with the servo (first revision; tools/nodeset.py)
 
 Each bench starts from .nodeset lines, one set a supply voltage (1.08 V: ss_cold's; 1.32 V:
 slow MOS at -20 C and 1.32 V, a crossing; else tt's), chosen in the deck by .if on vdd; a drawn cell's inner nets are written
@@ -466,6 +531,18 @@ bias and pbias extracted): gain error 0.271 %, sine 0.229 %, dc_shift 7.0 mV, f_
   Fix: the landing runs up the strip, away from the head; one pSD and ThickGateOx over the
   folded rows.
 ## Model (model/cfamp.py, the command bench model/bench.py)
+
+Since revision two the model has no servo and no gate current: the high-pass is first order,
+G/(Cfb + C_oi), and the only current noise is the pseudo-resistor's 4kTG. Cp is measured: the
+core's input capacitance with the hv pair and its divider-fed well plus fbnet's junctions on in
+and the 8 fF wire, 378-400 fF over the five corners; the noise gain (Cin + Cfb + Cp)/Cin is
+1.18-1.23. C_oi, the core's own out-to-inn capacitance (0.04-0.07 fF), is measured by the core
+deck and added to Cfb. A fourth deck, hold, solves the amplifier with inn and out held at vcm
+before the amp deck solves it free. Results (signoff sim of the model bench, core schematic,
+fbnet, bias and pbias extracted): model against transistors 0.0016-0.0036 pp over the five
+corners; model_a0 91.3-97.1 dB; model_mc at most 0.013 pp over 10 samples; 200 samples at tt
+(make model-mc): all 200 with figures, none fell back, worst 0.070 pp. The rest of this section
+describes the first revision's model and its figures.
 
 The model predicts the closed-loop gain, its error at 1 kHz, 1 % settling and input-referred
 noise from parameters that the bench takes from block runs at the same corner and sample (three
