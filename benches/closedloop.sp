@@ -39,9 +39,11 @@ vfg  fg   0    {gsel*vdd}
 vfb  fgb  0    {vdd-gsel*vdd}
 xfr  fi fo fc 0 fn fr fg fgb fbnet
 
-* starting guess of the operating point (tools/nodeset.py), acquire's own with acq 1
+* starting guess of the operating point (tools/nodeset.py), acquire's and gain 50's own
 .if (acq > 0.5)
 .include nodeset_acq.inc
+.elseif (gsel > 0.5)
+.include nodeset_g50.inc
 .else
 .include nodeset.inc
 .endif

@@ -25,8 +25,12 @@ xdut vdd 0 vin vcm iref rst acq gain out oa gn gn gp gp cfamp_open
 vt   out  oa   dc 0 ac 0
 it   0    oa   dc 0 ac 0
 
-* starting guess of the operating point (tools/nodeset.py)
+* starting guess of the operating point (tools/nodeset.py), gain 50's own
+.if (gsel > 0.5)
+.include nodeset_open_g50.inc
+.else
 .include nodeset_open.inc
+.endif
 
 .options method=gear reltol=1e-4 abstol=1e-15
 

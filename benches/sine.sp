@@ -20,8 +20,12 @@ vgn  gn0  0    {gsel*vdd}
 rgn  gn0  gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
-* starting guess of the operating point (tools/nodeset.py)
+* starting guess of the operating point (tools/nodeset.py), gain 50's own
+.if (gsel > 0.5)
+.include nodeset_g50.inc
+.else
 .include nodeset.inc
+.endif
 .options method=gear reltol=1e-4 abstol=1e-15
 .csparam gsel={gsel}
 

@@ -43,9 +43,11 @@ def test_nodes_of_the_gain_setting_left_out(tmp_path):
     n = {**nodeset.parse_ic(WRNODEV), "xdut.x1.g": 0.0, "xdut.x1.gb": 1.2, "xdut.x1.xfb.xl": 0.05,
          "xdut.x1.xfb.mid": 0.44}
     path = tmp_path / "c.inc"
-    nodeset.write({"tt": n}, path, open_top=False)
+    nodeset.write({"tt": n}, path, open_top=False, gain=False)
     text = path.read_text()
     assert "xdut.x1.g)" not in text and "xdut.x1.gb)" not in text
+    nodeset.write({"tt": n}, tmp_path / "g.inc", open_top=False)
+    assert ".nodeset v(xdut.x1.gb)=1.2" in (tmp_path / "g.inc").read_text()
     assert ".nodeset v(xdut.x1.xfb.xl)=0.05" in text
     assert ".nodeset v(xdut.x1.xfb.mid)=0.44" in text
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/nodeset.inc, nodeset_open.inc, nodeset_fixed.inc and nodeset_acq.inc: the operating point of cfamp
+"""Write benches/nodeset*.inc (cfamp, cfamp_open, the cascode bench's copy, acquire, gain 50): the operating point of cfamp
 as .nodeset lines, the starting guess of every bench's operating point, one set a supply voltage.
 
 Generated: do not edit the files by hand; rerun `make nodeset` after a circuit change.
@@ -169,20 +169,21 @@ def extracted(name):
     return None
 
 
-# the gain input's inverter outputs, left to each setting's own solve: with gain 100's levels on
-# them, the operating point at gain 50 fell back to a transient one at every corner. The nodes
-# that they switch (s, xl, xr) keep gain 100's levels, from which gain 50's solve starts well;
-# without them tt at 0 and -20 C fell back too.
+# the gain input's inverter outputs: the gain-50 sets (nodeset_g50.inc, nodeset_open_g50.inc)
+# leave them out, since with gain 100's levels on them the operating point at gain 50 fell back to
+# a transient one at every corner; the nodes that they switch (s, xl, xr) keep gain 100's levels,
+# from which gain 50's solve starts well. The gain-100 sets keep them: without them 2 of 20
+# mismatch samples at tt fell back.
 BY_GAIN = ("xdut.x1.g", "xdut.x1.gb")
 
 
-def named(nodes, open_top, inst="xdut", out="out"):
+def named(nodes, open_top, inst="xdut", out="out", gain=True):
     """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open, or for a
     cfamp_fixed instance `inst` with its output on `out`; a drawn cell's inner nets twice, as in its
     schematic and as in its extracted netlist (the name that the netlist lacks is ignored by
-    ngspice with a warning). The nodes of BY_GAIN are left out."""
+    ngspice with a warning). gain False: the nodes of BY_GAIN left out."""
     for k, v in sorted(nodes.items()):
-        if k in BY_GAIN:
+        if k in BY_GAIN and not gain:
             continue
         if k == "out":
             yield out, v
@@ -251,6 +252,9 @@ def main(argv=None):
                   f"inn = {g['xdut.x1.inn']:.4f} V")
     write(guesses, os.path.join(ROOT, "benches", "nodeset.inc"), open_top=False)
     write(guesses, os.path.join(ROOT, "benches", "nodeset_open.inc"), open_top=True)
+    # gain 50 (gsel 1): the same, but for the gain input's inverter outputs
+    write(guesses, os.path.join(ROOT, "benches", "nodeset_g50.inc"), open_top=False, gain=False)
+    write(guesses, os.path.join(ROOT, "benches", "nodeset_open_g50.inc"), open_top=True, gain=False)
     # acquire high: pbias's vnpr and fbnet's replica gates sit higher (closedloop with acq = 1)
     write(acq, os.path.join(ROOT, "benches", "nodeset_acq.inc"), open_top=False)
     # the cascode bench's copy with its cascode gates on fixed bias
