@@ -2,10 +2,12 @@ Design review
 =============
 
 Findings of the design review of the plan (R1-R15), of the review of its revision of the DC
-path of inn (R16-R20), of the second review of the plan (cases 1-4) and of the review of the
-first cut (1-5), each with its fix or the reason for none and the test or run that covers it.
-Figures: signoff sim at the five corners, core and fbnet extracted, unless a row says
-otherwise. Open cases stand in signoff/pending.
+path of inn (R16-R20), of the review of revision two (R21-R25), of the second review of the plan
+(cases 1-4) and of the review of the first cut (1-5), each with its fix or the reason for none
+and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-25 at
+the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
+two removed the servo: the rows whose fix was the servo say what stands in its place. Open
+cases stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,26 +22,26 @@ otherwise. Open cases stand in signoff/pending.
    * - R1
      - leakage into inn sets the output DC level
      - high
-     - the servo integrates the current into inn away at DC
-     - `make inn`; out_dc in every bench's log; row out_dc_mc: 0.4378-0.4447 V over 20 samples
+     - revision two: a thick-oxide input pair, no gate current into inn; the current-set pseudo-resistor alone holds out at vcm (the first revision's servo is removed)
+     - out_dc in every bench's log; row out_dc_mc: 0.4389-0.4411 V over 20 samples
      - done
    * - R2
      - a plain pseudo-resistor spreads ~1e4 over the corners
      - high
      - fbnet's pseudo-resistor set by replicas and pbias's current, long enough that its floor at Vsg 0 stays under the bias at ff_hot
-     - closedloop f_hp: 2.80-5.85 Hz over five corners (row f_hp_band)
+     - closedloop f_hp: 2.96-6.85 Hz over five corners (row f_hp_band)
      - done
    * - R3
      - the gain reference must include the pseudo-resistor's bridge capacitance
      - medium
      - closedloop divides by fbnet's whole in-out transcapacitance
-     - closedloop cfb_ff; fbnet's extracted cfb_ff 20.008 fF (signoff/fbnet.toml)
+     - closedloop cfb_ff; fbnet's extracted cfb_ff 20.00 fF (signoff/fbnet.toml)
      - done
    * - R4
      - the booster-loop bench must test the listed core
      - medium
      - boostloop breaks gn_b/gn and gp_b/gp of cfamp_open
-     - boostloop at five corners, core extracted: pm_boost_n 72.7-76.0 deg
+     - boostloop at five corners, core extracted: pm_boost_n 71.4-75.1 deg
      - done
    * - R5
      - the step bench's operating point made the steps one-sided
@@ -50,20 +52,20 @@ otherwise. Open cases stand in signoff/pending.
    * - R6
      - leakage at the slow corners pushes out below the swing
      - high
-     - integrating servo; wells on vcm and out in fbnet
-     - out_dc 0.4404-0.4449 V over five corners; swing at ss_cold 91.3 dB
+     - no gate current (thick-oxide pair); wells on vcm and out in fbnet
+     - out_dc within 0.6 mV of vcm over five corners; swing at ss_cold 94.9 dB
      - done
    * - R7
      - extracted capacitance across Cfb
      - medium
-     - Cfb drawn at 3.565 um with its junction and wiring
-     - signoff/fbnet.toml row cfb_ff: 20.008 fF extracted at tt
+     - Cfb drawn at 3.56 um with its junction and wiring (its top plate on out since revision two)
+     - signoff/fbnet.toml row cfb_ff: 20.00 fF extracted at tt
      - done
    * - R8
      - the f_hp measure fails at ss_cold
      - medium
      - f_hp measured under its own name, optional in figures.py
-     - closedloop at ss_cold: 5.07 Hz; tests/test_figures.py
+     - closedloop at ss_cold: 5.52 Hz; tests/test_figures.py
      - done
    * - R9
      - a failed operating point silently becomes a transient one
@@ -87,13 +89,13 @@ otherwise. Open cases stand in signoff/pending.
      - gain-error budget omitted the coupling across Cfb
      - medium
      - the gain reference is the extracted in-out capacitance
-     - gain_err 0.24-0.39 % at five corners, core and fbnet extracted
+     - gain_err 0.26-0.45 % at five corners, core and fbnet extracted
      - done
    * - R13
      - headroom was checked cold only
      - medium
-     - operating-point report at any corner
-     - `make op CORNER=...` (tools/opreport.py)
+     - operating-point report at any corner; the input pair's headroom at five corners (R22)
+     - `make op CORNER=...`, `make headroom` (tools/opreport.py)
      - done
    * - R14
      - the boosters cannot reach 10-30 MHz
@@ -111,14 +113,14 @@ otherwise. Open cases stand in signoff/pending.
      - acquire cannot settle in a millisecond
      - high
      - acquire by a proportional capacitor, a replica-set integral path and slew diodes into the servo; ready target 250 ms
-     - powerup and overload benches: t_ready 17-181 ms, 274 ms at ss_cold (power-up)
-     - open at ss_cold (pending)
+     - powerup and overload benches: t_ready at most 16.2 ms at five corners (revision two)
+     - closed: the servo is removed; acquire now raises the pseudo-resistor's current 11 times (f_hp_acq 21-75 Hz)
    * - R17
      - the hold on the servo's capacitor must be exact to microvolts
      - high
      - no switch on C_int; one switch on its summing node with a half-width dummy
-     - powerup and overload step_acq_mv: at most 0.32 mV
-     - done
+     - -
+     - closed: the servo and its capacitor are removed
    * - R18
      - resetting through the replica gates takes 35 ms
      - medium
@@ -128,33 +130,33 @@ otherwise. Open cases stand in signoff/pending.
    * - R19
      - a proportional servo pushes the pseudo-resistor off its centre
      - high
-     - integrating servo, symmetric about vcm
-     - out_dc - vcm 0.4-4.9 mV at five corners; peak_pct at most 0.38 %
-     - done
+     - the servo is removed; fbnet's pseudo-resistor sits at its centre with out at vcm
+     - out_dc - vcm within 0.6 mV at five corners; peak_pct at most 0.13 %
+     - closed
    * - R20
      - an NMOS bypass leaks across the slow element
      - high
      - every switch across a slow element is an hv PMOS off by vdd; no junction on the integrator's input sees the swing
-     - peak_pct and f_hp at ff_hot (0.04 %, 5.85 Hz)
+     - peak_pct and f_hp at ff_hot; pbias's acquire and reset switches are hv PMOS off by vdd
      - done
    * - second review 1
      - a fixed-gate pseudo-resistor rectifies the swing and shifts out_dc
      - high
      - gates on replicas of vcm and out; fbnet's mid node balanced between vcm and out
-     - row dc_shift: 5.7-9.0 mV over five corners (core and fbnet extracted)
+     - row dc_shift: 6.3-9.0 mV over five corners
      - done
    * - second review 2
      - no vcm port for the pseudo-resistor's replica
      - medium
      - replicas sourced from vcm and out in fbnet
-     - row f_hp_vcm at vcm +-20 mV: 2.80-5.86 Hz
+     - row f_hp_vcm at vcm +-20 mV: 2.95-6.85 Hz
      - done
    * - second review 3
      - after power-up or overload out stays at a rail for seconds
      - high
-     - reset and acquire inputs
-     - rows ready_powerup, final_powerup, ready_overload, final_overload
-     - open at ss_cold and ss_hot (pending)
+     - reset and acquire inputs; a power-on reset in ctl (R25)
+     - rows ready_powerup, final_powerup, ready_powerup_por, final_powerup_por, ready_overload, final_overload: ready within 16.2 ms, final within 0.72 mV at five corners
+     - done
    * - second review 4
      - wells of the pseudo-resistor on inn leak unmodelled
      - medium
@@ -165,29 +167,59 @@ otherwise. Open cases stand in signoff/pending.
      - the servo's slow element is set by leakage
      - high
      - R_int set by pbias's current; the sink's gm still follows the leakage
-     - peak_pct at five corners; design notes, The servo
-     - done; the servo's crossover still moves ~40 times
+     - -
+     - closed: the servo is removed
    * - first cut 2
      - the high-pass peaks at the leaky corners
      - high
-     - integrating servo, crossover below f_hp
-     - row peak_pct: at most 0.38 % over five corners
+     - no servo: the high-pass is first order again
+     - row peak_pct: at most 0.13 % over five corners
      - done
    * - first cut 3
      - a proportional servo leaves out 21-34 mV above vcm
      - high
-     - integrating servo
-     - out_dc 0.4404-0.4449 V over five corners; out_dc_mc
+     - no gate current into inn (thick-oxide pair)
+     - out_dc within 0.6 mV of vcm over five corners; out_dc_mc
      - done
    * - first cut 4
      - a reset that only opens the pseudo-resistor leaves the servo wrong
      - high
-     - acquire after reset, with the servo made fast
+     - no servo; reset through fbnet's reset device and the power-on reset
      - powerup step and final level at five corners
-     - open at ss_cold and ss_hot (pending)
+     - done
    * - first cut 5
      - a thick-oxide input pair has no headroom
      - medium
-     - none: the thin-oxide pair stays; the noise row is out of reach
-     - doc/attempts/noise-1.md, noise-2.md, noise-3.md
-     - open (pending: noise)
+     - revision two: the pair's well forward-biased 0.26-0.34 V from a divider on its tail; pair 400u/0.5u, bias PMOS unit 8.8u/1u
+     - `make headroom`: tail 39 mV and pair 637 mV above Vds,sat at ss_cold with the forward bias 50 mV low; noise 17.1-21.3 uV (doc/attempts/noise-4.md)
+     - done
+   * - R21
+     - a well biased through nA floats and couples into inn
+     - high
+     - the pair's well wl held by a divider of 16 rhigh units from the tail (6 above wl, 10 below, ~0.9 uA, about 200 kohm): low impedance, no sink's flicker, forward bias following the pair's Vsg; no out route over the well (layout/core.py)
+     - noise bench's shares: the well circuit 5.2-5.7 uV of 17.1-21.3 uV (over the 3 uV budget line; the row is met); `make headroom`: wl 142-353 mV above xn
+     - done; the well's share is over its budget line
+   * - R22
+     - at 200u/0.5u the tail sits at its knee at ss_cold
+     - high
+     - pair 400u/0.5u, bias PMOS unit 8.8u/1u (tail Vdsat ~100 mV), forward bias 6/16 of the tail voltage; vcm stays 0.44 V
+     - `make headroom` (part of `make test`): at ss_cold tail 66 mV, 39 mV with the forward bias 50 mV low; at ss_hot 171 and 139 mV; pair at least 259 mV; swing at ss_cold 94.9 dB; noise at ss_cold 17.9 uV
+     - done
+   * - R23
+     - without the servo the solver has no starting point at the hot corners
+     - high
+     - tools/nodeset.py re-staged (bias, pbias, ctl; fbnet with inn and out held; core with its divider; the whole held; the whole free), per supply, acquire and gain 50, schematic and extracted names; Cfb's top plates turned onto out and s (its 55 mohm on inn defeated Newton at the hot corners)
+     - every bench at five corners, the crossings and 20 mismatch samples with no fallback (signoff run); the model bench's 200 samples (make datasheet PARTS=model)
+     - done
+   * - R24
+     - the project's copy of the limits still excused the noise row
+     - high
+     - signoff/cfamp.limits.toml copied from the lock again; noise gates
+     - `signoff lock`: LOCK PASS; noise met at five corners
+     - done
+   * - R25
+     - with reset left low, out stays at a rail after power-up
+     - high
+     - ctl's power-on reset: a capacitor from vdd held until pbias's vnpr sinks discharge it (~1-2 ms after iref is up), a snap device, ORed with the pin
+     - rows ready_powerup_por, final_powerup_por (reset and acquire held low): ready within 14.1 ms, final within 0.52 mV at five corners
+     - done

@@ -9,7 +9,7 @@ XPG  gain    vdd vss vss sg13_lv_nmos w=0.15u l=10u
 * outlast the core's settling: inn's error at release comes back at out times Ctot/Cfb (~125)
 XCP  vdd  vp      cap_cmim w=36.5u l=36.5u
 XQN  vp   vnpr    vss vss sg13_hv_nmos w=0.6u l=10u ng=2
-* two inverters, long first stage against the slow ramp's crowbar current: por high while vp is
+* two inverters, long first stage against the slow ramp's crowbar current: por high while vp is high
 XQ1  pa   vp      vdd vdd sg13_lv_pmos w=0.3u l=2u
 XQ2  pa   vp      vss vss sg13_lv_nmos w=0.15u l=2u
 XQ3  por  pa      vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -5,8 +5,8 @@ One ngspice operating point per corner (schematic devices of the kit, one device
   ig_pair    gate current of one input PMOS of the OTA (ip/ota.spice's M2 geometry) at its bias:
              gate 0.44 V, source 0.95 V, drain 0.15 V, well on the source; flows into inn
   ig_pair_op the same device at its operating point in cfamp at tt (source 0.867 V, drain 0.25 V)
-  ij_inn     the servo sink (hv NMOS 0.3u/10u) fully off, drain on inn at 0.44 V: its junction
-             and channel floor, the least current it sinks from inn
+  ij_inn     an hv NMOS sink 0.3u/10u (the first revision's servo sink) fully off, drain on inn
+             at 0.44 V: its junction and channel floor, the least current it sinks from inn
   ipr_lv_0   plain thin-oxide pseudo-resistor unit (lv PMOS 0.15u/10u, gate on its source),
              Vsd = 10 mV: how far a plain pseudo-resistor spreads over the corners
   ipr_lv_ov  gate-overlap tunnelling of that unit at Vsg = 0.1 V, ends at 0.44 V (the current

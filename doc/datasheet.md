@@ -1,57 +1,69 @@
 # cfamp: gain-boosted capacitive-feedback sensor amplifier, IHP SG13G2
 
 Every figure names the run that made it and what it was simulated on: core, fbnet, bias and
-pbias from their extracted layout (Magic, capacitance only), the servo, ctl and cin from their
-schematic, unless a line says otherwise. Figures of the model (model/cfamp.py) are marked so.
-No figure here comes from silicon.
+pbias from their extracted layout (Magic, capacitance only), ctl and cin from their schematic,
+unless a line says otherwise. Figures of the model (model/cfamp.py) are marked so. No figure
+here comes from silicon. "The sign-off run" is `signoff run signoff/cfamp.toml` of `make test`
+on 2026-12-25 (build/signoff/cfamp); "the datasheet's runs" are those of `make datasheet`
+(doc/plots.py, build/datasheet).
 
 ## What it is
 
 cfamp is the readout front end of a low-power sensor chip: an inverting capacitive-feedback
 amplifier with a closed-loop gain of -Cin/Cfb = -100 (Cin 2 pF of 100 cap_cmim units, Cfb one
-20 fF unit), untrimmed, on 1.08-1.32 V from -20 to 85 C, drawing 33.5 uA at tt. The signal is
-AC-coupled: a pseudo-resistor across Cfb sets a high-pass corner of 2.8-5.9 Hz, and an
-integrating servo takes away at DC the pA of gate current that the OTA's thin-oxide input pair
-leaks into the virtual ground, so that the output rests at vcm.
+20 fF unit), untrimmed, on 1.08-1.32 V from -20 to 85 C, drawing 34.4 uA at tt. The signal is
+AC-coupled: a current-set pseudo-resistor across Cfb sets a high-pass corner of 3.0-6.9 Hz and
+holds the output's DC level at vcm.
 
-The OTA is a folded cascode with a PMOS input pair (sg13_lv MOS). Both output cascodes are
-regulated: a booster amplifier holds the source of each (boost_n on the NMOS cascode, boost_p on
-the PMOS cascode) and drives its gate. This lifts the open-loop gain by 33-34 dB, from 56-59 dB
-to 89-93 dB, and the closed-loop gain error from 11-15 % to 0.25-0.40 % (see "What the
-regulated cascodes buy"). The pA parts (fbnet's pseudo-resistor, pbias, the servo) are
-thick-oxide sg13_hv devices.
+The OTA is a folded cascode. Both output cascodes are regulated: a booster amplifier holds the
+source of each (boost_n on the NMOS cascode, boost_p on the PMOS cascode) and drives its gate.
+This lifts the open-loop gain by 33-34 dB, from 58-63 dB to 91-97 dB, and the closed-loop gain
+error from 11-17 % to 0.26-0.45 % (see "What the regulated cascodes buy"). The regulated
+cascodes and both boosters are sg13_lv MOS only.
+
+Thick oxide (sg13_hv) where pA matter:
+- the input pair (400u/0.5u a device): a thin-oxide pair's gate tunnelling (1-6 pA a device in
+  the kit's model) would flow into the virtual ground, whose only DC path is the fA
+  pseudo-resistor, and carry full shot noise into it (the first revision, with a servo that
+  cancelled that current, read 49-96 uV of noise against the 40 uV row). The thick pair has no
+  gate current in the model;
+- fbnet's pseudo-resistor, its replicas and reset device, and pbias: thin-oxide devices leak
+  through their gate overlap and their off channel as much as the pA they carry.
+The thick pair needs about 0.17 V more Vsg than a thin one. Its shared well is therefore held
+0.26-0.34 V below its common source by a divider of rhigh resistors from the tail (6 of 16 units
+above the well, ~0.9 uA), which keeps its tail and the pair in saturation at 1.08 V; the
+forward bias follows the tail's level and so the pair's Vsg, largest slow and cold.
 
 ## Block diagram
 
 ```
- iref ─►┌──────┐ vbp vcp vbn vcn vrn vrp   ┌──────────────────────────────────┐
- 2 uA   │ bias │──────────────────────────►│ core (drawn)                     │
-        └──┬───┘                           │  ota: folded cascode, PMOS pair  │
-           │ inb (200 nA)                  │  boost_n, boost_p: cascode loops │
-        ┌──▼────┐ vnpr, vnacq (pA bias)    │ inp        inn             out   │
-        │ pbias │─────────┬────────┐       └──┬──────────┬───────────────┬────┘
-        └──▲────┘         │        │          │          │               │
- vcm ──────┼──(0.44 V)────┼────────┼──────────┘          │  ┌─────────┐  │
- vin ──────┼──────────────┼────────┼──── cin 2 pF ───────┼──┤ fbnet   ├──┼──► out
-           │              │        └─────────────────────┼─►│ (drawn) │  │
- reset ─┐ ┌┴────┐ rstb    │                              │  │ Cfb, pR │  │
- acquire┴►│ ctl │ acqb ───┼──────────────────────────────┼─►│ reset   │  │
-          └─────┘         │    ┌───────┐  sinks I_leak   │  └─────────┘  │
-                          └───►│ servo │◄────────────────┘               │
-                               │ integr│◄────────────────────────────────┘
-                               └───────┘  (out against vcm)
+ iref ─►┌──────┐ vbp vcp vbn vcn vrn vrp  ┌────────────────────────────────────┐
+ 2 uA   │ bias │─────────────────────────►│ core (drawn)                       │
+        └──┬───┘                          │  ota: folded cascode; thick-oxide  │
+           │ inb 200 nA                   │   PMOS pair on its own well wl,    │
+        ┌──▼────┐                         │   wl from a divider on the tail    │
+        │ pbias │ vnpr (pA)               │  boost_n, boost_p: cascode loops   │
+        └──▲─┬──┘                         │ inp          inn               out │
+ rstb, acqb│ └─────────┬───────┐          └──┬────────────┬─────────────────┬──┘
+ vcm ──────┼───────────┼───────┼─────────────┘            │                 │
+ vin ──────┼───────────┼───────┼────────── cin 2 pF ──────┤  ┌──────────┐   │
+           │           │       │                          └──┤ fbnet    ├───┼──► out
+ reset ──┐┌┴──────┐    │       └────────────────────────────►│ (drawn)  │   │   1 pF
+ acquire─┼┤ ctl   │◄───┘ vnpr      rstb, g, gb ────────────►│ Cfb, pR, │◄──┘
+ gain ───┘│ (POR) │                                          │ reset,   │
+          └───────┘                                          │ gain 50  │
+                                                             └──────────┘
 ```
 
 | block | file | contents |
 |---|---|---|
-| ota | ip/ota.spice | folded cascode, PMOS pair 12u/0.5u, 25.6 uA |
-| boost_n, boost_p | ip/boost_n.spice, ip/boost_p.spice | booster amplifiers of the NMOS and PMOS output cascodes, 1 and 1.5 uA |
+| ota | ip/ota.spice | folded cascode; thick-oxide PMOS pair 400u/0.5u on its own well, the well's rhigh divider on the tail; tail 17 bias units (16 uA for the pair, ~0.9 uA for the divider) |
+| boost_n, boost_p | ip/boost_n.spice, ip/boost_p.spice | booster amplifiers of the NMOS and PMOS output cascodes, 1 and 1.5 uA, sg13_lv |
 | core | ip/core.spice | ota and both boosters; drawn (layout/core.py) |
 | bias | ip/bias.spice | wide-swing cascode bias from iref, replicas vrn, vrp of the cascodes' sources; 200 nA for pbias; drawn (layout/column.py) |
-| pbias | ip/pbias.spice | pA bias of fbnet's replicas and of the servo; reset and acquire currents; drawn (layout/column.py) |
+| pbias | ip/pbias.spice | pA bias of fbnet's replicas (vnpr); the acquire and reset currents; drawn (layout/column.py) |
 | fbnet | ip/fbnet.spice | Cfb, current-set pseudo-resistor (two hv PMOS, gates from replica diodes), reset device, the gain-50 unit and its switches; drawn (layout/fbnet.py) |
-| servo | ip/servo.spice | Miller integrator of out against vcm driving an hv NMOS sink on inn; acquire paths |
-| ctl | ip/ctl.spice | pull-downs and inverters of reset, acquire and gain |
+| ctl | ip/ctl.spice | pull-downs and inverters of reset, acquire and gain; the power-on reset |
 | cin | ip/cin.spice | Cin, 100 separate cap_cmim units (tools/gen_cin.py) |
 
 ## Pins
@@ -62,13 +74,13 @@ xschem).
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vdd | supply | 1.08-1.32 V | 32.0-35.2 uA over the five corners, 33.5 uA at tt |
+| vdd | supply | 1.08-1.32 V | 34.4 uA at tt (sign-off run, supply bench) |
 | vss | supply | 0 V | |
 | vin | input | any DC level; 0.44 V in the benches | signal, through Cin (2 pF) to the virtual ground |
-| vcm | input | 0.44 V; 0.42-0.46 V held by row f_hp_vcm | reference of the virtual ground and of the output's DC level; draws pA (-2.5 pA, out of the pin, at tt: supply bench, printed figure ivcm_pa) |
+| vcm | input | 0.44 V; 0.42-0.46 V held by row f_hp_vcm | reference of the virtual ground and of the output's DC level; draws pA (5.0 pA into the pin at tt: supply bench, printed figure ivcm_pa) |
 | iref | input | 2 uA into the pin | bias reference, sunk by an NMOS diode to vss; not counted in the supply current |
-| reset | input, high active | vss or vdd | reset mode; pulled down on chip, 2.3 uA from a pin held high (1.3-3.8 uA over the corners; ctl alone, schematic) |
-| acquire | input, high active | vss or vdd | acquisition mode; pulled down as reset |
+| reset | input, high active | vss or vdd | reset mode; pulled down on chip, 2.3 uA from a pin held high |
+| acquire | input, high active | vss or vdd | fast high-pass; pulled down as reset |
 | gain | input | vss or vdd | low (default, pulled down): gain 100; high: gain 50 |
 | out | output | vcm ± 100 mV linear | drives 1 pF (the benches' load) |
 
@@ -76,98 +88,127 @@ xschem).
 
 | reset | acquire | mode | what changes |
 |---|---|---|---|
-| low | low | run | the product's own operation; every switch is an hv PMOS held off by vdd |
-| high | any | reset | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode, so that every replica sink runs 100 times its current and the replica gates reach their level during reset |
-| low | high | acquisition | the servo made fast with no charge on its integrator at balance: replica current 65 times higher, a proportional path C_z (1.8 pF), an integral path, and two slew diodes between out and the servo, off within ~0.3 V of balance |
+| low | low | run | the product's own operation; every switch across fbnet is an hv PMOS held off by vdd |
+| high (or the power-on reset) | any | reset | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode, so that every replica sink runs 100 times its current |
+| low | high | acquire | pbias puts one 2 nA unit more into the vnpr diode: the pseudo-resistor's current 11 times higher, f_hp 21-75 Hz (row f_hp_acq, closedloop at acq = 1, sign-off run); for a fast recovery of the output's level after an upset |
 
-Left open, the three control inputs are held low: the amplifier runs at gain 100.
+Left open, the three control inputs are held low: the amplifier runs at gain 100. The power-on
+reset needs no pin: ctl holds a capacitor at vdd through the supply's ramp and releases the
+reset when pbias's vnpr sinks have discharged it, 1.1-2.2 ms after the supply and iref are up
+(0.12 ms at ff_hot, where the thick-oxide sink leaks most; powerup bench, printed figure
+t_release_ms, sign-off run). It is ORed with the reset pin.
 
 ### Gain setting
 
 gain high puts a second 20 fF unit beside Cfb (gain 50): its free plate, a node s, moves from
 vcm to out through two lv NMOS switches (no switch touches inn), and a second replica sink on
 each of fbnet's replicas doubles the pseudo-resistor's bias current, so that f_hp stays in its
-band. At gain 100 the second unit hangs from inn to vcm (Cp +20 fF, about 1 % less feedback
-factor). The powerup and overload benches run at gain 100; the reset device clears both units
-at either setting (s sits on out or vcm), which no bench runs at gain 50. Figures at gain 50:
-closedloop with gsel = 1 (rows gain_err_g50, f_hp_g50, peak_pct_g50), below.
+band. Figures at gain 50: closedloop with gsel = 1 (rows gain_err_g50, f_hp_g50, peak_pct_g50):
+gain error 0.13-0.23 %, f_hp 2.53-6.82 Hz, peaking at most 0.12 % (sign-off run).
 
-### Power-up sequence
+### Power-up
 
-After the supply is up: reset for 1 ms, acquire from 0.5 ms before reset falls to 50 ms after,
-then run. The powerup bench (benches/powerup.sp) ramps vdd, vcm, vin and the iref source from 0
-in 10 us, starts every node at 0 V, raises reset at 20 us and drops it at 1.02 ms, raises
-acquire at 0.52 ms and drops it at 51.02 ms, control edges of 10 ns through 10 kohm.
+The powerup bench (benches/powerup.sp) ramps vdd, vcm, vin and the iref source from 0 in 10 us,
+from an operating point with the supply at 0 V. Sequenced (rows ready_powerup, final_powerup):
+reset raised at 20 us and dropped at 1.02 ms, acquire from 0.52 ms to 51.02 ms, control edges of
+10 ns through 10 kohm. With the pins held low (seq = 0; rows ready_powerup_por,
+final_powerup_por): the power-on reset alone.
 
-| figure (powerup bench, five corners) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| figure (powerup bench, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ready: out stays within 5 mV of its final level after (ms) | 36.9 | **269** | 185 | 196 | 29.6 | 250 |
-| out at 290-300 ms against out_dc (mV) | 0.76 | **43.5** | **261** | 0.72 | 0.72 | 5 |
+| sequenced: ready, out within 5 mV of its final level after (ms) | 0.019 | 0.33 | 0.018 | 1.28 | 2.96 | 250 |
+| sequenced: out at 290-300 ms against out_dc (mV) | 0.033 | 0.19 | 0.52 | 0.12 | 0.16 | 5 |
+| pins low: ready (ms) | 0.019 | 0.33 | 14.1 | 1.35 | 0.50 | 250 |
+| pins low: out at 290-300 ms against out_dc (mV) | 0.033 | 0.19 | 0.52 | 0.12 | 0.16 | 5 |
+| pins low: the power-on reset's release (ms) | 1.67 | 2.20 | 1.81 | 1.14 | 0.12 | - |
 
 ### Overload recovery
 
-A 20 mV step at vin (100 us edge; 2 V at out) drives out to a rail; the sequence above then follows: reset
-1 ms from 1 ms after the step, acquire from 1.5 ms to 52 ms after it. The overload bench
+A 20 mV step at vin (100 us edge; 2 V at out) drives out to a rail; reset follows for 1 ms from
+1 ms after the step, and acquire from 1.5 ms to 52 ms after it. The overload bench
 (benches/overload.sp) does it to the low rail and, 300 ms later, to the high rail.
 
-| figure (overload bench, worse rail) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| figure (overload bench, worse rail, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ready after the step (ms) | 48.6 | 50.1 | 68.9 | 46.3 | 17.7 | 250 |
-| out 290-300 ms after the step against out_dc (mV) | 1.8 | **5.9** | **9.9** | 0.24 | 1.4 | 5 |
-
-Both tables: the datasheet's corner run (build/datasheet/corners, below; the sign-off run of
-`make test` gave the same figures); core, fbnet, bias and pbias extracted. Bold: not met. The attempts on these rows: design notes, "Reset and acquisition".
+| ready after the step (ms) | 2.02 | 16.2 | 1.01 | 2.19 | 3.83 | 250 |
+| out 290-300 ms after the step against out_dc (mV) | 0.51 | 0.21 | 0.72 | 0.12 | 0.078 | 5 |
 
 ## Electrical characteristics
 
 Five corners: tt (1.2 V, 27 C); ss_cold, ss_hot (slow MOS, worst-case passives, 1.08 V, -20 and
-85 C); ff_cold, ff_hot (fast MOS, best-case passives, 1.32 V, -20 and 85 C). Run: `make
-datasheet` (doc/plots.py), which starts `signoff sim signoff/cfamp.toml` of every bench at the
-five corners into build/datasheet/corners, and of the benches with mismatch rows at tt
-(20 samples, fixed seeds) into build/datasheet/mismatch; the whole generated table, every row
-with its limit, is doc/characteristics.md. Core, fbnet, bias and pbias extracted, the rest
-schematic.
+85 C); ff_cold, ff_hot (fast MOS, best-case passives, 1.32 V, -20 and 85 C). Run: the sign-off
+run; mismatch rows over 20 fixed-seed samples at tt. The whole table, every row with its limit,
+from the datasheet's runs: doc/characteristics.md.
 
 | figure | conditions | min | typ (tt) | max | limit | bench |
 |---|---|---|---|---|---|---|
-| open-loop DC gain A0 | out/(vcm - inn) at 1 Hz, in the gain-100 loop | 88.8 (ss_hot) | 92.1 | 93.0 (ff_cold) | >= 80 dB | openloop |
-| A0 over mismatch | 20 samples at tt | 88.8 | | 92.6 | >= 80 dB | openloop |
-| closed-loop gain error | at 1 kHz, against Cin/Cfb of reference instances | 0.25 (ff_cold) | 0.27 | 0.40 (ss_hot) | <= 2 % | closedloop |
-| gain error over mismatch | 20 samples at tt | 0.028 | | 1.18 | <= 2 % | closedloop |
-| gain against the designed 100 | 1 kHz sine, 200 mV p-p out | 0.14 (ss_cold) | 0.36 | 0.79 (ff_hot) | <= 2 % | sine |
-| high-pass corner f_hp | -3 dB below the 1 kHz gain | 2.81 (ss_hot) | 3.37 | 5.90 (ff_hot) | <= 10 Hz (2-8 Hz project) | closedloop |
-| gain peaking below 1 kHz | | 0.001 (ss_hot) | 0.16 | 0.38 (ff_cold) | <= 1 % | closedloop |
-| settling to 1 % | 200 mV output step into 1 pF, worse edge | 3.51 (ff_cold) | 4.20 | 5.66 (ss_hot) | <= 8 us | step |
-| input-referred noise | 10 Hz-10 MHz, output noise over the mid-band gain | 49.4 (ss_cold) | 62.9 | **95.5 (ff_hot)** | <= 40 uV rms | noise |
-| phase margin, main loop | gain 100, 1 pF | 90.8 (ff_hot) | 91.1 | 91.2 (ss_cold) | >= 60 deg | loop |
-| phase margin, boost_n loop | | 72.6 (ff_cold) | 74.0 | 75.9 (ss_hot) | >= 60 deg | boostloop |
-| phase margin, boost_p loop | | 90.6 (ff_cold) | 91.0 | 91.3 (ss_hot) | >= 60 deg | boostloop |
-| least A0 over the swing | out_dc and ± 100 mV (row judged at ss_cold: 91.3 dB) | 65.2 (ss_hot) | 82.9 | 92.1 (ff_cold) | >= 60 dB | swing |
-| output DC shift | 200 mV p-p at 1 kHz for 200 ms | 1.1 (tt) | 1.1 | 8.5 (ff_cold) | <= 15 mV | sine |
-| output DC level | 20 mismatch samples at tt | 0.4368 | 0.4406 | 0.4450 | 0.41-0.47 V | openloop |
-| supply current | into vdd, iref not counted | 32.0 (ss_hot) | 33.5 | 35.2 (ff_cold) | <= 45 uA at tt | supply |
-| what the boosters buy | A0 less that with fixed cascode gates | 33.1 (ss_hot) | 34.1 | 34.3 (ss_cold) | >= 20 dB | cascode |
-| gain error at gain 50 | gain pin high, closedloop at gsel = 1 | 0.13 (ff_cold) | 0.14 | 0.21 (ff_hot) | <= 2 % (project) | closedloop |
-| f_hp at gain 50 | | 2.44 (ss_hot) | 3.64 | 5.63 (ff_cold) | 2-8 Hz (project) | closedloop |
-| gain peaking at gain 50 | | 0.000 (ss_hot) | 0.11 | 0.16 (ff_cold) | <= 1 % (project) | closedloop |
-| model against transistors | gain error at 1 kHz (model bench) | 0.011 (ss_cold) | 0.014 | 0.034 (ff_hot) | <= 0.3 pp | model |
+| open-loop DC gain A0 | out/(vcm - inn) at 1 Hz, in the gain-100 loop | 91.3 (ss_hot) | 95.6 | 97.1 (ff_cold) | >= 80 dB | openloop |
+| A0 over mismatch | 20 samples at tt | 94.1 | | 96.3 | >= 80 dB | openloop |
+| closed-loop gain error | at 1 kHz, against Cin/Cfb of reference instances | 0.26 (ff_cold) | 0.29 | 0.45 (ss_hot) | <= 2 % | closedloop |
+| gain error over mismatch | 20 samples at tt | 0.018 | | 0.85 | <= 2 % | closedloop |
+| gain against the designed 100 | 1 kHz sine, 200 mV p-p out | 0.064 (ss_cold) | 0.29 | 0.87 (ff_hot) | <= 2 % | sine |
+| high-pass corner f_hp | -3 dB below the 1 kHz gain | 2.96 (ss_hot) | 4.00 | 6.85 (ff_cold) | <= 10 Hz (2-8 Hz project) | closedloop |
+| f_hp in acquire | acquire high | 21.0 (ss_cold) | 43.9 | 74.7 (ff_cold) | >= 16 Hz (project) | closedloop |
+| gain peaking below 1 kHz | | 0.050 (ss_hot) | 0.11 | 0.13 (ff_cold) | <= 1 % | closedloop |
+| settling to 1 % | 200 mV output step into 1 pF, worse edge | 2.73 (ff_cold) | 3.45 | 5.13 (ss_hot) | <= 8 us | step |
+| input-referred noise | 10 Hz-10 MHz, output noise over the mid-band gain | 17.1 (ff_cold) | 19.0 | 21.3 (ss_hot) | <= 40 uV rms (stretch 20) | noise |
+| phase margin, main loop | gain 100, 1 pF | 90.9 (ff_hot) | 91.3 | 91.6 (ss_cold) | >= 60 deg | loop |
+| phase margin, boost_n loop | | 71.3 (ff_cold) | 72.8 | 75.1 (ss_hot) | >= 60 deg | boostloop |
+| phase margin, boost_p loop | | 90.2 (ff_cold) | 90.7 | 91.0 (ss_hot) | >= 60 deg | boostloop |
+| least A0 over the swing | out_dc and ± 100 mV, at ss_cold (the row's corner) | | | 94.9 | >= 60 dB | swing |
+| output DC shift | 200 mV p-p at 1 kHz for 200 ms | 6.3 (tt) | 6.3 | 9.0 (ss_hot) | <= 15 mV | sine |
+| output DC level | 20 mismatch samples at tt | 0.4389 | | 0.4411 | 0.41-0.47 V | openloop |
+| supply current | into vdd, iref not counted | | 34.4 | | <= 45 uA at tt | supply |
+| what the boosters buy | A0 less that with fixed cascode gates | 33.1 (ss_hot) | 34.0 | 34.3 (ss_cold) | >= 20 dB | cascode |
+| model against transistors | gain error at 1 kHz (model bench) | 0.0016 (ss_cold) | 0.0017 | 0.0035 (ff_hot) | <= 0.3 pp | model |
 
 The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V; rows
-cross_gain_err, cross_f_hp): gain error 0.24-0.40 %, f_hp 2.81-5.90 Hz (closedloop).
+cross_gain_err, cross_f_hp): gain error 0.23-0.45 %, f_hp 5.52-6.78 Hz (closedloop, sign-off
+run).
+
+### Noise by part
+
+The noise bench lists each part's share, input-referred rms (the devices' integrated output
+noise summed in power, over the mid-band gain; sign-off run):
+
+| part | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| input pair | 9.91 | 9.06 | 11.02 | 8.97 | 10.90 |
+| folding sinks and top mirror | 13.68 | 13.36 | 16.16 | 11.57 | 14.75 |
+| the core's tail, cascodes and boosters | 3.62 | 3.69 | 3.79 | 3.49 | 3.93 |
+| the pair's well divider | 5.61 | 5.19 | 5.31 | 5.70 | 5.72 |
+| fbnet (pseudo-resistor, replicas, switches) | 2.55 | 2.51 | 2.16 | 2.99 | 3.36 |
+| bias, pbias, ctl | 4.85 | 3.83 | 4.93 | 4.97 | 5.92 |
+| total (uV rms) | 18.96 | 17.94 | 21.29 | 17.10 | 20.74 |
+
+### Input pair headroom
+
+`make headroom` (tools/opreport.py --headroom; schematic, the operating point of each corner and
+of fast-cold at 1.08 V): the well's forward bias, the well above the pair's drains, and the
+tail's and the pair's margins above their Vds,sat, with the divider as drawn and with the well
+held 50 mV nearer the tail by a bench source.
+
+| corner | forward bias (mV) | wl - xn (mV) | tail margin (mV) | pair margin (mV) | tail margin, 50 mV less forward bias (mV) |
+|---|---|---|---|---|---|
+| tt | 305 | 258 | 272 | 456 | 244 |
+| ss_cold | 343 | 353 | 66 | 609 | 39 |
+| ss_hot | 290 | 188 | 171 | 356 | 139 |
+| ff_cold | 310 | 302 | 394 | 515 | 368 |
+| ff_hot | 258 | 142 | 496 | 259 | 467 |
+| ff_cold at 1.08 V | 309 | 305 | 157 | 524 | 131 |
 
 ## Typical curves
 
-All from the runs above (`make datasheet`); core, fbnet, bias and pbias extracted, the rest
+From the datasheet's runs (`make datasheet`); core, fbnet, bias and pbias extracted, the rest
 schematic.
 
-Closed-loop gain |out/vin| at tt, ss_cold and ff_hot (closedloop bench):
+Closed-loop gain |out/vin| at tt, ss_cold and ff_hot from 0.1 Hz (closedloop bench):
 
 ![closed-loop gain](img/gain.png)
 
 Input-referred noise density at tt: the output noise density over the mid-band gain, the
-quantity that the noise row integrates (noise bench). The low-frequency part is the shot noise
-of the input pair's gate current and of the servo's equal sink current, which reaches the
-output through Cfb; above 1 kHz the input pair's flicker noise.
+quantity that the noise row integrates (noise bench). Below a few kHz the flicker noise of the
+folding sinks, the top mirror and the input pair.
 
 ![noise](img/noise.png)
 
@@ -177,9 +218,7 @@ Step response at tt: out steps to DC - 100, DC + 100 and DC - 100 mV (step bench
 
 The main figures at tt process against temperature (1.2 V) and against supply (27 C):
 `signoff sim ... openloop closedloop step noise --corner tt --samples 0 --at temp=-20,0,27,55,85`
-and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd). At 0 C no
-bench found its operating point from the benches' starting guess (a transient-op fallback, which
-the benches refuse): that point is a gap, marked x. At -20 C, 1.08 V and 1.32 V it is found.
+and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd).
 
 ![against temperature](img/temperature.png)
 
@@ -191,115 +230,69 @@ The cascode bench (benches/cascode.sp, row boost_buys_db) runs the product besid
 of the same circuit in which the output cascodes' gates sit on fixed bias: cfamp_open with its
 gn and gp on the vcn and vcp of a second bias instance fed by its own iref (the bias of the
 left-hand cascodes), the boosters' outputs left open. Nothing in the product is switched. Both
-are measured as in the openloop and closedloop benches. Run: the datasheet's corner run
-(build/datasheet/corners); core, fbnet, bias and pbias extracted.
+are measured as in the openloop and closedloop benches. Run: the sign-off run.
 
 | corner | A0 regulated (dB) | A0 fixed gates (dB) | bought (dB) | gain error regulated (%) | gain error fixed gates (%) |
 |---|---|---|---|---|---|
-| tt | 92.05 | 57.99 | 34.06 | 0.27 | 12.15 |
-| ss_cold | 92.20 | 57.88 | 34.31 | 0.27 | 12.16 |
-| ss_hot | 88.77 | 55.69 | 33.08 | 0.40 | 15.18 |
-| ff_cold | 92.98 | 59.34 | 33.64 | 0.25 | 10.66 |
-| ff_hot | 89.45 | 56.27 | 33.18 | 0.37 | 14.57 |
+| tt | 95.58 | 61.56 | 34.02 | 0.29 | 12.77 |
+| ss_cold | 95.87 | 61.57 | 34.30 | 0.26 | 11.92 |
+| ss_hot | 91.31 | 58.18 | 33.13 | 0.45 | 16.82 |
+| ff_cold | 97.10 | 63.50 | 33.60 | 0.26 | 11.23 |
+| ff_hot | 92.67 | 59.11 | 33.57 | 0.42 | 17.06 |
 
-With fixed gates the loop gain at 1 kHz (A0 over a noise gain of about 107) leaves 11-15 % of
-gain error, five to seven times the 2 % limit; the boosters bring it to a fifth of the limit.
+With fixed gates the loop gain at 1 kHz leaves 11-17 % of gain error, five to nine times the
+2 % limit; the boosters bring it to under a quarter of the limit.
 
 ## Area and layout
 
 | cell | drawn by | area | figure |
 |---|---|---|---|
-| core (ota, boost_n, boost_p) | layout/core.py, by hand | 3272 um2 (61.6 x 53.2 um) | doc/img/core.png |
-| fbnet (Cfb, gain-50 unit, pseudo-resistor, reset) | layout/fbnet.py, by hand | 2176 um2 (62.5 x 34.8 um) | doc/img/fbnet.png |
-| bias | layout/column.py, a column of devices from the schematic | 5667 um2 | - |
-| pbias | layout/column.py | 9657 um2 | - |
+| core (ota, boost_n, boost_p) | layout/core.py, by hand | 6692 um2 (84.5 x 79.2 um) | doc/img/core.png |
+| fbnet (Cfb, gain-50 unit, pseudo-resistor, reset) | layout/fbnet.py, by hand | 2193 um2 | doc/img/fbnet.png |
+| bias | layout/column.py, a column of devices from the schematic | 6082 um2 | - |
+| pbias | layout/column.py | 8668 um2 | - |
 
-Areas as `signoff run` reports them (signoff/core.toml, fbnet.toml, bias.toml, pbias.toml; each
-also passes DRC with the kit's KLayout deck, netgen LVS, extraction and its own row). The
-columns of bias and pbias are a first drawing: each device in its own ring, wired by a channel of
-Metal4 trunks, several times the area a hand layout would take. The servo, ctl and cin are not
-drawn; the servo drawn as a column failed the closed loop (mid of R_int unbalanced; design
-notes, "Layout: bias and pbias"). Their MIM alone takes about 6600 um2 (netlist sizes: Cin
-100 x 12.96 um2, the servo's C_int 2 x 2025 um2 and C_z 1225 um2).
+Areas as `signoff run` reports them in `make test` (signoff/core.toml, fbnet.toml, bias.toml,
+pbias.toml; each also passes DRC with the kit's KLayout deck, netgen LVS, extraction and its
+own rows). In the core the thick-oxide pair stands in two rows of 40 fingers of 10u/0.5u, A B B A
+below and B A A B above, with a dummy at each row's end, in its own NWell (wl) and tie ring
+under ThickGateOx; the 16 rhigh units of its well divider stand beside it, and no out route
+crosses its well. The columns of bias and pbias are a first drawing: each device in its own ring,
+several times the area a hand layout would take. ctl and cin are not drawn; their MIM alone
+takes about 2600 um2 (Cin 100 x 12.96 um2, the power-on reset's 36.5 x 36.5 um).
 
 ![core](img/core.png)
 
 ![fbnet](img/fbnet.png)
 
-## Supply current
-
-32.0-35.2 uA into vdd over the five corners, 33.5 uA at tt (supply bench: mean over 10 us of
-transient after the operating point; limit 45 uA at tt). Of it, at tt: the OTA 25.6 uA, the
-boosters 2.5 uA, the rest bias, pbias and servo (operating point, design notes "Sizing and
-benches"). Not counted: the 2 uA of iref, and 2.3 uA into each of reset and acquire while held
-high.
-
 ## The model
 
 model/cfamp.py predicts the gain error at 1 kHz, 1 % settling and the input-referred noise from
 parameters that its command bench (model/bench.py) takes from block runs at the same corner:
-the core's complex A(f) with its load, its input noise density and gate current, Cp at inn, Cin
-and Cfb as transcapacitances, fbnet's conductance and the servo's sink. Its equations and their
-sources: design notes, "Model". Row model (at most 0.3 pp) compares its gain error with the
-whole amplifier's on transistors in the same bench.
+the core's complex A(f) with its load, its input noise density, Cp at inn (the thick pair's and
+its well's, 378-400 fF), the core's own out-to-inn capacitance beside Cfb, Cin and Cfb as
+transcapacitances and fbnet's conductance. Its equations: design notes, "Model". Row model (at
+most 0.3 pp) compares its gain error with the whole amplifier's on transistors in the same
+bench.
 
-| corner | A0 (model) | gain error, model | gain error, transistors | difference | settling, model | noise, model |
-|---|---|---|---|---|---|---|
-| tt | 92.06 dB | 0.260 % | 0.274 % | 0.014 pp | 4.05 us | 60.1 uV |
-| ss_cold | 92.25 dB | 0.255 % | 0.267 % | 0.011 pp | 3.87 us | 48.8 uV |
-| ss_hot | 88.84 dB | 0.376 % | 0.396 % | 0.020 pp | 4.86 us | 58.4 uV |
-| ff_cold | 92.99 dB | 0.235 % | 0.247 % | 0.012 pp | 3.44 us | 68.9 uV |
-| ff_hot | 89.83 dB | 0.337 % | 0.371 % | 0.034 pp | 4.39 us | 84.0 uV |
+| corner | A0 (model) | difference from the transistors' gain error |
+|---|---|---|
+| tt | 95.58 dB | 0.0017 pp |
+| ss_cold | 95.90 dB | 0.0016 pp |
+| ss_hot | 91.31 dB | 0.0016 pp |
+| ff_cold | 97.10 dB | 0.0027 pp |
+| ff_hot | 92.68 dB | 0.0035 pp |
 
-Run: the datasheet's corner run (build/datasheet/corners, model bench); core, fbnet, bias and
-pbias extracted. Against the transistor benches of the same run: settling 4.20, 3.93, 5.66,
-3.51, 4.94 us (step) and noise 62.9, 49.4, 58.9, 79.3, 95.5 uV (noise): the model's settling is
-one-pole-and-a-half and reads 1-13 % fast, its noise leaves out pbias, the servo's integrator and
-the bias lines and reads 1-13 % low.
+Run: the sign-off run (model bench; rows model and model_a0). Over 10 mismatch samples at tt
+(row model_mc): at most 0.034 pp.
 
-Over supply and temperature (a record, not CI: `make model-sweep`, tt process, 1.08/1.2/1.32 V
-at -20/27/85 C):
-
-| temperature, supply | A0 (model) | gain error, model | gain error, transistors | difference | settling, model |
-|---|---|---|---|---|---|
-| -20 C, 1.08 V | 92.23 dB | 0.256 % | 0.267 % | 0.011 pp | 3.74 us |
-| -20 C, 1.2 V | 92.84 dB | 0.239 % | 0.250 % | 0.010 pp | 3.62 us |
-| -20 C, 1.32 V | 93.23 dB | 0.229 % | 0.239 % | 0.010 pp | 3.54 us |
-| 27 C, 1.08 V | 91.46 dB | 0.279 % | 0.293 % | 0.014 pp | 4.17 us |
-| 27 C, 1.2 V | 92.06 dB | 0.260 % | 0.274 % | 0.014 pp | 4.05 us |
-| 27 C, 1.32 V | 92.44 dB | 0.249 % | 0.262 % | 0.013 pp | 3.96 us |
-| 85 C, 1.08 V | 89.12 dB | 0.364 % | 0.389 % | 0.025 pp | 4.70 us |
-| 85 C, 1.2 V | 89.57 dB | 0.346 % | 0.370 % | 0.024 pp | 4.60 us |
-| 85 C, 1.32 V | 89.77 dB | 0.338 % | 0.362 % | 0.024 pp | 4.52 us |
-
-Every one of the nine runs gave its figures (build/model-sweep/model.csv); core, fbnet, bias
-and pbias extracted.
-
-Over mismatch (a record, not CI: the datasheet's run of 200 samples at tt, `signoff sim
-signoff/cfamp.toml model --corner tt --samples 200`, build/datasheet/model): 194 samples gave
-figures; 6 (samples 24, 48, 114, 128, 153, 172) did not, their whole-amplifier deck falling back
-to a transient operating point from the benches' starting guess. Over the 194: the model's gain error
-0.003-1.28 % (mean 0.36 %), the transistors' 0.002-1.30 % (mean 0.37 %), all under the 2 %
-limit; their difference at most 0.185 pp (mean 0.022 pp), under the model row's 0.3 pp; the
-model's A0 89.96-93.18 dB.
+MODEL_MC_RECORD
 
 ![mismatch](img/mismatch.png)
 
 ## What is not met
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| noise | <= 40 uV | 49.4-95.5 uV | every corner | out of reach: the gate current of the thin-oxide input pair and the servo's equal sink current carry full shot noise into inn; a thick-oxide pair does not fit 1.08 V. Three attempts: doc/attempts/noise-1.md, noise-2.md, noise-3.md |
-| ready_powerup (project) | <= 250 ms | 269 ms | ss_cold | pending: the acquisition loop rings where the servo's sink has least gm |
-| final_powerup (project) | <= 5 mV | 43.5 mV, 261 mV | ss_cold, ss_hot | pending: at ss_hot the power-up leaves out at the low rail |
-| final_overload (project) | <= 5 mV | 9.9 mV, 5.9 mV | ss_hot, ss_cold | pending |
-| the servo drawn (beyond the specification) | - | - | - | pending: drawn as a column it failed the closed loop; it is simulated from its schematic |
-
-Each stands in signoff/pending with its reason; six attempts on the power-up rows are in the
-design notes ("Reset and acquisition"). The stretch rows (A0 >= 90 dB at tt: 92.05 dB, met;
-noise <= 20 uV: missed) gate nothing.
-
-Outside the sign-off's points, some operating points are not found from the benches' starting
-guess (transient-op fallback, no figure): tt at 0 C (every bench of the temperature sweep), and
-6 of the model's 200 mismatch samples (above). See the design notes, "Operating point at every
-corner".
+Nothing of the specification: signoff/pending is empty and the sign-off run's last line is
+SIGNOFF PASS. The stretch row noise <= 20 uV is missed at ss_hot (21.3 uV) and ff_hot
+(20.7 uV); it gates nothing. The well divider's share of the noise (5.2-5.7 uV) is over the
+3 uV line of the noise budget.

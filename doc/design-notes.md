@@ -68,6 +68,25 @@ Mismatch sample 10 of the 200 fell back in the model's whole-amplifier deck: a h
 (model/decks/hold.sp, inn and out at vcm) now comes first; 200 of 200 samples give figures.
 
 
+**Mismatch samples fell back in the whole run.** With the core extracted, samples 3 and 10 of
+20 at tt fell back to a transient operating point in openloop and closedloop (the first `op`
+found the point by source stepping, the `ac` analysis's own did not), although a nodeset of the
+whole solution converged at once. Cause: the starting guess left out the gain inverters' outputs
+g and gb (kept out since gain 50's solve failed from gain 100's levels on them). Fix: the gain-100
+sets keep g and gb; gain 50 has its own files without them (benches/nodeset_g50.inc,
+nodeset_open_g50.inc); 20 of 20 samples converge in `signoff run`.
+
+**The overload bench stopped at ff_cold.** At the step to the high rail (301 ms) ngspice gave up
+(timestep too small, node vcm) with the new pair. Fix: trtol 1 in the overload bench; gear
+integration kept.
+
+**The core's M9 and M10 overlapped casn's ring** when they moved beside it in the redrawn core
+(the kit's deck: Act.b, M1.b, NW.c, NW.f, pSD.c, pSD.d1; layout/rules.py: M1.e). Cause: M9's
+island was placed from the channel right of the pair, not from casn's edge. Fix: casn and
+boost_n 2 um left, M9 past the further of casn's edge and the channel. The redrawn core is
+84.5 x 79.2 um (6692 um2, against 3272 um2 before); Magic lumps the tail's shared diffusion onto
+a pair dummy whose bulk is wl, a forward-biased junction of nA beside the divider's 0.9 uA.
+
 ## The node inn (study: `make inn`, tools/inn_study.py, five locked corners)
 
 Currents in fA, magnitudes (run: tools/inn_study.py, schematic devices):
