@@ -35,16 +35,17 @@ let fig_gain_mid = mag(v(out) / v(vin))
 print fig_gain_mid
 * .noise saves nothing under a save list
 save all
-* a summary point count past the sweep's: each device's integrated noise, in noise2
-noise v(out) vin0 dec 20 10 10meg 1000
+noise v(out) vin0 dec 20 10 10meg
 let fig_vn_out_uv = onoise_total * 1e6
 print fig_vn_out_uv
-* each device's share, for the post script
-print all > noise_parts.txt
 * spectra for the datasheet, in the run folder
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
+* again with a summary point count past the sweep's: each device's integrated noise (the
+* spectrum plot then holds one point), printed for the post script's shares
+noise v(out) vin0 dec 20 10 10meg 1000
+print all > noise_parts.txt
 .endc
 .end
