@@ -175,15 +175,20 @@ def extracted(name):
 # from which gain 50's solve starts well. The gain-100 sets keep them: without them 2 of 20
 # mismatch samples at tt fell back.
 BY_GAIN = ("xdut.x1.g", "xdut.x1.gb")
+# the pA bias nodes (pbias's vnpr, fbnet's replica gates and their gain-50 sinks' sources) are
+# left to Newton: they move 55-80 mV from 27 to 0 C, and with 27 C's levels on them the benches
+# at tt and 0 C fell back to a transient operating point; without them -20 to 85 C converge
+PA_NODES = ("xdut.x1.vnpr", "xdut.x1.xfb.gl", "xdut.x1.xfb.gr", "xdut.x1.xfb.xl", "xdut.x1.xfb.xr")
 
 
 def named(nodes, open_top, inst="xdut", out="out", gain=True):
     """The amplifier's nodes (under xdut, and out), named for cfamp or cfamp_open, or for a
     cfamp_fixed instance `inst` with its output on `out`; a drawn cell's inner nets twice, as in its
     schematic and as in its extracted netlist (the name that the netlist lacks is ignored by
-    ngspice with a warning). gain False: the nodes of BY_GAIN left out."""
+    ngspice with a warning). The nodes of PA_NODES are left out; gain False: those of BY_GAIN
+    too."""
     for k, v in sorted(nodes.items()):
-        if k in BY_GAIN and not gain:
+        if k in BY_GAIN and not gain or k in PA_NODES:
             continue
         if k == "out":
             yield out, v

@@ -270,23 +270,32 @@ takes about 2600 um2 (Cin 100 x 12.96 um2, the power-on reset's 36.5 x 36.5 um).
 model/cfamp.py predicts the gain error at 1 kHz, 1 % settling and the input-referred noise from
 parameters that its command bench (model/bench.py) takes from block runs at the same corner:
 the core's complex A(f) with its load, its input noise density, Cp at inn (the thick pair's and
-its well's, 378-400 fF), the core's own out-to-inn capacitance beside Cfb, Cin and Cfb as
-transcapacitances and fbnet's conductance. Its equations: design notes, "Model". Row model (at
+its well's, with fbnet's junctions and the wire: 299-309 fF extracted), the core's own out-to-inn
+capacitance beside Cfb, Cin and Cfb as transcapacitances and fbnet's conductance. Its equations: design notes, "Model". Row model (at
 most 0.3 pp) compares its gain error with the whole amplifier's on transistors in the same
 bench.
 
-| corner | A0 (model) | difference from the transistors' gain error |
-|---|---|---|
-| tt | 95.58 dB | 0.0017 pp |
-| ss_cold | 95.90 dB | 0.0016 pp |
-| ss_hot | 91.31 dB | 0.0016 pp |
-| ff_cold | 97.10 dB | 0.0027 pp |
-| ff_hot | 92.68 dB | 0.0035 pp |
+| corner | A0 (model) | gain error, model | gain error, transistors | difference | settling, model | noise, model | Cp |
+|---|---|---|---|---|---|---|---|
+| tt | 95.58 dB | 0.290 % | 0.289 % | 0.0017 pp | 3.27 us | 17.5 uV | 302 fF |
+| ss_cold | 95.90 dB | 0.263 % | 0.261 % | 0.0016 pp | 3.00 us | 16.8 uV | 299 fF |
+| ss_hot | 91.31 dB | 0.447 % | 0.445 % | 0.0016 pp | 4.16 us | 20.1 uV | 302 fF |
+| ff_cold | 97.10 dB | 0.262 % | 0.259 % | 0.0027 pp | 2.62 us | 15.3 uV | 304 fF |
+| ff_hot | 92.68 dB | 0.421 % | 0.418 % | 0.0035 pp | 3.81 us | 19.1 uV | 309 fF |
 
 Run: the sign-off run (model bench; rows model and model_a0). Over 10 mismatch samples at tt
-(row model_mc): at most 0.034 pp.
+(row model_mc): at most 0.034 pp. Against the transistor benches of the same run: settling 3.45,
+3.14, 5.13, 2.73, 4.46 us (step) and noise 19.0, 17.9, 21.3, 17.1, 20.7 uV (noise): the model's
+settling is one-pole-and-a-half and reads 4-19 % fast; its noise leaves out pbias and the bias
+lines outside the core deck and reads 6-11 % low.
 
-MODEL_MC_RECORD
+Over mismatch (a record, not CI: the datasheet's run of 200 samples at tt, `make datasheet
+PARTS=model`, that is `signoff sim signoff/cfamp.toml model --corner tt --samples 200`,
+build/datasheet/model): all 200 samples gave figures, none fell back to a transient operating
+point. Over the 200 and the nominal run: the model's gain error 0.0007-1.11 % (mean 0.34 %), the
+transistors' 0.001-1.12 % (mean 0.34 %), all under the 2 % limit; their difference at most
+0.144 pp (sample 175; mean 0.010 pp), under the model row's 0.3 pp; the model's A0
+91.97-96.72 dB.
 
 ![mismatch](img/mismatch.png)
 

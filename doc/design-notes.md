@@ -554,13 +554,13 @@ bias and pbias extracted): gain error 0.271 %, sine 0.229 %, dc_shift 7.0 mV, f_
 Since revision two the model has no servo and no gate current: the high-pass is first order,
 G/(Cfb + C_oi), and the only current noise is the pseudo-resistor's 4kTG. Cp is measured: the
 core's input capacitance with the hv pair and its divider-fed well plus fbnet's junctions on in
-and the 8 fF wire, 378-400 fF over the five corners; the noise gain (Cin + Cfb + Cp)/Cin is
-1.18-1.23. C_oi, the core's own out-to-inn capacitance (0.04-0.07 fF), is measured by the core
+and the 8 fF wire, 378-400 fF over the five corners with the core's schematic, 299-309 fF with
+the core extracted (the sign-off run); the noise gain (Cin + Cfb + Cp)/Cin is 1.15-1.23. C_oi, the core's own out-to-inn capacitance (0.04-0.07 fF), is measured by the core
 deck and added to Cfb. A fourth deck, hold, solves the amplifier with inn and out held at vcm
-before the amp deck solves it free. Results (signoff sim of the model bench, core schematic,
-fbnet, bias and pbias extracted): model against transistors 0.0016-0.0036 pp over the five
-corners; model_a0 91.3-97.1 dB; model_mc at most 0.013 pp over 10 samples; 200 samples at tt
-(make model-mc): all 200 with figures, none fell back, worst 0.070 pp. The rest of this section
+before the amp deck solves it free. Results (the sign-off run, core, fbnet, bias and pbias
+extracted): model against transistors 0.0016-0.0035 pp over the five corners; model_a0
+91.3-97.1 dB; model_mc at most 0.034 pp over 10 samples; 200 samples at tt (make datasheet
+PARTS=model, build/datasheet/model): all 200 with figures, none fell back, worst 0.144 pp. The rest of this section
 describes the first revision's model and its figures.
 
 The model predicts the closed-loop gain, its error at 1 kHz, 1 % settling and input-referred
