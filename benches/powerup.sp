@@ -25,7 +25,8 @@ rgn  0    gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
-.options method=gear reltol=1e-4 abstol=1e-15
+* trtol 1, not 7: at ss_cold ngspice stopped at the power-on reset's release (timestep too small)
+.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
 
 .control
 echo "cfamp bench: powerup"

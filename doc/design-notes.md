@@ -76,6 +76,19 @@ g and gb (kept out since gain 50's solve failed from gain 100's levels on them).
 sets keep g and gb; gain 50 has its own files without them (benches/nodeset_g50.inc,
 nodeset_open_g50.inc); 20 of 20 samples converge in `signoff run`.
 
+**tt at 0 C fell back.** The datasheet's temperature sweep found no operating point at tt and
+0 C (the fallback put out 56 mV low), while -20, 27, 55 and 85 C converged from the same set.
+Cause: the pA bias nodes (pbias's vnpr, fbnet's replica gates gl, gr and the gain-50 sinks'
+sources) move 55-80 mV between 27 and 0 C, and a starting guess 80 mV off on the pseudo-resistor's
+gates is ten times off in its conductance. Fix: tools/nodeset.py leaves those nodes to Newton;
+-20, 0, 10, 27, 55 and 85 C converge at tt, as do the five corners, the crossings and 20
+mismatch samples.
+
+**The noise spectrum came out one point long.** The per-device shares need `.noise` with a
+summary point count, which makes ngspice keep a single point in the spectrum plot; the
+datasheet's noise plot then failed. Fix: the noise bench runs `.noise` twice, plainly for the
+spectrum and the total, then with the summary count for the shares.
+
 **The overload bench stopped at ff_cold.** At the step to the high rail (301 ms) ngspice gave up
 (timestep too small, node vcm) with the new pair. Fix: trtol 1 in the overload bench; gear
 integration kept.
