@@ -4,8 +4,8 @@ Design review
 Findings of the design review of the plan (R1-R15), of the review of its revision of the DC
 path of inn (R16-R20), of the review of revision two (R21-R25), of the second review of the plan
 (cases 1-4) and of the review of the first cut (1-5), each with its fix or the reason for none
-and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-25 at
-the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
+and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-26 (`.ci/run` on a
+clean clone) at the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
 two removed the servo: the rows whose fix was the servo say what stands in its place. Open
 cases stand in signoff/pending.
 

@@ -48,7 +48,8 @@ table: doc/design_review.rst.
 
 ## Results
 
-Run: `signoff run signoff/cfamp.toml` (the sign-off of `make test`), 2026-12-25: every bench
+Run: `signoff run signoff/cfamp.toml` (the sign-off of `make test`, in `.ci/run` on a clean clone
+of this tree), 2026-12-26: every bench
 at the five corners of the specification (tt; ss and ff at -20 and 85 C, the supply at 1.08 V
 for ss and 1.32 V for ff), mismatch rows from fixed-seed samples at tt. Source: **X** core,
 fbnet, bias and pbias extracted (Magic, capacitance), ctl and cin schematic; **M** the model
@@ -80,9 +81,9 @@ signed off. The whole table, every row with its limit: build/signoff/cfamp/spec/
 | project: boost_buys_db: A0 less A0 with fixed cascode gates | >= 20 dB | 33.1 (ss_hot) | 34.3 (ss_cold) | cascode | X | met |
 | project: gain_err_g50 / f_hp_g50 / peak_pct_g50 (gain 50) | <= 2 %, 2-8 Hz, <= 1 % | 0.13, 2.53 (ss_hot), 0.087 | 0.23, 6.82, 0.12 | closedloop | X | met |
 | project: f_hp_acq (acquire high) | >= 16 Hz | 21.0 (ss_cold) | 74.7 (ff_cold) | closedloop | X | met |
-| project: ready_powerup / final_powerup (sequenced) | <= 250 ms, <= 5 mV | 0.018 ms, 0.033 mV | 2.96 ms (ff_hot), 0.52 mV (ss_hot) | powerup | X | met |
-| project: ready_powerup_por / final_powerup_por (reset and acquire held low) | <= 250 ms, <= 5 mV | 0.019 ms, 0.033 mV | 14.1 ms, 0.52 mV (ss_hot) | powerup | X | met |
-| project: ready_overload / final_overload | <= 250 ms, <= 5 mV | 1.01 ms, 0.078 mV | 16.2 ms (ss_cold), 0.72 mV (ss_hot) | overload | X | met |
+| project: ready_powerup / final_powerup (sequenced) | <= 250 ms, <= 5 mV | 0.016 ms, 0.014 mV | 2.91 ms (ff_hot), 0.52 mV (ss_hot) | powerup | X | met |
+| project: ready_powerup_por / final_powerup_por (reset and acquire held low) | <= 250 ms, <= 5 mV | 0.016 ms, 0.014 mV | 14.1 ms, 0.52 mV (ss_hot) | powerup | X | met |
+| project: ready_overload / final_overload | <= 250 ms, <= 5 mV | 1.01 ms, 0.088 mV | 16.2 ms (ss_cold), 0.72 mV (ss_hot) | overload | X | met |
 
 The drawn blocks alone (`signoff run` of signoff/core.toml, fbnet.toml, bias.toml, pbias.toml;
 extracted; each SIGNOFF PASS in the same `make test`): core a0 93.1 dB at tt, 93.5 at ss_cold,

@@ -4,37 +4,40 @@ Extracted (Magic, capacitance): core, fbnet, bias, pbias; every other block from
 
 | row | about | limit | least | typical | greatest | unit |
 |---|---|---|---|---|---|---|
-| a0 | open-loop DC gain at mid-output, on transistors | min 80 | 88.77 (ss_hot) | 92.05 | 92.98 (ff_cold) | dB |
-| gain_err | closed-loop gain at 1 kHz against Cin over the extracted feedback capacitance, magnitude of the error | max 2 | 0.247 (ff_cold) | 0.2739 | 0.3963 (ss_hot) | % |
-| settle | settling to 1% of a 200 mV output step into 1 pF, worse of the rising and falling step | max 8 | 3.51 (ff_cold) | 4.199 | 5.657 (ss_hot) | us |
-| noise | integrated output noise 10 Hz to 10 MHz divided by the mid-band gain, rms, from .noise | max 40 | 49.37 (ss_cold) | 62.92 | 95.49 (ff_hot) | uV |
-| pm | phase margin of the gain-100 loop with 1 pF load | min 60 | 90.8 (ff_hot) | 91.05 | 91.23 (ss_cold) | deg |
-| idd | idle current drawn from the vdd pin, averaged over a transient | max 45 | 32.03 (ss_hot) | 33.46 | 35.17 (ff_cold) | uA |
-| swing | least open-loop gain with the output at its DC level and 100 mV above and below it | min 60 | 65.22 (ss_hot) | 82.92 | 92.07 (ff_cold) | dB |
-| f_hp | high-pass corner set by the pseudo-resistor and Cfb, -3 dB below the gain at 1 kHz | max 10 | 2.81 (ss_hot) | 3.371 | 5.901 (ff_hot) | Hz |
-| model | model against transistors on gain error at 1 kHz, percentage points | max 0.3 | 0.01121 (ss_cold) | 0.01352 | 0.03384 (ff_hot) | pp |
-| main_tt | 1 kHz sine giving 200 mV peak-to-peak out: gain against the designed 100, magnitude of the error | max 2 | 0.1441 (ss_cold) | 0.3617 | 0.7907 (ff_hot) | % |
-| main | the same transient at every corner | max 2 | 0.1441 (ss_cold) | 0.3617 | 0.7907 (ff_hot) | % |
-| pm_boost_n | phase margin of the loop of the NMOS-cascode booster and its cascode | min 60 | 72.64 (ff_cold) | 74.01 | 75.94 (ss_hot) | deg |
-| pm_boost_p | phase margin of the loop of the PMOS-cascode booster and its cascode | min 60 | 90.55 (ff_cold) | 91.01 | 91.29 (ss_hot) | deg |
-| a0_mc | open-loop DC gain in every one of 20 mismatch samples | min 80 | 88.78 (tt sample 3) | - | 92.57 (tt sample 20) | dB |
-| gain_err_mc | gain error at 1 kHz in every one of 20 mismatch samples | max 2 | 0.02772 (tt sample 14) | - | 1.175 (tt sample 16) | % |
-| a0_stretch | open-loop DC gain at the typical corner | min 90 (stretch) | 88.77 (ss_hot) | 92.05 | 92.98 (ff_cold) | dB |
-| noise_stretch | input-referred integrated noise | max 20 (stretch) | 49.37 (ss_cold) | 62.92 | 95.49 (ff_hot) | uV |
-| dc_shift | output DC level moved by a sustained 200 mV p-p 1 kHz swing (mean of out at 50 and 190 ms against out_dc): second review, case 1; half the output's 30 mV DC budget | max 15 | 1.146 (tt) | 1.146 | 8.496 (ff_cold) | mV |
-| f_hp_vcm | high-pass corner with vcm moved 20 mV either way (the headroom window): the pseudo-resistor's replicas must follow vcm (second review, case 2) | min 2 max 8 | 2.806 (ss_hot vcm=0.42) | - | 5.915 (ff_hot vcm=0.46) | Hz |
-| peak_pct | largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: the second-order high-pass of fbnet and the integrating servo stays damped | max 1 | 0.001063 (ss_hot) | 0.16 | 0.3814 (ff_cold) | % |
-| f_hp_band | high-pass corner within 2-8 Hz: a lower corner multiplies the leakage's effect on the output and lengthens recovery | min 2 max 8 | 2.81 (ss_hot) | 3.371 | 5.901 (ff_hot) | Hz |
-| out_dc_mc | output DC level in every one of 20 mismatch samples: vcm within the output's 30 mV DC budget; the servo pair's offset sets it | min 0.41 max 0.47 | 0.4368 (tt sample 15) | - | 0.445 (tt sample 16) | V |
-| ready_powerup | supply ramped in 10 us, reset 1 ms, acquire 50 ms, run: time until out stays within 5 mV of its final level (about six time constants of the high-pass) | max 250 | 29.63 (ff_hot) | 36.92 | 268.8 (ss_cold) | ms |
-| final_powerup | out 290-300 ms after power-up against the operating point's out_dc: the sequence leaves the output at its own level | max 5 | 0.7215 (ff_cold) | 0.7601 | 260.9 (ss_hot) | mV |
-| ready_overload | a 20 mV step at vin drives out to each rail, then reset and acquire: time from the step until out stays within 5 mV of its final level, worse rail | max 250 | 17.67 (ff_hot) | 48.58 | 68.86 (ss_hot) | ms |
-| final_overload | out 290-300 ms after each overload against the operating point's out_dc, worse rail | max 5 | 0.2406 (ff_cold) | 1.84 | 9.91 (ss_hot) | mV |
-| boost_buys_db | what the regulated cascodes buy: A0 of the product less A0 of the same circuit with the output cascodes' gates on fixed bias (vcn, vcp) | min 20 | 33.08 (ss_hot) | 34.06 | 34.31 (ss_cold) | dB |
-| cross_gain_err | the specification's crossings: slow and cold at the high supply, fast and hot at the low one (and their own supplies); gain error at 1 kHz | max 2 | 0.2352 (ss_cold vdd=1.32) | - | 0.3994 (ff_hot vdd=1.08) | % |
-| cross_f_hp | the same crossings: high-pass corner within the project's 2-8 Hz band | min 2 max 8 | 2.81 (ss_hot vdd=1.08) | - | 5.901 (ff_hot vdd=1.32) | Hz |
-| model_a0 | the core's A0 as the model takes it: core and bias at the amplifier's levels, with its load | min 80 | 88.84 (ss_hot) | 92.06 | 92.99 (ff_cold) | dB |
-| model_mc | model against transistors on gain error at 1 kHz in every one of 10 mismatch samples | max 0.3 | 0.004778 (tt sample 9) | - | 0.1494 (tt sample 3) | pp |
-| gain_err_g50 | gain 50: closed-loop gain at 1 kHz against Cin over fbnet's in-out capacitance at that setting, magnitude of the error | max 2 | 0.1335 (ff_cold gsel=1) | - | 0.2098 (ff_hot gsel=1) | % |
-| f_hp_g50 | gain 50: high-pass corner within the project's 2-8 Hz band; the replicas' second sinks double the pseudo-resistor's conductance with Cfb | min 2 max 8 | 2.441 (ss_hot gsel=1) | - | 5.632 (ff_cold gsel=1) | Hz |
-| peak_pct_g50 | gain 50: largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: the high-pass of fbnet and the servo stays damped | max 1 | 0.0001801 (ss_hot gsel=1) | - | 0.1577 (ff_cold gsel=1) | % |
+| a0 | open-loop DC gain at mid-output, on transistors | min 80 | 91.31 (ss_hot) | 95.58 | 97.1 (ff_cold) | dB |
+| gain_err | closed-loop gain at 1 kHz against Cin over the extracted feedback capacitance, magnitude of the error | max 2 | 0.2593 (ff_cold) | 0.2886 | 0.4453 (ss_hot) | % |
+| settle | settling to 1% of a 200 mV output step into 1 pF, worse of the rising and falling step | max 8 | 2.732 (ff_cold) | 3.448 | 5.134 (ss_hot) | us |
+| noise | integrated output noise 10 Hz to 10 MHz divided by the mid-band gain, rms, from .noise | max 40 | 17.1 (ff_cold) | 18.96 | 21.29 (ss_hot) | uV |
+| pm | phase margin of the gain-100 loop with 1 pF load | min 60 | 90.93 (ff_hot) | 91.3 | 91.63 (ss_cold) | deg |
+| idd | idle current drawn from the vdd pin, averaged over a transient | max 45 | 32.89 (ss_hot) | 34.36 | 36.2 (ff_cold) | uA |
+| swing | least open-loop gain with the output at its DC level and 100 mV above and below it | min 60 | 66.06 (ss_hot) | 86.32 | 96.18 (ff_cold) | dB |
+| f_hp | high-pass corner set by the pseudo-resistor and Cfb, -3 dB below the gain at 1 kHz | max 10 | 2.957 (ss_hot) | 4.004 | 6.85 (ff_cold) | Hz |
+| model | model against transistors on gain error at 1 kHz, percentage points | max 0.3 | 0.00161 (ss_cold) | 0.001732 | 0.003497 (ff_hot) | pp |
+| main_tt | 1 kHz sine giving 200 mV peak-to-peak out: gain against the designed 100, magnitude of the error | max 2 | 0.06373 (ss_cold) | 0.2864 | 0.8723 (ff_hot) | % |
+| main | the same transient at every corner | max 2 | 0.06373 (ss_cold) | 0.2864 | 0.8723 (ff_hot) | % |
+| pm_boost_n | phase margin of the loop of the NMOS-cascode booster and its cascode | min 60 | 71.35 (ff_cold) | 72.79 | 75.12 (ss_hot) | deg |
+| pm_boost_p | phase margin of the loop of the PMOS-cascode booster and its cascode | min 60 | 90.22 (ff_cold) | 90.69 | 90.98 (ss_hot) | deg |
+| a0_mc | open-loop DC gain in every one of 20 mismatch samples | min 80 | 94.12 (tt sample 9) | - | 96.31 (tt sample 17) | dB |
+| gain_err_mc | gain error at 1 kHz in every one of 20 mismatch samples | max 2 | 0.01811 (tt sample 6) | - | 0.8473 (tt sample 20) | % |
+| a0_stretch | open-loop DC gain at the typical corner | min 90 (stretch) | 91.31 (ss_hot) | 95.58 | 97.1 (ff_cold) | dB |
+| noise_stretch | input-referred integrated noise | max 20 (stretch) | 17.1 (ff_cold) | 18.96 | 21.29 (ss_hot) | uV |
+| dc_shift | output DC level moved by a sustained 200 mV p-p 1 kHz swing (mean of out at 50 and 190 ms against out_dc): second review, case 1; half the output's 30 mV DC budget | max 15 | 6.279 (tt) | 6.279 | 8.978 (ss_hot) | mV |
+| f_hp_vcm | high-pass corner with vcm moved 20 mV either way (the headroom window): the pseudo-resistor's replicas must follow vcm (second review, case 2) | min 2 max 8 | 2.951 (ss_hot vcm=0.42) | - | 6.852 (ff_cold vcm=0.46) | Hz |
+| peak_pct | largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: fbnet's high-pass stays first-order, with no peak | max 1 | 0.05054 (ss_hot) | 0.1147 | 0.1266 (ff_cold) | % |
+| f_hp_band | high-pass corner within 2-8 Hz: a lower corner multiplies the leakage's effect on the output and lengthens recovery | min 2 max 8 | 2.957 (ss_hot) | 4.004 | 6.85 (ff_cold) | Hz |
+| out_dc_mc | output DC level in every one of 20 mismatch samples: vcm within the output's 30 mV DC budget; the pair's offset and the leakage into inn set it | min 0.41 max 0.47 | 0.439 (tt sample 6) | - | 0.4411 (tt sample 15) | V |
+| ready_powerup | supply ramped in 10 us, reset 1 ms, acquire (fast high-pass) 50 ms, run: time until out stays within 5 mV of its final level (about six time constants of the high-pass) | max 250 | 0.0157 (tt) | 0.0157 | 2.906 (ff_hot) | ms |
+| final_powerup | out 290-300 ms after power-up against the operating point's out_dc: the sequence leaves the output at its own level | max 5 | 0.01385 (tt) | 0.01385 | 0.517 (ss_hot) | mV |
+| ready_powerup_por | supply ramped in 10 us with reset and acquire held low, as a user who leaves them open gets: the power-on reset alone; time until out stays within 5 mV of its final level (third review, case 5) | max 250 | 0.0157 (tt seq=0) | - | 14.13 (ss_hot seq=0) | ms |
+| final_powerup_por | the same power-up with reset and acquire held low: out 290-300 ms after it against the operating point's out_dc | max 5 | 0.01385 (tt seq=0) | - | 0.5216 (ss_hot seq=0) | mV |
+| ready_overload | a 20 mV step at vin drives out to each rail, then reset and acquire: time from the step until out stays within 5 mV of its final level, worse rail | max 250 | 1.01 (ss_hot) | 2.019 | 16.17 (ss_cold) | ms |
+| final_overload | out 290-300 ms after each overload against the operating point's out_dc, worse rail | max 5 | 0.08759 (ff_hot) | 0.5311 | 0.722 (ss_hot) | mV |
+| boost_buys_db | what the regulated cascodes buy: A0 of the product less A0 of the same circuit with the output cascodes' gates on fixed bias (vcn, vcp) | min 20 | 33.14 (ss_hot) | 34.02 | 34.3 (ss_cold) | dB |
+| cross_gain_err | the specification's crossings: slow and cold at the high supply, fast and hot at the low one (and their own supplies); gain error at 1 kHz | max 2 | 0.2308 (ss_cold vdd=1.32) | - | 0.4488 (ff_hot vdd=1.08) | % |
+| cross_f_hp | the same crossings: high-pass corner within the project's 2-8 Hz band | min 2 max 8 | 2.957 (ss_hot vdd=1.08) | - | 6.85 (ff_cold vdd=1.32) | Hz |
+| model_a0 | the core's A0 as the model takes it: core and bias at the amplifier's levels, with its load | min 80 | 91.31 (ss_hot) | 95.58 | 97.1 (ff_cold) | dB |
+| model_mc | model against transistors on gain error at 1 kHz in every one of 10 mismatch samples | max 0.3 | 0.001259 (tt sample 3) | - | 0.03398 (tt sample 10) | pp |
+| gain_err_g50 | gain 50: closed-loop gain at 1 kHz against Cin over fbnet's in-out capacitance at that setting, magnitude of the error | max 2 | 0.1325 (ss_cold gsel=1) | - | 0.2305 (ff_hot gsel=1) | % |
+| f_hp_g50 | gain 50: high-pass corner within the project's 2-8 Hz band; the replicas' second sinks double the pseudo-resistor's conductance with Cfb | min 2 max 8 | 2.534 (ss_hot gsel=1) | - | 6.824 (ff_cold gsel=1) | Hz |
+| peak_pct_g50 | gain 50: largest gain from 1 Hz to 1 kHz over the 1 kHz gain, less 1: fbnet's high-pass stays first-order, with no peak | max 1 | 0.08677 (ss_hot gsel=1) | - | 0.1219 (ff_cold gsel=1) | % |
+| f_hp_acq | acquire high: the high-pass corner at least twice the run mode's highest (8 Hz), for a fast recovery of the output's level after an upset | min 16 | 20.97 (ss_cold acq=1) | - | 74.66 (ff_cold acq=1) | Hz |

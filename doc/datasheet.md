@@ -3,8 +3,8 @@
 Every figure names the run that made it and what it was simulated on: core, fbnet, bias and
 pbias from their extracted layout (Magic, capacitance only), ctl and cin from their schematic,
 unless a line says otherwise. Figures of the model (model/cfamp.py) are marked so. No figure
-here comes from silicon. "The sign-off run" is `signoff run signoff/cfamp.toml` of `make test`
-on 2026-12-25 (build/signoff/cfamp); "the datasheet's runs" are those of `make datasheet`
+here comes from silicon. "The sign-off run" is `signoff run signoff/cfamp.toml` of `make test`,
+in `.ci/run` on a clean clone of this tree on 2026-12-26 (build/signoff/cfamp); "the datasheet's runs" are those of `make datasheet`
 (doc/plots.py, build/datasheet).
 
 ## What it is
@@ -95,7 +95,7 @@ xschem).
 Left open, the three control inputs are held low: the amplifier runs at gain 100. The power-on
 reset needs no pin: ctl holds a capacitor at vdd through the supply's ramp and releases the
 reset when pbias's vnpr sinks have discharged it, 1.1-2.2 ms after the supply and iref are up
-(0.12 ms at ff_hot, where the thick-oxide sink leaks most; powerup bench, printed figure
+(0.13 ms at ff_hot, where the thick-oxide sink leaks most; powerup bench, printed figure
 t_release_ms, sign-off run). It is ORed with the reset pin.
 
 ### Gain setting
@@ -116,11 +116,11 @@ final_powerup_por): the power-on reset alone.
 
 | figure (powerup bench, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| sequenced: ready, out within 5 mV of its final level after (ms) | 0.019 | 0.33 | 0.018 | 1.28 | 2.96 | 250 |
-| sequenced: out at 290-300 ms against out_dc (mV) | 0.033 | 0.19 | 0.52 | 0.12 | 0.16 | 5 |
-| pins low: ready (ms) | 0.019 | 0.33 | 14.1 | 1.35 | 0.50 | 250 |
-| pins low: out at 290-300 ms against out_dc (mV) | 0.033 | 0.19 | 0.52 | 0.12 | 0.16 | 5 |
-| pins low: the power-on reset's release (ms) | 1.67 | 2.20 | 1.81 | 1.14 | 0.12 | - |
+| sequenced: ready, out within 5 mV of its final level after (ms) | 0.016 | 0.33 | 0.016 | 1.29 | 2.91 | 250 |
+| sequenced: out at 290-300 ms against out_dc (mV) | 0.014 | 0.19 | 0.52 | 0.11 | 0.13 | 5 |
+| pins low: ready (ms) | 0.016 | 0.33 | 14.1 | 1.35 | 0.48 | 250 |
+| pins low: out at 290-300 ms against out_dc (mV) | 0.014 | 0.19 | 0.52 | 0.11 | 0.13 | 5 |
+| pins low: the power-on reset's release (ms) | 1.68 | 2.20 | 1.81 | 1.13 | 0.13 | - |
 
 ### Overload recovery
 
@@ -131,7 +131,7 @@ A 20 mV step at vin (100 us edge; 2 V at out) drives out to a rail; reset follow
 | figure (overload bench, worse rail, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | ready after the step (ms) | 2.02 | 16.2 | 1.01 | 2.19 | 3.83 | 250 |
-| out 290-300 ms after the step against out_dc (mV) | 0.51 | 0.21 | 0.72 | 0.12 | 0.078 | 5 |
+| out 290-300 ms after the step against out_dc (mV) | 0.53 | 0.21 | 0.72 | 0.11 | 0.088 | 5 |
 
 ## Electrical characteristics
 
@@ -158,7 +158,7 @@ from the datasheet's runs: doc/characteristics.md.
 | least A0 over the swing | out_dc and ± 100 mV, at ss_cold (the row's corner) | | | 94.9 | >= 60 dB | swing |
 | output DC shift | 200 mV p-p at 1 kHz for 200 ms | 6.3 (tt) | 6.3 | 9.0 (ss_hot) | <= 15 mV | sine |
 | output DC level | 20 mismatch samples at tt | 0.4389 | | 0.4411 | 0.41-0.47 V | openloop |
-| supply current | into vdd, iref not counted | | 34.4 | | <= 45 uA at tt | supply |
+| supply current | into vdd, iref not counted; min and max from the datasheet's corner run | 32.9 (ss_hot) | 34.4 | 36.2 (ff_cold) | <= 45 uA at tt | supply |
 | what the boosters buy | A0 less that with fixed cascode gates | 33.1 (ss_hot) | 34.0 | 34.3 (ss_cold) | >= 20 dB | cascode |
 | model against transistors | gain error at 1 kHz (model bench) | 0.0016 (ss_cold) | 0.0017 | 0.0035 (ff_hot) | <= 0.3 pp | model |
 
@@ -218,7 +218,8 @@ Step response at tt: out steps to DC - 100, DC + 100 and DC - 100 mV (step bench
 
 The main figures at tt process against temperature (1.2 V) and against supply (27 C):
 `signoff sim ... openloop closedloop step noise --corner tt --samples 0 --at temp=-20,0,27,55,85`
-and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd).
+and `--at vdd=1.08,1.14,1.2,1.26,1.32` (build/datasheet/temp, build/datasheet/vdd). Every point
+of both sweeps found its operating point with no fallback, tt at 0 C included.
 
 ![against temperature](img/temperature.png)
 
