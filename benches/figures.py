@@ -39,6 +39,8 @@ SWING = 0.100                   # V, output excursion of the swing and step benc
 SWING_TOL = 0.005               # V, how close the swing bench must hold each level
 RAIL_MIN = 0.25                 # V, least excursion of an overload from out_dc
 STEP_TOL = 0.2                  # share of the 200 mV step that the plateaus may miss
+QUIET_MS = 100.0                # ms that out must stay settled before a run's segment ends
+READY_MV = 5.0                  # mV, the settling band of the ready times
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 # Lines after which a run is worthless. ngspice writes most errors at the start of a line, and
@@ -101,7 +103,7 @@ def step(f, op):
     if abs((hi + lo) / 2 - op["out_dc"]) > STEP_TOL * SWING:
         raise Refused(f"plateaus {lo:.4f} V and {hi:.4f} V are not centred on out_dc {op['out_dc']:.4f} V")
     return {"t_settle_us": max(f["ts_rise_us"], f["ts_fall_us"]), "ts_rise_us": f["ts_rise_us"],
-            "ts_fall_us": f["ts_fall_us"], "plateau_lo": lo, "plateau_hi": hi}
+            "ts_fall_us": f["ts_fall_us"], "plateau_lo": lo, "plateau_hi": hi, "trips": f["trips"]}
 
 
 def noise(f, op):
@@ -209,10 +211,37 @@ def boostloop(f, op):
     return out
 
 
+def settled(t_ready_ms, t_seg_ms, what):
+    """Refused unless out stayed settled for the last QUIET_MS of its segment: a ready time later
+    than that is not shown by the run."""
+    if t_ready_ms > t_seg_ms - QUIET_MS:
+        raise Refused(f"{what}: out was {READY_MV:g} mV off at {t_ready_ms:.1f} ms, less than "
+                      f"{QUIET_MS:g} ms before the end of its {t_seg_ms:g} ms")
+    return t_ready_ms
+
+
 def powerup(f, op):
-    return {"t_ready_ms": f["t_ready_ms"], "final_err_mv": 1e3 * abs(f["out_final"] - op["out_dc"]),
+    return {"t_ready_ms": settled(f["t_ready_ms"], f["tend_ms"], "power-up"),
+            "final_err_mv": 1e3 * abs(f["out_final"] - op["out_dc"]),
             "step_rst_mv": f["step_rst_mv"], "step_acq_mv": f["step_acq_mv"],
-            "out_final": f["out_final"], "t_release_ms": f["t_release_ms"]}
+            "out_final": f["out_final"], "t_release_ms": f["t_release_ms"], "trips": f["trips"]}
+
+
+def steps(f, op):
+    """Worse of the step and the step back; each must have driven out at least 0.8 of its
+    step's gain-100 excursion (or of RAIL_MIN) away from out_dc."""
+    want = 0.8 * min(100.0 * f["vstep_mv"], 1e3 * RAIL_MIN)
+    for k in (1, 2):
+        if f[f"dev_{k}_mv"] < want:
+            raise Refused(f"step {k} of {f['vstep_mv']:g} mV moved out only {f[f'dev_{k}_mv']:.1f} mV, "
+                          f"not {want:.0f} mV")
+    return {"t_ready_ms": max(settled(f[f"t_ready_{k}_ms"], f["tseg_ms"], f"step {k}") for k in (1, 2)),
+            "final_err_mv": max(f["final_1_mv"], f["final_2_mv"]),
+            "dev_mv": max(f["dev_1_mv"], f["dev_2_mv"]), "trips": f["trips"]}
+
+
+def trips(f, op):
+    return {"trips": f["trips"], "dev_mv": max(f["dev_hi_mv"], f["dev_lo_mv"]), "fsig": f["fsig"]}
 
 
 def overload(f, op):
@@ -256,14 +285,18 @@ BENCHES = {
     "swing": (("a_mid_db", "a_hi_db", "a_lo_db", "out_hi", "out_lo"), swing),
     "closedloop": (("gain_1k", "cin_ff", "cfb_ff", "f_hp_hz", "peak_pct"), closedloop),
     "sine": (("gsel", "in_amp_mv", "out_amp_mv", "out_pp_mv", "dc_shift_a_mv", "dc_shift_b_mv"), sine),
-    "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us"), step),
+    "step": (("plateau_lo", "plateau_hi", "ts_rise_us", "ts_fall_us", "trips"), step),
     "noise": (("vn_out_uv", "gain_mid"), noise),
     "loop": (("fc_hz", "ph0_deg", "phc_deg"), loop),
     "boostloop": (("fc_n_hz", "ph0_n_deg", "phc_n_deg", "fc_p_hz", "ph0_p_deg", "phc_p_deg"), boostloop),
     "supply": (("idd_ua", "ivcm_pa"), supply),
     "cascode": (("out_fix", "inn_fix", "vcm_fix", "a0_db", "a0_fix_db", "gain_1k", "cin_ff",
                  "cfb_ff", "gain_fix_1k", "cin_fix_ff", "cfb_fix_ff"), cascode),
-    "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv", "t_release_ms"), powerup),
+    "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv", "t_release_ms", "tend_ms",
+                 "trips"), powerup),
+    "steps": (("vstep_mv", "tseg_ms", "dev_1_mv", "dev_2_mv", "t_ready_1_ms", "t_ready_2_ms",
+               "final_1_mv", "final_2_mv", "trips"), steps),
+    "trips": (("fsig", "dev_hi_mv", "dev_lo_mv", "trips"), trips),
     "overload": (("out_lo", "out_hi", "final_lo", "final_hi", "t_ready_lo_ms", "t_ready_hi_ms",
                   "step_rst_lo_mv", "step_acq_lo_mv", "step_rst_hi_mv", "step_acq_hi_mv"), overload),
 }

@@ -34,7 +34,7 @@ xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .control
 echo "cfamp bench: step"
-save v(out) v(vcm) v(xdut.x1.inn)
+save v(out) v(vcm) v(vdd) v(xdut.x1.inn) v(xdut.x1.xctl.sacq) v(xdut.x1.xctl.srst)
 op
 let out_dc = v(out)
 let inn_dc = v(xdut.x1.inn)
@@ -61,6 +61,11 @@ let fig_plateau_hi = phi
 let fig_plateau_lo = plo
 let fig_ts_rise_us = (tr - 20u) * 1e6
 let fig_ts_fall_us = (tf - 40u) * 1e6
-print fig_plateau_lo fig_plateau_hi fig_ts_rise_us fig_ts_fall_us
+* supervisor trips: rising edges of its two requests, and either one high from the start
+let n = length(time)
+let sa = v(xdut.x1.xctl.sacq) gt 0.5 * v(vdd)
+let sr = v(xdut.x1.xctl.srst) gt 0.5 * v(vdd)
+let fig_trips = sa[0] + sr[0] + mean(((sa[1,n-1] - sa[0,n-2]) gt 0.5) + ((sr[1,n-1] - sr[0,n-2]) gt 0.5)) * (n - 1)
+print fig_plateau_lo fig_plateau_hi fig_ts_rise_us fig_ts_fall_us fig_trips
 .endc
 .end

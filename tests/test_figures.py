@@ -52,6 +52,7 @@ def test_step_worse_edge_in_both_orders():
     assert f["t_settle_us"] == pytest.approx(4.5)
     assert (f["ts_rise_us"], f["ts_fall_us"]) == (pytest.approx(3.2), pytest.approx(4.5))
     assert (f["plateau_lo"], f["plateau_hi"]) == (pytest.approx(0.3451), pytest.approx(0.5449))
+    assert f["trips"] == 1
     swapped = with_line(with_line(text, "fig_ts_rise_us", "4.5"), "fig_ts_fall_us", "3.2")
     assert figures.figures(swapped)["t_settle_us"] == pytest.approx(4.5)
 
@@ -155,13 +156,65 @@ def as_bench(name, lines):
 
 def test_powerup_final_level_against_out_dc():
     lines = [("out_final", "0.4321"), ("t_ready_ms", "75.0"), ("step_rst_mv", "-1.5"),
-             ("t_release_ms", "1.7"), ("step_acq_mv", "0.2")]
+             ("t_release_ms", "1.7"), ("step_acq_mv", "0.2"), ("tend_ms", "300"), ("trips", "2")]
     f = figures.figures(as_bench("powerup", lines))
     out_dc = figures.value(as_bench("powerup", lines), "out_dc")
     assert f["t_ready_ms"] == pytest.approx(75.0) and f["t_release_ms"] == pytest.approx(1.7)
     assert f["final_err_mv"] == pytest.approx(1e3 * abs(0.4321 - out_dc))
+    assert f["trips"] == 2
     with pytest.raises(figures.Refused, match="fig_step_acq_mv"):
-        figures.figures(as_bench("powerup", lines[:4]))
+        figures.figures(as_bench("powerup", lines[:4] + lines[5:]))
+
+
+def test_powerup_not_settled_before_its_end_refused():
+    lines = [("out_final", "0.44"), ("t_ready_ms", "75.0"), ("step_rst_mv", "0"),
+             ("t_release_ms", "1.7"), ("step_acq_mv", "0"), ("tend_ms", "150"), ("trips", "0")]
+    assert figures.figures(as_bench("powerup", lines[:5] + [("tend_ms", "175.0")] + lines[6:]))
+    with pytest.raises(figures.Refused, match="before the end"):       # 75 > 150 - 100
+        figures.figures(as_bench("powerup", lines))
+
+
+STEPS = dict(vstep_mv="2.0", tseg_ms="350", dev_1_mv="190.0", dev_2_mv="205.0",
+             t_ready_1_ms="40.0", t_ready_2_ms="120.0", final_1_mv="0.5", final_2_mv="1.5",
+             trips="2")
+
+
+def test_steps_worse_of_both_signs_in_both_orders():
+    f = figures.figures(as_bench("steps", STEPS.items()))
+    assert (f["t_ready_ms"], f["final_err_mv"], f["dev_mv"], f["trips"]) == (
+        pytest.approx(120.0), pytest.approx(1.5), pytest.approx(205.0), 2)
+    swapped = {**STEPS, "t_ready_1_ms": "120.0", "t_ready_2_ms": "40.0",
+               "final_1_mv": "1.5", "final_2_mv": "0.5"}
+    g = figures.figures(as_bench("steps", swapped.items()))
+    assert (g["t_ready_ms"], g["final_err_mv"]) == (pytest.approx(120.0), pytest.approx(1.5))
+
+
+def test_steps_that_did_not_move_out_or_did_not_settle_refused():
+    # 2 mV at gain 100 is 200 mV: 150 mV is short of 0.8 of it; 20 mV: 0.8 of the 250 mV rail
+    with pytest.raises(figures.Refused, match="moved out only"):
+        figures.figures(as_bench("steps", {**STEPS, "dev_2_mv": "150.0"}.items()))
+    assert figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "20", "dev_1_mv": "201",
+                                              "dev_2_mv": "390"}.items()))
+    with pytest.raises(figures.Refused, match="moved out only"):
+        figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "20", "dev_1_mv": "199",
+                                           "dev_2_mv": "390"}.items()))
+    with pytest.raises(figures.Refused, match="step 1.*before the end"):
+        figures.figures(as_bench("steps", {**STEPS, "t_ready_1_ms": "251.0"}.items()))
+    with pytest.raises(figures.Refused, match="fig_final_2_mv"):
+        figures.figures(as_bench("steps", [(k, v) for k, v in STEPS.items() if k != "final_2_mv"]))
+    with pytest.raises(figures.Refused, match="not a number"):
+        figures.figures(as_bench("steps", {**STEPS, "trips": "nan"}.items()))
+
+
+def test_trips_count_and_larger_excursion_in_both_orders():
+    lines = dict(fsig="10", dev_hi_mv="96.0", dev_lo_mv="101.0", trips="0")
+    f = figures.figures(as_bench("trips", lines.items()))
+    assert (f["trips"], f["dev_mv"], f["fsig"]) == (0, pytest.approx(101.0), 10)
+    g = figures.figures(as_bench("trips", {**lines, "dev_hi_mv": "101.0", "dev_lo_mv": "96.0",
+                                           "trips": "3"}.items()))
+    assert (g["trips"], g["dev_mv"]) == (3, pytest.approx(101.0))
+    with pytest.raises(figures.Refused, match="fig_trips"):
+        figures.figures(as_bench("trips", list(lines.items())[:3]))
 
 
 def test_overload_worse_event_in_both_orders():
