@@ -5,7 +5,7 @@ JOBS    ?= 2
 BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload cascode model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout rules benches test unit signoff pending op headroom gmid inn nodeset model model-sweep model-mc datasheet clean
+.PHONY: all setup layout rules benches test unit signoff pending op headroom gmid nodeset model model-sweep model-mc datasheet clean
 
 # set up, draw, every bench at one corner, results table
 all: setup layout benches
@@ -55,9 +55,6 @@ headroom:
 
 gmid:
 	$(PYTHON) tools/gmid.py --corner $(CORNER)
-
-inn:
-	$(PYTHON) tools/inn_study.py
 
 # the benches' starting guess, after a circuit change
 nodeset:

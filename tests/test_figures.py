@@ -76,7 +76,7 @@ def test_swing_least_gain_in_every_order():
         f = figures.figures(text)
         assert f["a_min_db"] == 70.0 and f["a_mid_db"] == order[1]
     with pytest.raises(figures.Refused, match="held"):
-        figures.figures(with_line(base, "fig_out_hi", "0.5"))     # servo 52 mV short of +100
+        figures.figures(with_line(base, "fig_out_hi", "0.5"))     # held 52 mV short of +100
 
 
 def test_closedloop_gain_error_magnitude_both_signs():

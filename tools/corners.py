@@ -2,7 +2,8 @@
 
 The corners are read from signoff/cfamp.limits.toml (the locked copy), so the scripts in
 tools/ simulate exactly the corners that sign-off judges. signoff writes its own header for
-the benches; this one serves the studies, the gm/ID tables and the operating-point report.
+the benches; this one serves the starting guess, the gm/ID tables, the operating-point report
+and the model bench's block runs.
 """
 import os
 import re

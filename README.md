@@ -106,8 +106,8 @@ Other targets: `make layout` (core, fbnet, bias, pbias into build/layout), `make
 margin, gm/ID of every device; nodes inn, out, xn, xp, gn, gp, tail, wl), `make headroom` (the
 input pair's forward bias, wl - xn, and the tail's and the pair's margins at the five corners
 and fast-cold 1.08 V, the well as drawn and 50 mV low), `make gmid CORNER=tt` (gm/ID tables, not
-committed), `make inn` (the first revision's study of the node inn), `make nodeset` (the benches'
-starting guess, after a circuit change), `make model CORNER=tt` (the Python model beside the
+committed), `make nodeset` (the benches' starting guess, after a circuit change), `make model
+CORNER=tt` (the Python model beside the
 transistors' gain error), `make datasheet` (doc/plots.py: every bench at the five corners,
 mismatch at tt, the main benches over temperature and supply, the layouts; `JOBS=2` cores;
 `PARTS=model` for the model's 200-sample histogram), and two records that are not CI:
