@@ -229,8 +229,9 @@ def powerup(f, op):
 
 def steps(f, op):
     """Worse of the step and the step back; each must have driven out at least 0.8 of its
-    step's gain-100 excursion (or of RAIL_MIN) away from out_dc."""
-    want = 0.8 * min(100.0 * f["vstep_mv"], 1e3 * RAIL_MIN)
+    step's gain-100 excursion, or of the linear swing, away from out_dc (the output's low limit
+    is ~150 mV below out_dc at ss_hot)."""
+    want = 0.8 * min(100.0 * f["vstep_mv"], 1e3 * SWING)
     for k in (1, 2):
         if f[f"dev_{k}_mv"] < want:
             raise Refused(f"step {k} of {f['vstep_mv']:g} mV moved out only {f[f'dev_{k}_mv']:.1f} mV, "

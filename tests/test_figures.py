@@ -190,14 +190,17 @@ def test_steps_worse_of_both_signs_in_both_orders():
 
 
 def test_steps_that_did_not_move_out_or_did_not_settle_refused():
-    # 2 mV at gain 100 is 200 mV: 150 mV is short of 0.8 of it; 20 mV: 0.8 of the 250 mV rail
-    with pytest.raises(figures.Refused, match="moved out only"):
-        figures.figures(as_bench("steps", {**STEPS, "dev_2_mv": "150.0"}.items()))
-    assert figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "20", "dev_1_mv": "201",
-                                              "dev_2_mv": "390"}.items()))
-    with pytest.raises(figures.Refused, match="moved out only"):
-        figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "20", "dev_1_mv": "199",
-                                           "dev_2_mv": "390"}.items()))
+    # 0.8 of 0.5 mV at gain 100 is 40 mV; 1.2 mV and 20 mV: 0.8 of the 100 mV linear swing
+    with pytest.raises(figures.Refused, match="moved out only 39.0 mV, not 40 mV"):
+        figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "0.5", "dev_2_mv": "39.0"}.items()))
+    assert figures.figures(as_bench("steps", {**STEPS, "vstep_mv": "0.5", "dev_1_mv": "41",
+                                              "dev_2_mv": "49"}.items()))
+    for vstep in ("1.2", "20"):
+        assert figures.figures(as_bench("steps", {**STEPS, "vstep_mv": vstep, "dev_1_mv": "81",
+                                                  "dev_2_mv": "390"}.items()))
+        with pytest.raises(figures.Refused, match="step 1 .*not 80 mV"):
+            figures.figures(as_bench("steps", {**STEPS, "vstep_mv": vstep, "dev_1_mv": "79",
+                                               "dev_2_mv": "390"}.items()))
     with pytest.raises(figures.Refused, match="step 1.*before the end"):
         figures.figures(as_bench("steps", {**STEPS, "t_ready_1_ms": "251.0"}.items()))
     with pytest.raises(figures.Refused, match="fig_final_2_mv"):
