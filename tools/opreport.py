@@ -7,14 +7,19 @@ region, and the nodes that decide headroom (inn, out, xn, xp, gn, gp).
 
 The device names come from walking the IP's netlist (ip/cfamp.spice and its includes); one
 ngspice run in the output folder solves the operating point and prints each device's parameters.
-With --headroom it prints instead the input pair's headroom at the five corners and fast-cold at
-1.08 V: the well's forward bias (tail - wl), wl - xn, and the tail's and the pair's saturation
-margins, with the well divider as drawn and with the well held 50 mV nearer the tail by a bench
-source.
+With --headroom it prints instead three tables. The input pair's headroom at the five corners and
+fast-cold at 1.08 V: the well's forward bias (tail - wl), wl - xn, and the tail's and the pair's
+saturation margins, with the well divider as drawn and with the well held 50 mV nearer the tail
+by a bench source. The bottom of the output stack at the hot corners with the core's output held
+100 mV below out_dc (M4, M6 and the vrn replica), against the line Vdsat(M4) + MARGIN_SINK +
+Vdsat(M6) + MARGIN_CASN <= out. And boost_p's pair offset at 3 sigma, from the kit's mismatch
+parameters, put on its vrp-side device: M8's margin with xp raised by it, and M10's with xp
+lowered by it and the core's output held 100 mV above out_dc.
 Usage: python3 tools/opreport.py [--corner tt] [--out build/op]
        python3 tools/opreport.py --headroom [--out build/op]
 """
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -22,7 +27,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from tools.corners import CORNERS, corner, fell_back, header  # noqa: E402
+from tools.corners import CORNERS, corner, fell_back, header, kit_dir  # noqa: E402
 
 PARAMS = ("ids", "gm", "vgs", "vds", "vdss", "vsat")
 # Nodes reported, as hierarchical names below the bench's instance xdut.
@@ -43,6 +48,20 @@ PAIR = ("n.xdut.x1.xcore.xota.xm1.nsg13_hv_pmos", "n.xdut.x1.xcore.xota.xm2.nsg1
 HEADROOM_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_cold@1.08")
 LOW = 0.050                     # V, the forward bias less than the divider's
 MARGIN_MIN = 0.030              # V, tail and pair above Vds,sat at ss_cold and ss_hot (R22)
+# bottom of the output stack (R28): sink, boosted cascode and the vrn replica at the hot corners
+SINK = "n.xdut.x1.xcore.xota.xm4.nsg13_lv_nmos"
+CASN = "n.xdut.x1.xcore.xota.xm6.nsg13_lv_nmos"
+REPLICA = ("n.xdut.x1.xbias.xmrs.nsg13_lv_nmos", "n.xdut.x1.xbias.xmrc.nsg13_lv_nmos")
+BOTTOM_CORNERS = ("ss_hot", "ff_hot")
+SWING = 0.100                   # V, the output's excursion about out_dc (swing bench)
+MARGIN_SINK = 0.030             # V, the sink above its Vds,sat at the swing's low end
+MARGIN_CASN = 0.0               # V, M6 at the edge of saturation there: its booster holds the gain
+# boost_p's pair (R29): its offset moves xp off vrp, towards M8's triode or M10's
+BOOST_P = "xcore.xbp"
+BP_PAIR = ("n.xdut.x1.xcore.xbp.xm1.nsg13_lv_nmos", "n.xdut.x1.xcore.xbp.xm2.nsg13_lv_nmos")
+TOP = ("n.xdut.x1.xcore.xota.xm8.nsg13_lv_pmos", "n.xdut.x1.xcore.xota.xm10.nsg13_lv_pmos")
+SIGMAS = 3.0
+MISMATCH_LIB = "sg13g2_moslv_mismatch.lib"
 
 BENCH = """\
 * bench sources as in benches/: vcm through 1 k, vin through 10 k, iref 2 uA with 100 Meg, 1 pF load
@@ -58,9 +77,18 @@ vct ct0 0 0
 rrst ct0 rst 10k
 racq ct0 acq 10k
 rgn ct0 gain 10k
-xdut vdd 0 vin vcm iref rst acq gain out cfamp
+xdut vdd 0 vin vcm iref rst acq gain out {cell}
 .include {nodeset}
 .options method=gear reltol=1e-4 abstol=1e-15
+"""
+
+# cfamp with the core's output (here the bench's out) held a DC shift away from the feedback side,
+# as the swing bench holds it: fbnet and inn stay at their level
+SHIFTED = """\
+.subckt cfamp_shift vdd vss vin vcm iref reset acquire gain oa
+x1 vdd vss vin vcm iref reset acquire gain fb oa gn gn gp gp cfamp_open
+vsh fb oa dc {shift}
+.ends cfamp_shift
 """
 
 PRINT_LINE = re.compile(r"^@(n\.\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
@@ -198,15 +226,102 @@ def headroom(dev, nodes):
             "tail": dev[TAIL]["vsat"], "pair": min(dev[n]["vsat"] for n in PAIR)}
 
 
-def solve(name, corner_name, out, names, extra=""):
-    """Devices and nodes at one corner, from one ngspice run in out/name."""
+def bottom(dev, nodes):
+    """The output stack's bottom with the core's output held low (nodes["out"]): M4's and M6's
+    Vds,sat and margins, the vrn replica's margins, and the slack of the line
+    out - (Vdsat(M4) + MARGIN_SINK + Vdsat(M6) + MARGIN_CASN), in volts."""
+    for name in (SINK, CASN) + REPLICA:
+        if name not in dev:
+            raise ReportError(f"no device {name} in the report")
+    v4, v6 = abs(dev[SINK]["vdss"]), abs(dev[CASN]["vdss"])
+    return {"out": nodes["out"], "xn": nodes["xn"], "vdsat4": v4, "m4": dev[SINK]["vsat"],
+            "vdsat6": v6, "m6": dev[CASN]["vsat"], "rs": dev[REPLICA[0]]["vsat"],
+            "rc": dev[REPLICA[1]]["vsat"],
+            "slack": nodes["out"] - (v4 + MARGIN_SINK + v6 + MARGIN_CASN)}
+
+
+def bottom_table(rows):
+    """rows: [(corner, bottom())]; a negative slack is marked."""
+    mv = lambda v: f"{v * 1e3:7.1f}"
+    lines = [f"{'corner':10s} {'out':>7s} {'xn':>7s} {'Vdsat4':>7s} {'M4':>7s} {'Vdsat6':>7s} "
+             f"{'M6':>7s} {'XMRS':>7s} {'XMRC':>7s} {'slack':>7s}   (mV; M4, M6, XMRS, XMRC: margins)"]
+    short = []
+    for c, b in rows:
+        flag = ""
+        if b["slack"] < 0:
+            flag = "  SHORT"
+            short.append(c)
+        lines.append(f"{c:10s} {mv(b['out'])} {mv(b['xn'])} {mv(b['vdsat4'])} {mv(b['m4'])} "
+                     f"{mv(b['vdsat6'])} {mv(b['m6'])} {mv(b['rs'])} {mv(b['rc'])} {mv(b['slack'])}{flag}")
+    return "\n".join(lines), short
+
+
+def mismatch_params(text):
+    """{name: value} of the .param lines of the kit's MOS mismatch file."""
+    found = {m.group(1).lower(): float(m.group(2)) for m in
+             re.finditer(r"^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)}
+    need = [f"sg13g2_lv_nmos_{k}_mm" for k in ("delvto", "factuo", "dw", "dl")]
+    missing = [k for k in need if k not in found]
+    if missing:
+        raise ReportError(f"{MISMATCH_LIB}: no {', '.join(missing)}")
+    return found
+
+
+def pair_sigma(w, l, gm_id, params, kind="nmos"):
+    """Standard deviation of a pair's input offset, volts, from the kit's per-device mismatch:
+    threshold delvto_mm / sqrt(W L) and current factor (factuo_mm / sqrt(W L), dw / W, dl / L)
+    over gm/ID, summed in power, times sqrt(2) for the two devices. W and L in metres."""
+    if w <= 0 or l <= 0 or gm_id <= 0:
+        raise ReportError(f"pair W {w}, L {l}, gm/ID {gm_id}: not positive")
+    p = lambda k: params[f"sg13g2_lv_{kind}_{k}_mm"]
+    root = math.sqrt(w * l * 1e12)
+    beta = math.hypot(math.hypot(p("factuo") / root, p("dw") / w), p("dl") / l)
+    return math.sqrt(2.0) * math.hypot(p("delvto") / root, beta / gm_id)
+
+
+def pair_size(text, cell="boost_p", device="xm1"):
+    """(W, L) in metres of one device of a subckt in the netlist text."""
+    blocks = subckts(text)
+    inst = next((i for i in blocks.get(cell, []) if i.split()[0] == device), None)
+    if inst is None:
+        raise ReportError(f"no {device} in .subckt {cell}")
+    size = dict(w.split("=", 1) for w in inst.split() if "=" in w)
+    try:
+        if not all(size[k].endswith("u") for k in ("w", "l")):
+            raise ValueError
+        return tuple(float(size[k][:-1]) * 1e-6 for k in ("w", "l"))
+    except (KeyError, ValueError):
+        raise ReportError(f"{cell} {device}: no W and L in microns: {inst}") from None
+
+
+def offset_table(rows):
+    """rows: [(corner, 3-sigma offset, M2 margin, M8 margin with xp up, M10 margin with xp down
+    and out high)]; a margin under zero is marked."""
+    mv = lambda v: f"{v * 1e3:7.1f}"
+    lines = [f"{'corner':10s} {'3sigma':>7s} {'M2':>7s} {'M8':>7s} {'M10':>7s}   "
+             f"(mV; M2: boost_p's output device; M8 with xp up, M10 with xp down and out + "
+             f"{SWING * 1e3:.0f} mV)"]
+    short = []
+    for c, s, m2, m8, m10 in rows:
+        flag = ""
+        if min(m2, m8, m10) < 0:
+            flag = "  SHORT"
+            short.append(c)
+        lines.append(f"{c:10s} {mv(s)} {mv(m2)} {mv(m8)} {mv(m10)}{flag}")
+    return "\n".join(lines), short
+
+
+def solve(name, corner_name, out, names, extra="", cell="cfamp", before=""):
+    """Devices and nodes at one corner, from one ngspice run in out/name: the bench's cell, extra
+    lines in the deck and control lines before the operating point."""
     os.makedirs(out, exist_ok=True)
     head = header(corner_name, out)
     bench = BENCH.replace("{nodeset}", os.path.join(ROOT, "benches", "nodeset.inc"))
+    bench = bench.replace("{cell}", cell)
     prints = "\n".join(f"print @{n}[{p}]" for n in names for p in PARAMS)
     nodes = "\n".join(f"print v({n})" for n in NODES.values())
-    log = run((name + ".sp", f"op report\n{head}{bench}{extra}.control\nop\n{prints}\n{nodes}\n"
-                             ".endc\n.end\n"), out)
+    log = run((name + ".sp", f"op report\n{head}{bench}{extra}.control\n{before}op\n{prints}\n"
+                             f"{nodes}\n.endc\n.end\n"), out)
     if fell_back(log):
         raise ReportError(f"{corner_name}: the operating point fell back to a transient one")
     return parse_values(log, names)
@@ -262,10 +377,47 @@ def main(argv=None):
         text, short = headroom_table(rows)
         print("cfamp input pair headroom (schematic)")
         print(text)
+        bad = 0
         if short:
             print(f"margin under {MARGIN_MIN * 1e3:.0f} mV at {', '.join(short)}")
-            return 1
-        return 0
+            bad = 1
+        brow = []
+        for c in BOTTOM_CORNERS:
+            out = os.path.join(a.out, "headroom", c)
+            brow.append((c, bottom(*solve("bottom", c, out, names, SHIFTED.replace("{shift}", f"{SWING}"),
+                                          "cfamp_shift"))))
+        text, short = bottom_table(brow)
+        print(f"\nbottom of the output stack, the core's output {SWING * 1e3:.0f} mV below out_dc "
+              f"(schematic); line: Vdsat(M4) + {MARGIN_SINK * 1e3:.0f} mV + Vdsat(M6) + "
+              f"{MARGIN_CASN * 1e3:.0f} mV <= out")
+        print(text)
+        if short:
+            print(f"the bottom line is short at {', '.join(short)}")
+            bad = 1
+        text_ip = netlist_text()
+        w, l = pair_size(text_ip)
+        with open(os.path.join(kit_dir(), "models", MISMATCH_LIB)) as f:
+            params = mismatch_params(f.read())
+        orow = []
+        for c in HEADROOM_CORNERS[:5]:
+            out = os.path.join(a.out, "headroom", c)
+            dev, _ = solve("boost_p", c, out, names)
+            m1 = dev[BP_PAIR[0]]
+            s = SIGMAS * pair_sigma(w, l, m1["gm"] / abs(m1["ids"]), params)
+            shift = lambda v: f"alter @{BP_PAIR[0]}[delvto] = {v:.6f}\n"
+            # M1 (gate on vrp) needing more Vgs lowers xp, needing less raises it
+            up, _ = solve("xp_up", c, out, names, before=shift(-s))
+            down, _ = solve("xp_down", c, out, names, SHIFTED.replace("{shift}", f"{-SWING}"),
+                            "cfamp_shift", shift(s))
+            orow.append((c, s, dev[BP_PAIR[1]]["vsat"], up[TOP[0]]["vsat"], down[TOP[1]]["vsat"]))
+        text, short = offset_table(orow)
+        print(f"\nboost_p's pair {w * 1e6:g}u/{l * 1e6:g}u: offset at {SIGMAS:g} sigma from the kit's "
+              f"mismatch parameters ({MISMATCH_LIB}) (schematic)")
+        print(text)
+        if short:
+            print(f"a margin under zero at {', '.join(short)}")
+            bad = 1
+        return bad
     dev, nodev = solve("op", a.corner, os.path.join(a.out, a.corner), device_names(netlist_text()))
     print(f"cfamp operating point, corner {a.corner} (schematic)")
     print(table(dev, nodev))
