@@ -5,6 +5,7 @@ from layout import devices as d
 
 P = 0.6  # track pitch, Metal2 and Metal3
 W = 0.31  # NWell beyond an n ring
+SINK_W = 4.65  # finger of the folding sinks: 8 a device, 37.2u
 FEOL = {d.ACTIV, d.POLY, d.M1, d.PSD, d.CONT}
 
 
@@ -66,7 +67,7 @@ def bar_tracks(isl, row):
     for net, x0, x1, yc in row.bars:
         n = max(1, int((x1 - x0 - 0.3) / 1.0))
         for k in range(n):
-            d.via(isl.cell, 1, x0 + (x1 - x0) * (k + 0.5) / n, yc, pads=(False, False))
+            d.via(isl.cell, 1, d.snap(x0 + (x1 - x0) * (k + 0.5) / n), yc, pads=(False, False))
         isl.track(net, yc, x0 + 0.1, x1 - 0.1)
 
 
@@ -86,9 +87,8 @@ def gate_stubs(isl, row, ys):
 def island_tail():
     isl = Island("tail")
     c = isl.cell
-    # M0: 17 units of 8.8u/1u in one row; an odd count ends the row on tail, so one dummy
-    # sits on vdd and the other on tail
-    m0 = ["vdd", "vdd", "vdd"] + ["vbp", "tail", "vbp", "vdd"] * 8 + ["vbp", "tail", "tail", "tail"]
+    # M0: 20 units of 8.8u/1u in one row, sources and drains paired, a dummy on vdd at each end
+    m0 = ["vdd", "vdd", "vdd"] + ["vbp", "tail", "vbp", "vdd"] * 10 + ["vdd", "vdd"]
     r = d.mos(c, "p", 0, 0, 8.8, [m0], 1.0, "n")
     ys = {"tail": -0.45, "vdd": -0.45 - P, "xpl": -0.45, "xp": -0.45 - 2 * P}
     for net in ("tail", "vdd"):
@@ -97,7 +97,7 @@ def island_tail():
     # M7/M8: xpl A vdd B xp B vdd A xpl, dummies apart beside the drains
     dm = ["vdd", "vdd", "vdd"]
     m78 = d.mos(c, "p", r.x1 + 1.2, 0, 4.0,
-                [dm, ["xpl", "d9", "vdd", "d9", "xp", "d9", "vdd", "d9", "xpl"], dm], 2.0, "n")
+                [dm, ["xpl", "d9", "vdd", "d9", "xp", "d9", "vdd", "d9", "xpl"], dm], 4.0, "n")
     for net in ("vdd", "xpl", "xp"):
         land(isl, m78, net, ys[net])
     bar_tracks(isl, m78)
@@ -138,7 +138,7 @@ def island_pair():
     # R1 (XRA1, tail) nearest the pair .. R16 (XRB10, vss); joined in a meander
     isl.spines = [d.snap(rn[2] + 0.62 + 0.5 + k * P) for k in range(3)]
     xb = rn[2] + 0.62 + 2.6
-    pads = d.rhigh(c, xb, lo.y0 + 0.6, 0.5, 19.5, 16, 0.9)
+    pads = d.rhigh(c, xb, lo.y0 + 0.6, 0.5, 4.875, 16, 0.9)
     for i in range(15):
         end = 0 if i % 2 == 0 else 1
         a, b = pads[i][end], pads[i + 1][end]
@@ -178,12 +178,15 @@ def island_casp(src, gate, drain, name):
 
 def island_casn():
     isl = Island("casn")
-    # M5 | M6
-    r = d.mos(isl.cell, "n", 0, 0, 6.0, [["xnl", "vcn", "d9", "vcn", "xnl", "vcn", "d9", "vcn", "xnl"],
-                                         ["xn", "gn", "out", "gn", "xn", "gn", "out", "gn", "xn"]], 2.0, "s")
-    for k, net in enumerate(["xnl", "xn", "d9", "out"]):
-        land(isl, r, net, r.y1 + 0.45 + k * P)
-    bar_tracks(isl, r)
+    # M5 below (gates down), M6 above (gates up), 12 fingers each; their drains' and sources'
+    # tracks between the rows
+    m5 = d.mos(isl.cell, "n", 0, 0, 6.0, [["xnl"] + ["vcn", "d9", "vcn", "xnl"] * 6], 2.0, "s")
+    ys = {net: m5.y1 + 0.45 + k * P for k, net in enumerate(["xnl", "d9", "xn", "out"])}
+    m6 = d.mos(isl.cell, "n", 0, ys["out"] + 0.45, 6.0, [["xn"] + ["gn", "out", "gn", "xn"] * 6], 2.0, "n")
+    for row, nets in ((m5, ("xnl", "d9")), (m6, ("xn", "out"))):
+        for net in nets:
+            land(isl, row, net, ys[net])
+        bar_tracks(isl, row)
     isl.ring("p", "vss")
     return isl
 
@@ -191,20 +194,21 @@ def island_casn():
 def island_sinks():
     isl = Island("sinks")
     c = isl.cell
-    # M3 (A) / M4 (B): A B B A A B over B A A B B A, common centroid; dummies apart
+    # M3 (A) / M4 (B): A B B A A B B A over B A A B B A A B, 4.65u fingers, common centroid;
+    # dummies apart
     dm = ["vss", ("vss", 1.0), "vss"]
-    a = ["xnl", "vbn", "vss", "vbn", "xn", "vbn", "vss", "vbn", "xnl", "vbn", "vss", "vbn", "xn"]
-    b = ["xn", "vbn", "vss", "vbn", "xnl", "vbn", "vss", "vbn", "xn", "vbn", "vss", "vbn", "xnl"]
-    r1 = d.mos(c, "n", 0, 0, 2.2, [dm, a, dm], 8.0, "s")
+    a = ["xnl"] + ["vbn", "vss", "vbn", "xn", "vbn", "vss", "vbn", "xnl"] * 2
+    b = ["xn"] + ["vbn", "vss", "vbn", "xnl", "vbn", "vss", "vbn", "xn"] * 2
+    r1 = d.mos(c, "n", 0, 0, SINK_W, [dm, a, dm], 8.0, "s")
     ys = {net: r1.y1 + 0.45 + k * P for k, net in enumerate(["vss", "xnl", "xn"])}
     # the upper row is shifted until none of its strips, which cross the lower row's on the
     # way to the shared tracks, comes near a strip of another net (or near its own net's pad)
-    xs2 = [((a + b) / 2, n) for n, a, b in d.mos(gdstk.Cell("probe"), "n", 0, 0, 2.2, [dm, b, dm], 8.0, "n").diffs]
+    xs2 = [((a + b) / 2, n) for n, a, b in d.mos(gdstk.Cell("probe"), "n", 0, 0, SINK_W, [dm, b, dm], 8.0, "n").diffs]
     xs1 = [((a + b) / 2, n) for n, a, b in r1.diffs]
     shift = next(k * 0.05 for k in range(10, 170)
                  if all(abs(x + k * 0.05 - x1) > 0.45 or (n == n1 and abs(x + k * 0.05 - x1) < 1e-3)
                         for x, n in xs2 for x1, n1 in xs1))
-    r2 = d.mos(c, "n", shift, ys["xn"] + 0.45, 2.2, [dm, b, dm], 8.0, "n")
+    r2 = d.mos(c, "n", shift, ys["xn"] + 0.45, SINK_W, [dm, b, dm], 8.0, "n")
     for row in (r1, r2):
         for net in ys:
             land(isl, row, net, ys[net])
@@ -240,15 +244,16 @@ def island_boost_n():
 def island_boost_p():
     isl = Island("boost_p")
     c = isl.cell
-    # tail M0 below, pair M1/M2 (d1p A tp B gp_b) above, their tracks between them
-    tl = d.mos(c, "n", 0, 0, 0.5, [["vss", "vbn", "tp"]], 2.0, "s")
+    # tail M0 below, three sink units; pair M1/M2 (d1p A tp B gp_b) above between dummies,
+    # their tracks between them
+    tl = d.mos(c, "n", 0, 0, 3.72, [["vss", "vbn", "tp", "vbn", "vss", "vbn", "tp"]], 8.0, "s")
     bar_tracks(isl, tl)
     ys = {net: tl.y1 + 0.45 + k * P for k, net in enumerate(["vss", "tp", "d1p", "gp_b"])}
-    # 0.15u wide: dog-bone pads 0.30 high, the channel centred on them
-    pr = d.mos(c, "n", 0, ys["gp_b"] + 0.45 + 0.075, 0.15, [["d1p", "vrp", "tp", "xp", "gp_b"]], 0.13, "n")
+    dm = ["vss", "vss", "vss"]
+    pr = d.mos(c, "n", 0, ys["gp_b"] + 0.45, 1.2, [dm, ["d1p", "vrp", "tp", "xp", "gp_b"], dm], 0.13, "n")
     for net in ("vss", "tp"):
         land(isl, tl, net, ys[net])
-    for net in ("tp", "d1p", "gp_b"):
+    for net in ("vss", "tp", "d1p", "gp_b"):
         land(isl, pr, net, ys[net])
     gate_stubs(isl, pr, {"xp": pr.y1 + 0.29 + P, "vrp": pr.y1 + 0.29 + 2 * P})
     ringn = isl.ring("p", "vss")
@@ -358,7 +363,7 @@ def draw():
     bot_n, top_n = d.cmim(cell, capn_x + 0.6, yc + 0.6, 9.0, 9.0)
     # boost_p's cap above boost_p; gp_b beside boost_p, vdd and xp past the cap
     x_gpb = b_bp[2] + 0.75
-    bot_p, top_p = d.cmim(cell, b_bp[0] + 0.6, b_bp[3] + 1.5, 17.5, 17.5)
+    bot_p, top_p = d.cmim(cell, x_gpb + 0.5 - 17.5, b_bp[3] + 1.5, 17.5, 17.5)
     x_vdd, x_xp = bot_p[2] + 0.9, bot_p[2] + 0.9 + P + 0.1
 
     # every track's y before any is carried out of its island
