@@ -328,3 +328,47 @@ def test_summary_of_nothing_or_garbage_fails(tmp_path):
         summary.summarise(str(tmp_path), ROWS)
     found, lines = summary.summarise(runs(tmp_path / "g", {"a": "a0_db = x\n"}), ROWS)
     assert lines[0] == "1 runs, 1 failed, 0 over a limit"
+
+
+NOISE_ROWS = {"vn_in_uv": [("noise", None, 40), ("noise_stretch", None, 20)]}
+
+
+def noise_runs(tmp_path, logs):
+    """Run folders of the noise bench; None leaves a folder without its post.log."""
+    for where, text in logs.items():
+        d = tmp_path / "spec" / "noise" / where
+        d.mkdir(parents=True)
+        if text is not None:
+            (d / "post.log").write_text(text)
+    return str(tmp_path)
+
+
+def test_noise_summary_median_worst_and_count_in_both_orders(tmp_path):
+    for order in (("tt_sample_1", "tt_sample_2"), ("tt_sample_2", "tt_sample_1")):
+        logs = {order[0]: "vn_in_uv = 52.9\ngain_mid = 101\n", order[1]: "vn_in_uv = 18.5\n",
+                "tt_sample_3": "vn_in_uv = 19.0\n", "tt_sample_4": "vn_in_uv = 21.0\n"}
+        found, lines = summary.summarise(noise_runs(tmp_path / order[0], logs), NOISE_ROWS, "noise")
+        text = "\n".join(lines)
+        assert lines[0] == "4 runs, 0 failed, 3 over a limit"
+        # median of 18.5, 19.0, 21.0, 52.9
+        assert f"row noise (vn_in_uv, max 40): median 20, worst 52.9 at {order[0]}; 1 of 4 outside" in text
+        assert f"row noise_stretch (vn_in_uv, max 20): median 20, worst 52.9 at {order[0]}; 2 of 4 outside" \
+            in text
+
+
+def test_noise_summary_counts_missing_and_garbled_logs_as_failed(tmp_path):
+    logs = {"tt_sample_1": None, "tt_sample_2": "vn_in_uv = nan-ish\n", "tt_sample_3": "vn_in_uv = 17\n"}
+    found, lines = summary.summarise(noise_runs(tmp_path, logs), NOISE_ROWS, "noise")
+    assert lines[0] == "3 runs, 2 failed, 0 over a limit"
+    assert "failed run tt_sample_1: no post.log" in lines
+    assert any(l.startswith("failed run tt_sample_2: unreadable line") for l in lines)
+    with pytest.raises(summary.SummaryError, match="no run of the noise bench"):
+        summary.summarise(str(tmp_path / "empty"), NOISE_ROWS, "noise")
+
+
+def test_noise_rows_come_from_the_configurations():
+    rows = summary.limits("noise")
+    names = {r[0] for r in rows["vn_in_uv"]}
+    assert {"noise", "noise_stretch", "noise_mc"} <= names
+    with pytest.raises(summary.SummaryError):
+        summary.limits("nosuchbench")
