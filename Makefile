@@ -5,7 +5,7 @@ JOBS    ?= 2
 BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload cascode model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout rules benches test unit signoff pending op headroom gmid inn nodeset model model-sweep model-mc datasheet clean
+.PHONY: all setup layout rules benches test unit signoff pending op headroom gmid inn nodeset model model-sweep model-mc noise-mc datasheet clean
 
 # set up, draw, every bench at one corner, results table
 all: setup layout benches
@@ -49,7 +49,8 @@ pending:
 op:
 	$(PYTHON) tools/opreport.py --corner $(CORNER)
 
-# the input pair's well bias and margins at the five corners and fast-cold 1.08 V (R22)
+# the input pair's well bias and margins at the five corners and fast-cold 1.08 V (R22); the
+# output stack's bottom at out_dc - 100 mV (R28); boost_p's pair offset at 3 sigma (R29)
 headroom:
 	$(PYTHON) tools/opreport.py --headroom
 
@@ -75,6 +76,12 @@ model-sweep: layout
 model-mc: layout
 	-signoff sim signoff/cfamp.toml model --corner tt --samples 200 -j 2 --out build/model-mc
 	$(PYTHON) model/summary.py build/model-mc --csv build/model-mc/model.csv
+
+# record, not CI: the noise bench over 200 mismatch samples at tt; median, worst, the count over
+# the stretch limit and the sample of the worst
+noise-mc: layout
+	-signoff sim signoff/cfamp.toml noise --corner tt --samples 200 -j 2 --out build/noise-mc
+	$(PYTHON) model/summary.py build/noise-mc --bench noise --csv build/noise-mc/noise.csv
 
 # plots and characteristics table of doc/datasheet.md, from runs of every bench at the five
 # corners and over temperature and supply (build/datasheet); the model's histogram: PARTS=model
