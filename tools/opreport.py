@@ -57,7 +57,6 @@ SWING = 0.100                   # V, the output's excursion about out_dc (swing 
 MARGIN_SINK = 0.030             # V, the sink above its Vds,sat at the swing's low end
 MARGIN_CASN = 0.0               # V, M6 at the edge of saturation there: its booster holds the gain
 # boost_p's pair (R29): its offset moves xp off vrp, towards M8's triode or M10's
-BOOST_P = "xcore.xbp"
 BP_PAIR = ("n.xdut.x1.xcore.xbp.xm1.nsg13_lv_nmos", "n.xdut.x1.xcore.xbp.xm2.nsg13_lv_nmos")
 TOP = ("n.xdut.x1.xcore.xota.xm8.nsg13_lv_pmos", "n.xdut.x1.xcore.xota.xm10.nsg13_lv_pmos")
 SIGMAS = 3.0
@@ -270,7 +269,8 @@ def mismatch_params(text):
 def pair_sigma(w, l, gm_id, params, kind="nmos"):
     """Standard deviation of a pair's input offset, volts, from the kit's per-device mismatch:
     threshold delvto_mm / sqrt(W L) and current factor (factuo_mm / sqrt(W L), dw / W, dl / L)
-    over gm/ID, summed in power, times sqrt(2) for the two devices. W and L in metres."""
+    over gm/ID, summed in power, times sqrt(2) for the two devices. W and L in metres. The
+    threshold's own change with dl (the reverse short-channel effect at minimum L) is left out."""
     if w <= 0 or l <= 0 or gm_id <= 0:
         raise ReportError(f"pair W {w}, L {l}, gm/ID {gm_id}: not positive")
     p = lambda k: params[f"sg13g2_lv_{kind}_{k}_mm"]
