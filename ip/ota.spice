@@ -6,26 +6,18 @@ XM0  tail vbp  vdd  vdd  sg13_lv_pmos w=176u l=1u ng=20
 * 400u/0.5u for 1/f and for Vsg at ss_cold; shared well wl, forward-biased from the tail
 XM1  xnl  inp  tail wl   sg13_hv_pmos w=400u l=0.5u ng=40
 XM2  xn   inn  tail wl   sg13_hv_pmos w=400u l=0.5u ng=40
-* well divider, 16 rhigh units of ~15k: wl 6/16 of the tail voltage below it, ~3.5 uA
+* well divider, 8 rhigh units of ~29k: wl 3/8 of the tail voltage below it, ~3.5 uA
 * forward bias 0.34 V at ss_cold, 0.26 V at ff_hot: it follows the pair's Vsg; a sink would
 * add its flicker through the resistor, and a fixed bias runs wl into xn at ff_hot
-* its thermal noise reaches inn through M2's gate-to-well capacitance: 58k units gave 5-7 uV
-XRA1 tail wa1  vss  rhigh w=0.5u l=4.875u
-XRA2 wa1  wa2  vss  rhigh w=0.5u l=4.875u
-XRA3 wa2  wa3  vss  rhigh w=0.5u l=4.875u
-XRA4 wa3  wa4  vss  rhigh w=0.5u l=4.875u
-XRA5 wa4  wa5  vss  rhigh w=0.5u l=4.875u
-XRA6 wa5  wl   vss  rhigh w=0.5u l=4.875u
-XRB1 wl   wb1  vss  rhigh w=0.5u l=4.875u
-XRB2 wb1  wb2  vss  rhigh w=0.5u l=4.875u
-XRB3 wb2  wb3  vss  rhigh w=0.5u l=4.875u
-XRB4 wb3  wb4  vss  rhigh w=0.5u l=4.875u
-XRB5 wb4  wb5  vss  rhigh w=0.5u l=4.875u
-XRB6 wb5  wb6  vss  rhigh w=0.5u l=4.875u
-XRB7 wb6  wb7  vss  rhigh w=0.5u l=4.875u
-XRB8 wb7  wb8  vss  rhigh w=0.5u l=4.875u
-XRB9 wb8  wb9  vss  rhigh w=0.5u l=4.875u
-XRB10 wb9 vss  vss  rhigh w=0.5u l=4.875u
+* its thermal noise reaches inn through M2's gate-to-well capacitance: 930k in all gave 5-7 uV
+XRA1 tail wa1  vss  rhigh w=0.5u l=9.75u
+XRA2 wa1  wa2  vss  rhigh w=0.5u l=9.75u
+XRA3 wa2  wl   vss  rhigh w=0.5u l=9.75u
+XRB1 wl   wb1  vss  rhigh w=0.5u l=9.75u
+XRB2 wb1  wb2  vss  rhigh w=0.5u l=9.75u
+XRB3 wb2  wb3  vss  rhigh w=0.5u l=9.75u
+XRB4 wb3  wb4  vss  rhigh w=0.5u l=9.75u
+XRB5 wb4  vss  vss  rhigh w=0.5u l=9.75u
 * folding sinks, 10 bias NMOS units of 3.72u/8u: the pair's 8 uA and a 2.5 uA cascode branch
 * gm/ID ~12 at ss_hot, Vdsat ~180 mV: the bottom headroom line at out_dc - 100 mV
 XM3  xnl  vbn  vss  vss  sg13_lv_nmos w=37.2u l=8u ng=8

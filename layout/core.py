@@ -135,33 +135,33 @@ def island_pair():
         land(isl, hi, net, hi.y1 + 0.45 + k * P)
     rn = isl.ring("n", "wl", hv=True)
     # well divider beside the pair, past a channel for the xn, xnl and tail spines:
-    # R1 (XRA1, tail) nearest the pair .. R16 (XRB10, vss); joined in a meander
+    # R1 (XRA1, tail) nearest the pair .. R8 (XRB5, vss); joined in a meander
     isl.spines = [d.snap(rn[2] + 0.62 + 0.5 + k * P) for k in range(3)]
     xb = rn[2] + 0.62 + 2.6
-    pads = d.rhigh(c, xb, lo.y0 + 0.6, 0.5, 4.875, 16, 0.9)
-    for i in range(15):
-        end = 0 if i % 2 == 0 else 1
+    pads = d.rhigh(c, xb, lo.y0 + 0.6, 0.5, 9.75, 8, 0.9)
+    for i in range(7):
+        end = 1 if i % 2 == 0 else 0
         a, b = pads[i][end], pads[i + 1][end]
         d.rect(c, d.M1, a[0], a[1], b[2], b[3])
-    # tail: R1's top onto the pair's upper tail track
-    top = pads[0][1]
-    xr, y_t = (top[0] + top[2]) / 2, hi.y1 + 0.45
-    d.rect(c, d.M1, xr - 0.13, top[1], xr + 0.13, y_t + 0.15)
+    # tail: R1's foot onto the pair's lower tail track, carried past the spines
+    foot, top = pads[0][0], pads[0][1]
+    xr, y_t = (foot[0] + foot[2]) / 2, lo.y0 - 0.45
+    d.rect(c, d.M1, xr - 0.13, y_t - 0.15, xr + 0.13, foot[3])
     d.via(c, 1, xr, y_t, pads=(False, False))
     isl.track("tail", y_t, xr, xr)
-    # wl: the R6-R7 join over to the ring on Metal2
-    j = pads[5][1]
-    xw, y_w = (j[0] + pads[6][1][2]) / 2, top[3] + 0.6
+    # wl: the R3-R4 join over to the ring on Metal2
+    j = pads[2][1]
+    xw, y_w = (j[0] + pads[3][1][2]) / 2, top[3] + 0.6
     d.rect(c, d.M1, xw - 0.13, j[1], xw + 0.13, y_w + 0.15)
     d.via(c, 1, xw, y_w, pads=(False, False))
     x_r = rn[2] - 0.21
     d.wire(c, 2, x_r, y_w, xw, y_w)
     d.via(c, 1, x_r, y_w, pads=(False, False))
     # substrate ring round the pair's well and the divider; R16's top onto it
-    x1 = xb + 15 * 0.9 + 0.5 + 0.2 + 0.5
+    x1 = xb + 7 * 0.9 + 0.5 + 0.2 + 0.5
     rp = isl.ring("p", "vss", box=(rn[0] - 0.62 - 0.5, rn[1] - 0.62 - 0.5, x1, rn[3] + 0.62 + 0.5), margin=0)
-    v = pads[15][1]
-    d.rect(c, d.M1, v[0], v[1], v[2], rp[3] - 0.1)
+    v = pads[7][0]
+    d.rect(c, d.M1, v[0], rp[1] + 0.1, v[2], v[3])
     return isl
 
 
