@@ -4,12 +4,14 @@
 .param tramp=10u trst=20u tacq=0.52m trel=1.02m trun=51.02m
 * seq 0: reset and acquire held low, as a user who leaves them open gets (power-on reset alone)
 .param seq=1
-* pre 1: vcm, vin and iref present 100 us before the supply ramps; pre 0: they ramp with it
+* pre 1: vcm, vin and iref up in 10 us from 0, the supply's ramp 100 us later; pre 0: all ramp
+* together. A start with the supply at 0 and vcm and iref already up found no operating point
 .param pre=0
 * dip 1: supply full from the start, down to 0.5 V in 10 us at 30 ms, held 1 ms, back in 10 us
 .param dip=0
 .param tend=300m tmax=10u
-.param tdel={pre*100u}
+* the supply's start: 1 ns, not 0, keeps the PWL points increasing
+.param tdel={max(pre*100u, 1n)} tref={pre > 0.5 ? 10u : tramp}
 .csparam tend={tend}
 .csparam tmax={tmax}
 .csparam tev={dip*30m}
@@ -17,13 +19,13 @@
 
 vsu  vsu  0    dc {vdd} pwl(0 {dip*vdd} {tdel} {dip*vdd} {tdel+tramp} {vdd})
 vdi  vdd  vsu  dc 0 pwl(0 0 30m 0 30.01m {dip*(0.5-vdd)} 31.01m {dip*(0.5-vdd)} 31.02m 0)
-vcm0 vcm0 0    dc 0.44 pwl(0 {0.44*max(pre,dip)} {tdel} {0.44*max(pre,dip)} {tdel+tramp} 0.44)
+vcm0 vcm0 0    dc 0.44 pwl(0 {dip*0.44} {tref} 0.44)
 rcm  vcm0 vcm  1k noisy=0
-vin0 vin0 0    dc 0.44 pwl(0 {0.44*max(pre,dip)} {tdel} {0.44*max(pre,dip)} {tdel+tramp} 0.44)
+vin0 vin0 0    dc 0.44 pwl(0 {dip*0.44} {tref} 0.44)
 rin  vin0 vin  10k noisy=0
-* iref's source and current ramp with the supply, or are there before it
-vrf  nref 0    dc {vdd} pwl(0 {vdd*max(pre,dip)} {tdel} {vdd*max(pre,dip)} {tdel+tramp} {vdd})
-iref nref iref dc 2u pwl(0 {2u*max(pre,dip)} {tdel} {2u*max(pre,dip)} {tdel+tramp} 2u)
+* iref's source and current with vcm
+vrf  nref 0    dc {vdd} pwl(0 {dip*vdd} {tref} {vdd})
+iref nref iref dc 2u pwl(0 {dip*2u} {tref} 2u)
 rref nref iref 100meg noisy=0
 cl   out  0    1p
 * controls from a driver at vdd, 10 ns edges through 10 k
@@ -71,8 +73,9 @@ meas tran o_acq1 find v(out) at=51.1m
 let fig_step_rst_mv = (o_rst1 - o_rst0) * 1e3
 let fig_step_acq_mv = (o_acq1 - o_acq0) * 1e3
 * supervisor trips: rising edges of its two requests, and either one high from the start
-let sa = v(xdut.x1.xctl.sacq) gt 0.5 * v(vdd)
-let sr = v(xdut.x1.xctl.srst) gt 0.5 * v(vdd)
+* counted with the supply above 1 V: the requests are undefined on the ramp
+let sa = (v(xdut.x1.xctl.sacq) gt 0.5 * v(vdd)) * (v(vdd) gt 1)
+let sr = (v(xdut.x1.xctl.srst) gt 0.5 * v(vdd)) * (v(vdd) gt 1)
 let fig_trips = sa[0] + sr[0] + mean(((sa[1,n-1] - sa[0,n-2]) gt 0.5) + ((sr[1,n-1] - sr[0,n-2]) gt 0.5)) * (n - 1)
 print fig_out_final fig_t_ready_ms fig_step_rst_mv fig_step_acq_mv fig_t_release_ms
 print fig_tend_ms fig_trips

@@ -1,9 +1,10 @@
 * cfamp steps: an input step of vstep held for tseg, then the step back, reset and acquire low
 .include ../ip/cfamp.spice
-.param vstep=2m tseg=350m
+.param vstep=2m tseg=350m tmax=50u
 .csparam vstep={vstep}
 .csparam tseg={tseg}
 .csparam tstop={2m+2*tseg}
+.csparam tmax={tmax}
 
 vdd  vdd  0    {vdd}
 vcm0 vcm0 0    0.44
@@ -36,7 +37,7 @@ let inn_dc = v(xdut.x1.inn)
 let vcm_dc = v(vcm)
 print out_dc inn_dc vcm_dc
 set odc = $&out_dc
-tran 1u $&tstop 0 50u
+tran 1u $&tstop 0 $&tmax
 * each segment from its step: out's largest excursion, the last time it was 5 mV off out_dc,
 * and its largest error over the segment's last 5 ms
 let err = abs(v(out) - $odc)
