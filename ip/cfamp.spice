@@ -11,7 +11,7 @@
 .subckt cfamp_open vdd vss vin vcm iref reset acquire gain out oa gn gn_b gp gp_b
 xbias  vdd vss iref vbp vcp vbn vcn vrn vrp inb bias
 xpbias vdd vss inb vnpr acqb rstb pbias
-xctl   vdd vss vnpr reset acquire gain rstb acqb g gb ctl
+xctl   vdd vss vnpr inb out vcm reset acquire gain rstb acqb g gb ctl
 xcore  vdd vss vcm inn oa vbp vcp vbn vcn vrn vrp gn gn_b gp gp_b core
 xcin   vin inn cin
 xfb    inn out vcm vss vnpr rstb g gb fbnet
