@@ -136,9 +136,15 @@ def solve(corner, out, cell="cfamp", acquire=False):
     guess = operating_point(out, "step0", "step 0: bias, pbias, ctl",
                             f"{head}.include biasonly.spice\n{sources}{dut}{HOLD}{tie}")
     near_vcm = {**{k: 0.44 for k in AT_VCM}, "xdut.x1.xfb.gl": 0.24, "xdut.x1.xfb.gr": 0.24}
-    guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet",
-                            f"{head}.include blocks.spice\n{sources}{dut}{HOLD}{tie}"
-                            f"{sets({**guess, **near_vcm}, HELD)}")
+    step1 = f"{head}.include blocks.spice\n{sources}{dut}{HOLD}{tie}"
+    try:
+        guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet",
+                                f"{step1}{sets({**guess, **near_vcm}, HELD)}")
+    except NodesetError:
+        # acquire at ss_cold: the replica sinks pull gl and gr to ~10 mV, and the diode-drop
+        # guess stopped Newton once ctl had the supervisor; those two left to Newton
+        guess = operating_point(out, "step1", "step 1: bias, pbias, ctl, fbnet (replica gates free)",
+                                f"{step1}{sets({**guess, **{k: 0.44 for k in AT_VCM}}, HELD)}")
     # step 1 wins but for the cascode gates, which it ties down; step 2 leaves pbias out, and
     # its inb floats
     guess = {**operating_point(out, "step2", "step 2: bias and core",
@@ -175,10 +181,12 @@ def extracted(name):
 # from which gain 50's solve starts well. The gain-100 sets keep them: without them 2 of 20
 # mismatch samples at tt fell back.
 BY_GAIN = ("xdut.x1.g", "xdut.x1.gb")
-# the pA bias nodes (pbias's vnpr, fbnet's replica gates and their gain-50 sinks' sources) are
+# the pA bias nodes (pbias's vnpr, fbnet's replica gates and their gain-50 sinks' sources, ctl's
+# vns) are
 # left to Newton: they move 55-80 mV from 27 to 0 C, and with 27 C's levels on them the benches
 # at tt and 0 C fell back to a transient operating point; without them -20 to 85 C converge
-PA_NODES = ("xdut.x1.vnpr", "xdut.x1.xfb.gl", "xdut.x1.xfb.gr", "xdut.x1.xfb.xl", "xdut.x1.xfb.xr")
+PA_NODES = ("xdut.x1.vnpr", "xdut.x1.xfb.gl", "xdut.x1.xfb.gr", "xdut.x1.xfb.xl", "xdut.x1.xfb.xr",
+            "xdut.x1.xctl.vns")
 
 
 def named(nodes, open_top, inst="xdut", out="out", gain=True):
