@@ -2,7 +2,7 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 2
-BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload cascode model
+BENCHES := openloop swing closedloop sine step noise loop boostloop supply powerup overload supervisor cascode model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup layout rules benches test unit signoff pending op headroom gmid inn nodeset model model-sweep model-mc datasheet clean

@@ -38,6 +38,8 @@ OUT_AMP_MV = 100.0              # sine bench: 200 mV p-p out at either gain
 SWING = 0.100                   # V, output excursion of the swing and step benches
 SWING_TOL = 0.005               # V, how close the swing bench must hold each level
 RAIL_MIN = 0.25                 # V, least excursion of an overload from out_dc
+WINDOWS = (0.150, 0.250)        # V, supervisor bench: the inner and outer windows about vcm
+READY_TOL = 5.0                 # mV, how close out must be to out_dc at the end of each event
 STEP_TOL = 0.2                  # share of the 200 mV step that the plateaus may miss
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -228,6 +230,27 @@ def overload(f, op):
             "out_lo": f["out_lo"], "out_hi": f["out_hi"]}
 
 
+def supervisor(f, op):
+    """The reset's trip and release and the acquire after it (first step, past the outer window),
+    acquire's trip (second step, past the inner window only); out back at out_dc after each."""
+    inner, outer = (1e3 * w for w in WINDOWS)
+    if f["out_hi1_mv"] < outer:
+        raise Refused(f"the first step took out {f['out_hi1_mv']:.0f} mV from out_dc: not past "
+                      f"the outer window ({outer:.0f} mV)")
+    if not inner <= f["out_hi2_mv"] < outer:
+        raise Refused(f"the second step took out {f['out_hi2_mv']:.0f} mV from out_dc: not between "
+                      f"the inner ({inner:.0f} mV) and outer ({outer:.0f} mV) windows")
+    if f["srst_max2"] >= 1.0:
+        raise Refused("the reset acted on the step that crossed the inner window only")
+    if abs(f["end_mv"]) > READY_TOL:
+        raise Refused(f"out ended {f['end_mv']:.1f} mV from out_dc: not back after the second step")
+    return {"t_rst_ms": f["t_rst_ms"], "t_rst_off_ms": f["t_rst_off_ms"],
+            "t_acq_ms": f["t_acq_ms"], "t_acq_off_ms": f["t_acq_off_ms"],
+            "t_ready_ms": max(f["t_ready1_ms"], f["t_ready2_ms"]),
+            "t_ready1_ms": f["t_ready1_ms"], "t_ready2_ms": f["t_ready2_ms"],
+            "out_hi1_mv": f["out_hi1_mv"], "out_hi2_mv": f["out_hi2_mv"], "end_mv": f["end_mv"]}
+
+
 def cascode(f, op):
     """Both amplifiers' A0 and gain error; the bench copy with fixed cascode gates must hold its
     own virtual ground and output as the product does."""
@@ -266,6 +289,8 @@ BENCHES = {
     "powerup": (("out_final", "t_ready_ms", "step_rst_mv", "step_acq_mv", "t_release_ms"), powerup),
     "overload": (("out_lo", "out_hi", "final_lo", "final_hi", "t_ready_lo_ms", "t_ready_hi_ms",
                   "step_rst_lo_mv", "step_acq_lo_mv", "step_rst_hi_mv", "step_acq_hi_mv"), overload),
+    "supervisor": (("out_hi1_mv", "out_hi2_mv", "end_mv", "srst_max2", "t_rst_ms", "t_rst_off_ms",
+                    "t_acq_off_ms", "t_acq_ms", "t_ready1_ms", "t_ready2_ms"), supervisor),
 }
 OPTIONAL = {"closedloop": ("f_hp_hz",)}
 OP = ("out_dc", "inn_dc", "vcm_dc")

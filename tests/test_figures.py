@@ -353,3 +353,57 @@ def test_noise_bench_needs_its_parts_file(tmp_path):
     text = base.replace("fig_a0_db", "fig_vn_out_uv") + "fig_gain_mid = 100\n"
     with pytest.raises(figures.Refused, match="cannot read"):
         figures.figures(text, folder=str(tmp_path))
+
+
+# --- supervisor bench --------------------------------------------------------------------
+
+def test_supervisor_known_figures():
+    f = figures.figures(read("figures_supervisor.log"))
+    assert (f["t_rst_ms"], f["t_rst_off_ms"]) == (pytest.approx(0.94), pytest.approx(3.97))
+    assert (f["t_acq_ms"], f["t_acq_off_ms"]) == (pytest.approx(1.5), pytest.approx(47.7))
+    assert f["t_ready_ms"] == pytest.approx(23.1)                   # the acquire event, the later
+    assert f["end_mv"] == pytest.approx(0.16)
+
+
+def test_supervisor_later_ready_in_both_orders():
+    text = read("figures_supervisor.log")
+    swapped = with_line(with_line(text, "fig_t_ready1_ms", "23.1"), "fig_t_ready2_ms", "1.0")
+    f = figures.figures(swapped)
+    assert f["t_ready_ms"] == pytest.approx(23.1) and f["t_ready2_ms"] == pytest.approx(1.0)
+
+
+def test_supervisor_steps_must_reach_their_windows():
+    text = read("figures_supervisor.log")
+    with pytest.raises(figures.Refused, match="not past the outer window"):
+        figures.figures(with_line(text, "fig_out_hi1_mv", "240"))
+    for hi2 in ("140", "260"):
+        with pytest.raises(figures.Refused, match="not between"):
+            figures.figures(with_line(text, "fig_out_hi2_mv", hi2))
+
+
+def test_supervisor_reset_on_the_inner_step_refused():
+    text = read("figures_supervisor.log")
+    with pytest.raises(figures.Refused, match="reset acted"):
+        figures.figures(with_line(text, "fig_srst_max2", "1.8"))
+    figures.figures(with_line(text, "fig_srst_max2", "0.9"))        # below half the supply
+
+
+def test_supervisor_out_not_back_refused_either_sign():
+    text = read("figures_supervisor.log")
+    for end in ("5.2", "-5.2"):
+        with pytest.raises(figures.Refused, match="not back"):
+            figures.figures(with_line(text, "fig_end_mv", end))
+    figures.figures(with_line(text, "fig_end_mv", "-4.8"))
+
+
+@pytest.mark.parametrize("bad", ["9.4e-0l", "nan", ""])
+def test_supervisor_garbled_or_missing_fails(bad):
+    text = read("figures_supervisor.log")
+    with pytest.raises(figures.Refused, match="fig_t_rst_ms"):
+        figures.figures(with_line(text, "fig_t_rst_ms", bad))
+    with pytest.raises(figures.Refused, match="no line 'fig_t_acq_ms"):
+        figures.figures(re.sub(r"(?m)^fig_t_acq_ms = .*\n", "", text))
+    with pytest.raises(figures.Refused, match="ngspice"):
+        figures.figures(text.replace("Note: Simulation executed",
+                                     " meas tran ta1 when v(xdut.x1.xctl.sacq)=0.6 rise=1 failed!\n"
+                                     "Note: Simulation executed"))
