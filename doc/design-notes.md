@@ -319,6 +319,44 @@ with figures, worst 0.144 pp.
   finds the latched state; the model's A0 falls to 53.2-59.1 dB, which row model_a0 catches at
   every corner (the patch on a copy, `signoff sim ... model` at the five corners).
 
+## Recovery by itself: the benches of revision three
+
+Runs here: `signoff sim signoff/cfamp.toml steps powerup trips step --samples 0` at the five
+corners, core, fbnet, bias and pbias extracted, ctl and cin schematic; before the supervisor
+(2026-12-26, build/before-supervisor.log, not committed) unless a note says otherwise.
+
+**Without the supervisor, out stayed off after slow ramps, a brown-out and large steps.** The
+current-set pseudo-resistor restores inn with at most its pA set current: a 10 ms supply ramp
+left out more than 5 mV off its final level 150-200 ms after the ramp at tt, ss_cold, ss_hot and
+ff_cold; at ff_hot both the 1 ms and the 10 ms ramps with vcm and iref up first left out at the
+upper rail (1.32 V at 200 ms); a dip to 0.5 V for 1 ms left out off at 132-170 ms at tt, ss_hot
+and ff_hot; a 20 mV step left it at a rail after 350 ms at every corner, and a 3 mV one 285 ms off
+at tt. Steps of 1.2-2 mV came back by themselves in 78-222 ms. Fix: the supervisor in ctl
+(below); the 1.2 and 1.5 mV steps stay inside its inner window and rows ready_step_small and
+final_step_small hold the pseudo-resistor's own recovery.
+
+**A power-up with vcm and iref already up at the transient's start found no operating point** at
+ss_cold once ctl had the supervisor (gmin and source stepping failed, then ngspice's transient
+operating point; figures.py refuses it). The start is the supply at 0 V with the references at
+their level, a point with many floating pA nodes. Fix: the powerup bench starts from all sources
+at 0, brings vcm, vin and iref up in 10 us and starts the supply's ramp 100 us later (pre = 1).
+Its PWL sources also kept a duplicate time point at 0 (a warning); the ramp now starts at 1 ns.
+
+**The step bench's excursion check refused steps at the hot corners.** A 2-3 mV step moved out
+only 142-171 mV at ss_hot and ff_hot with the core of revision two (its output's low limit ~150
+mV below out_dc), against a check of 0.8 of the step's gain-100 excursion. Fix: the check is 0.8
+of the step's excursion or of the linear swing (80 mV), whichever is less; the core of revision
+three reaches 228-275 mV there (steps bench, 3 mV, ss_hot and ff_hot).
+
+**ngspice stops at the internal reset's edges with long time steps.** In the steps bench at a
+50 us ceiling, runs whose step trips the reset stopped with 'timestep too small ... trouble with
+node vcm' (tt at 20 mV, ss_cold at 2.5, 3 and 20 mV, ff_cold at 2 and 2.5 mV, ss_hot at 2 mV);
+20 us still stopped at ss_cold, 10 us passed at tt and ss_cold but took about one second of CPU
+for each simulated millisecond (242 s for 242 ms). reltol 1e-3, trtol 7 and vntol 1e-5 each
+stopped at the same edge. The overload bench met the same node at its reset (a 5 us ceiling
+there). The supervisor bench runs at 5 us over 105 ms. The steps bench stays at 50 us so that CI
+keeps its time; the runs that stop give no figure and their rows stand in signoff/pending.
+
 ## History: the first revision (a thin-oxide pair and a servo)
 
 Its pair was sg13_lv_pmos 12u/0.5u, whose gate tunnelling, 4.2 pA a device at tt and 24 pA at ff_hot
