@@ -24,8 +24,9 @@ rgn  0    gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
-* trtol 1, not 7: at ff_cold the step to the high rail stopped ngspice (timestep too small)
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+* trtol 1, not 7: at ff_cold the step to the high rail stopped ngspice (timestep too small);
+* chgtol 1e-16 for the same stop at ss_cold with the core's eight-unit well divider
+.options method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16
 
 .control
 echo "cfamp bench: overload"
