@@ -2,10 +2,10 @@ Design review
 =============
 
 Findings of the design review of the plan (R1-R15), of the review of its revision of the DC
-path of inn (R16-R20), of the review of revision two (R21-R25), of the second review of the plan
+path of inn (R16-R20), of the review of revision two (R21-R25), of the review of revision three (R27-R29; R26 belongs to the drawn Cin, not built yet), of the second review of the plan
 (cases 1-4) and of the review of the first cut (1-5), each with its fix or the reason for none
-and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-26 (`.ci/run` on a
-clean clone) at the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
+and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-26 (revision two: `.ci/run` on a
+clean clone; revision three, R27-R29: `signoff run signoff/cfamp.toml -j 6` in the work tree) at the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
 two removed the servo: the rows whose fix was the servo say what stands in its place. Open
 cases stand in signoff/pending.
 
@@ -222,4 +222,22 @@ cases stand in signoff/pending.
      - high
      - ctl's power-on reset: a capacitor from vdd held until pbias's vnpr sinks discharge it (~1-2 ms after iref is up), a snap device, ORed with the pin
      - rows ready_powerup_por, final_powerup_por (reset and acquire held low): ready within 14.1 ms, final within 0.52 mV at five corners
+     - done
+   * - R27
+     - a single +-0.25 V window leaves an output 0.1-0.25 V out of range uncorrected; the pseudo-resistor alone takes 255-300 ms from 250 mV at ss_hot
+     - high
+     - ctl's supervisor with two windows about vcm (157 and 251 mV, taps of a rhigh string held at vcm): acquire after ~1.5 ms beyond the inner one, the internal reset after ~0.9 ms beyond the outer one, ORed with the pin and the power-on reset
+     - rows sup_trip (0.92-1.09 ms), sup_trip_acq (1.43-1.64 ms), sup_ready (15.4-33.9 ms), planted fault supervisor_open (sup_ready); ready_ramp, ready_pre, ready_dip, ready_step_small, ready_step and their final rows (powerup and steps benches); trips_sine, trips_g50, trips_acq, trips_step, trips_mc: zero trips
+     - done but for the runs where ngspice stops at the reset's edge (ready_step, final_step; ready_ramp, final_ramp at ss_cold, 10 ms): in signoff/pending
+   * - R28
+     - the swing row at every corner and the noise levers compete for the output's bottom headroom
+     - high
+     - folding sinks at gm/ID ~12 with xn lowered through vcn's diode, NMOS cascodes 72u/2u, a 2.5 uA cascode branch, the top mirror at 8u/4u, the well divider at a quarter of its resistance; the bottom line printed by `make headroom` at out_dc - 100 mV
+     - row swing_all: 87.9-97.1 dB (at least 80); noise 13.7-16.7 uV extracted (stretch 20 met at every corner), noise_sch on the schematic (signoff/schematic.toml); doc/attempts/noise-5.md, swing-1.md
+     - done
+   * - R29
+     - boost_p's minimum-size pair sets the noise tail under mismatch (52.9 uV in one of 200 samples)
+     - high
+     - boost_p's pair 1.2u/0.13u on a three-unit tail; its offset at 3 sigma from the kit's mismatch parameters in `make headroom`
+     - row noise_mc (20 samples at tt, at most 40 uV); `make noise-mc`: 200 samples at tt, median 14.93 uV, worst 15.25 uV, none over 20 uV
      - done

@@ -114,8 +114,9 @@ CORNER=tt` (the Python model beside the
 transistors' gain error), `make datasheet` (doc/plots.py: every bench at the five corners,
 mismatch at tt, the main benches over temperature and supply, the layouts; `JOBS=2` cores;
 `PARTS=model` for the model's 200-sample histogram), and two records that are not CI:
-`make model-sweep` (the model over 1.08-1.32 V and -20 to 85 C at tt) and `make model-mc`
-(200 mismatch samples at tt), each a CSV and a summary under build/.
+`make model-sweep` (the model over 1.08-1.32 V and -20 to 85 C at tt), `make model-mc`
+(200 mismatch samples at tt) and `make noise-mc` (the noise bench over 200 mismatch samples at
+tt), each a CSV and a summary under build/.
 
 ## Tools it needs
 
@@ -127,3 +128,29 @@ mismatch at tt, the main benches over temperature and supply, the layouts; `JOBS
   the layout pictures), gdstk (the layout script), Python 3 with numpy, pytest and matplotlib
   (requirements.txt).
 - xschem, for the symbol's test (tests/test_symbol.py netlists ip/cfamp.sym).
+
+## Modes
+
+| mode | entered by | what it does |
+|---|---|---|
+| run | reset, acquire and gain low (pulled down when left open) | gain 100, the product's own operation |
+| gain 50 | gain high | a second Cfb unit beside the first; the pseudo-resistor's bias doubled with it |
+| reset | reset high, the power-on reset, or the supervisor | fbnet's reset device joins out to inn; the pseudo-resistor's bias 100 times |
+| acquire | acquire high, or the supervisor | the pseudo-resistor's bias 11 times: f_hp 21-75 Hz, a fast return of out's DC level |
+| power-on reset | the supply's ramp, by itself | reset until a capacitor held at vdd is discharged by pA sinks, 1-3 ms after the supply and iref are up |
+| automatic recovery | out off its range, by itself | ctl's supervisor: out more than 157 mV from vcm for ~1.5 ms asks for acquire (held ~45 ms after out is back); more than 251 mV for ~0.9 ms asks for reset (held ~3 ms after out is back), then acquire. The windows are taps of a resistor string held at vcm: a ratio of vcm at every corner |
+
+The datasheet (doc/datasheet.md, "Modes") gives each mode's figures and runs.
+
+## What the recovery rows cover
+
+With reset and acquire held low, at the five corners (powerup and steps benches, `signoff run
+signoff/cfamp.toml`): the supply, vcm, vin and iref ramped together in 10 us (rows
+ready_powerup_por, final_powerup_por), 1 ms and 10 ms (ready_ramp, final_ramp); vcm, vin and
+iref up 100 us before the supply's ramp of 10 us, 1 ms or 10 ms (ready_pre, final_pre); a
+brown-out to 0.5 V for 1 ms in run (ready_dip, final_dip); input steps of 1.2 and 1.5 mV (inside
+the supervisor's inner window: ready_step_small, final_step_small) and of 2, 2.5, 3 and 20 mV
+(ready_step, final_step), each held 350 ms and stepped back, both signs. Each: out within 5 mV of
+its final level within 250 ms, and within 5 mV of out_dc at the run's end, with out settled for
+the last 100 ms. Not covered: a supply that ramps slower than 10 ms, a dip deeper or longer than
+0.5 V for 1 ms, and steps at the crossings. What is not met stands in signoff/pending.

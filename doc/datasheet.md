@@ -7,6 +7,14 @@ here comes from silicon. "The sign-off run" is `signoff run signoff/cfamp.toml` 
 in `.ci/run` on a clean clone of this tree on 2026-12-26 (build/signoff/cfamp); "the datasheet's runs" are those of `make datasheet`
 (doc/plots.py, build/datasheet).
 
+**Revision three** (the core's lean output branch and quieter bias lines, boost_p's larger
+pair, the supervisor in ctl) was signed off by `signoff run signoff/cfamp.toml -j 6` in the work
+tree on 2026-12-26 ("revision three's run"). The sections "Modes", "Power-up and recovery",
+"Overload recovery" and "Noise over mismatch" are from that run or name their own; the other
+tables and plots, and doc/characteristics.md, are still those of revision two's run: `make
+datasheet` was not run for revision three. Revision three's figures of those rows are in the
+README's table.
+
 ## What it is
 
 cfamp is the readout front end of a low-power sensor chip: an inverting capacitive-feedback
@@ -86,17 +94,20 @@ xschem).
 
 ## Modes
 
-| reset | acquire | mode | what changes |
+| mode | how it is entered | what it does | when a user wants it |
 |---|---|---|---|
-| low | low | run | the product's own operation; every switch across fbnet is an hv PMOS held off by vdd |
-| high (or the power-on reset) | any | reset | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode, so that every replica sink runs 100 times its current |
-| low | high | acquire | pbias puts one 2 nA unit more into the vnpr diode: the pseudo-resistor's current 11 times higher, f_hp 21-75 Hz (row f_hp_acq, closedloop at acq = 1, sign-off run); for a fast recovery of the output's level after an upset |
+| run | reset, acquire and gain low (their pull-downs hold them low when left open) | the product's own operation, gain 100; every switch across fbnet is an hv PMOS held off by vdd | always, once the output has settled |
+| gain 50 | gain high | a second 20 fF unit beside Cfb, and the pseudo-resistor's bias doubled so that f_hp stays in its band | a signal too large for gain 100 |
+| reset | reset high, or the power-on reset, or the supervisor's reset request | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode (every replica sink at 100 times its current) | to start from a known level after an event the user knows of |
+| acquire | acquire high, or the supervisor's acquire request | pbias puts one 2 nA unit more into the vnpr diode: the pseudo-resistor's current 11 times higher, f_hp 21-75 Hz (row f_hp_acq) | a fast return of the output's DC level after an upset; no charge step at its end |
+| power-on reset | by itself, on the supply's ramp | ctl holds a capacitor at vdd through the ramp and asserts reset until pbias's vnpr sinks have discharged it, 1-3 ms after the supply and iref are up | every start-up with the pins low |
+| automatic recovery | by itself, with the pins low | the supervisor compares out with two windows about vcm, set as taps of a 22-unit rhigh string held at vcm (a ratio of vcm: 157 and 251 mV at vcm = 0.44 V at every corner). Out beyond the inner window for about 1.5 ms asks for acquire, held about 45 ms after out is back; beyond the outer window for about 0.9 ms it asks for reset, held about 3 ms after out is back, then acquire. Its current is in idd (39.0 uA at tt with it; its own share is not broken out by a bench) | any upset a user cannot see: a slow or out-of-order supply ramp, a brown-out, an input step that takes out off its range |
 
-Left open, the three control inputs are held low: the amplifier runs at gain 100. The power-on
-reset needs no pin: ctl holds a capacitor at vdd through the supply's ramp and releases the
-reset when pbias's vnpr sinks have discharged it, 1.1-2.2 ms after the supply and iref are up
-(0.13 ms at ff_hot, where the thick-oxide sink leaks most; powerup bench, printed figure
-t_release_ms, sign-off run). It is ORed with the reset pin.
+The control inputs and the power-on reset are ORed with the supervisor's requests in ctl
+(rstb = not (reset or por or srst), acqb = not (acquire or sacq)). The supervisor never trips in
+run: rows trips_sine (200 mV p-p out at 10 Hz, 100 Hz and 1 kHz), trips_g50, trips_acq,
+trips_step and trips_mc (20 mismatch samples at tt) print the number of trips, zero at every
+corner (figures below).
 
 ### Gain setting
 
@@ -106,32 +117,62 @@ each of fbnet's replicas doubles the pseudo-resistor's bias current, so that f_h
 band. Figures at gain 50: closedloop with gsel = 1 (rows gain_err_g50, f_hp_g50, peak_pct_g50):
 gain error 0.13-0.23 %, f_hp 2.53-6.82 Hz, peaking at most 0.12 % (sign-off run).
 
-### Power-up
+### Power-up and recovery
 
-The powerup bench (benches/powerup.sp) ramps vdd, vcm, vin and the iref source from 0 in 10 us,
-from an operating point with the supply at 0 V. Sequenced (rows ready_powerup, final_powerup):
-reset raised at 20 us and dropped at 1.02 ms, acquire from 0.52 ms to 51.02 ms, control edges of
-10 ns through 10 kohm. With the pins held low (seq = 0; rows ready_powerup_por,
-final_powerup_por): the power-on reset alone.
+The powerup bench (benches/powerup.sp) starts from every source at 0 V. With pre = 0 it ramps
+vdd, vcm, vin and the iref source and current together (10 us, 1 ms or 10 ms); with pre = 1 vcm,
+vin and iref come up in 10 us and the supply ramps 100 us later; with dip = 1 the supply is full
+from the start and falls to 0.5 V for 1 ms at 30 ms (10 us edges). Sequenced (rows
+ready_powerup, final_powerup): reset raised at 20 us and dropped at 1.02 ms, acquire from 0.52 ms
+to 51.02 ms. Every other row holds reset and acquire low: the power-on reset and the supervisor
+alone. Ready: the last time out was 5 mV off its final level (the mean of the run's last 10 ms),
+counted from the ramp's start or the dip; final: that level against the operating point's out_dc.
+The recovery runs end at 200 ms (the sequenced and 10 us runs at 300 ms), and out must be settled
+for the last 100 ms. "stop": ngspice stopped (timestep too small), no figure (signoff/pending).
 
-| figure (powerup bench, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| figure (powerup bench, ms; the sign-off run's spec runs of 2026-12-26) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| sequenced: ready, out within 5 mV of its final level after (ms) | 0.016 | 0.33 | 0.016 | 1.29 | 2.91 | 250 |
-| sequenced: out at 290-300 ms against out_dc (mV) | 0.014 | 0.19 | 0.52 | 0.11 | 0.13 | 5 |
-| pins low: ready (ms) | 0.016 | 0.33 | 14.1 | 1.35 | 0.48 | 250 |
-| pins low: out at 290-300 ms against out_dc (mV) | 0.014 | 0.19 | 0.52 | 0.11 | 0.13 | 5 |
-| pins low: the power-on reset's release (ms) | 1.68 | 2.20 | 1.81 | 1.13 | 0.13 | - |
+| sequenced: ready | 3.42 | 0.30 | 0.020 | 3.15 | 4.93 | 250 |
+| pins low, 10 us ramp: ready | 3.42 | 0.29 | 0.020 | 3.14 | 4.93 | 250 |
+| pins low, 1 ms ramp | 3.90 | 1.12 | 0.96 | 3.75 | 5.33 | 250 |
+| pins low, 10 ms ramp | 33.7 | stop | 39.9 | 10.2 | 14.0 | 250 |
+| references first, 10 us ramp | 3.27 | 0.16 | 0.018 | 3.15 | 4.77 | 250 |
+| references first, 1 ms ramp | 3.81 | 1.17 | 0.74 | 3.65 | 5.18 | 250 |
+| references first, 10 ms ramp | 15.1 | 9.19 | 15.4 | 13.5 | 33.2 | 250 |
+| brown-out to 0.5 V for 1 ms, from the dip | 10.5 | 88.2 | 1.80 | 4.69 | 6.43 | 250 |
+| the power-on reset's release, 10 us ramp | 3.03 | 3.28 | 2.97 | 3.00 | 2.78 | - |
+
+Final level against out_dc in every one of these runs: at most 0.71 mV (tt), limit 5 mV.
+
+Input steps (steps bench, benches/steps.sp): a step of 1.2-20 mV at vin with 100 us edges, held
+350 ms, then the step back, pins low; ready is the later of the two, from each step, against
+out_dc.
+
+| step (steps bench, ms) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| 1.2 mV (out 120 mV off: no trip) | 159 | 120 | 199 | 98.9 | 87.1 | 250 |
+| 1.5 mV (150 mV: no trip) | 183 | 140 | 221 | 115 | 97.5 | 250 |
+| 2 mV | 23.3 | 51.8 | 34.4 | stop | stop | 250 |
+| 2.5 mV | 26.8 | stop | 39.1 | stop | 31.2 | 250 |
+| 3 mV | 29.0 | stop | 33.1 | 4.13 | 25.6 | 250 |
+| 20 mV (a rail) | stop | stop | 0.93 | 4.07 | 5.54 | 250 |
+
+The supervisor bench (benches/supervisor.sp, 5 us steps, pins low) takes out 300 mV off (past
+the outer window), then 200 mV off (past the inner one only): reset after 0.92-1.09 ms (row
+sup_trip, 0.3-2 ms), acquire after 1.43-1.64 ms (sup_trip_acq, 1-3 ms), and out back within 5 mV
+in 15.4-33.9 ms (sup_ready, at most 50 ms), at the five corners.
 
 ### Overload recovery
 
 A 20 mV step at vin (100 us edge; 2 V at out) drives out to a rail; reset follows for 1 ms from
 1 ms after the step, and acquire from 1.5 ms to 52 ms after it. The overload bench
-(benches/overload.sp) does it to the low rail and, 300 ms later, to the high rail.
+(benches/overload.sp) does it to the low rail and, 300 ms later, to the high rail. With the
+supervisor, out is usually back before the pin's reset.
 
-| figure (overload bench, worse rail, sign-off run) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| figure (overload bench, worse rail, sign-off run's spec runs) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ready after the step (ms) | 2.02 | 16.2 | 1.01 | 2.19 | 3.83 | 250 |
-| out 290-300 ms after the step against out_dc (mV) | 0.53 | 0.21 | 0.72 | 0.11 | 0.088 | 5 |
+| ready after the step (ms) | 4.01 | 16.4 | 0.93 | 4.24 | 5.84 | 250 |
+| out 290-300 ms after the step against out_dc (mV) | 0.53 | 0.40 | 0.53 | 0.41 | 0.24 | 5 |
 
 ## Electrical characteristics
 
@@ -165,6 +206,13 @@ from the datasheet's runs: doc/characteristics.md.
 The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V; rows
 cross_gain_err, cross_f_hp): gain error 0.23-0.45 %, f_hp 5.52-6.78 Hz (closedloop, sign-off
 run).
+
+### Noise over mismatch
+
+`make noise-mc` (the noise bench over 200 fixed-seed mismatch samples at tt, core, fbnet, bias and
+pbias extracted, revision three's core without the supervisor): median 14.93 uV, worst 15.25 uV
+(sample 13), none over 20 uV; in revision two one sample of 200 read 52.9 uV, from boost_p's
+minimum-size pair. Row noise_mc (20 samples, at most 40 uV) gates in CI.
 
 ### Noise by part
 

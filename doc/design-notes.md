@@ -134,6 +134,31 @@ discharge fell 100 times as it crossed the trip point, and rstb hung mid-rail. F
 on vp from the first inverter's output. ready_powerup_por 0.016-14.1 ms, final within 0.52 mV
 (the sign-off run).
 
+## ctl: the supervisor (revision three)
+
+The windows are taps of a string of 22 equal rhigh units whose tap 14 a buffer holds at vcm: the
+inner window is 5 units (157 mV at vcm = 0.44 V) either side, the outer 8 (251 mV), a ratio of
+vcm at every corner with no absolute resistance or current in it. Four weak-inversion comparators
+(8 nA tails from pbias's inb) compare out with the taps; two timers on hv devices (200 pA into a
+MIM) ask for acquire after ~1.5 ms beyond the inner window and for reset after ~0.9 ms beyond the
+outer one; holds keep the reset ~3 ms and acquire ~45 ms after out is back (supervisor bench,
+five corners, schematic ctl: trip 0.9-1.1 ms, acquire's trip 1.4-1.6 ms, ready 15-34 ms).
+
+**A comparator whose second stage copied a half-tail source tripped 13 mV early at ff_hot**
+(DIBL of the mirror's output). Fix: the second stage's PMOS copies the mirror's diode at half
+the tail, so it trips at the pair's balance.
+
+**The acquire hold stalled mid-rail.** It was discharged by a vnpr unit, whose current falls 11
+times as acquire ends, so the release slowed itself and sacq hung mid-rail; a latch on that pA
+node stopped ngspice (timestep too small). Fix: the hold has its own pA line (a unit of inb into
+a 64-unit hv diode, vns), which acquire does not move, and every gate in the supervisor is long,
+so that its edges are slow enough for the solver.
+
+**The staged starting guess stopped at step 1 with acquire at ss_cold** once ctl held the
+supervisor: fbnet's replica sinks pull gl and gr to ~10 mV there, and the diode-drop guess on
+them stopped Newton. Fix: step 1 is retried with the replica gates left to Newton
+(tools/nodeset.py); vns joins the pA nodes that the sets leave out.
+
 ## Core: ota, boosters and bias
 
 First cut at tt (signoff sim, schematic, first revision): A0 92.2 dB, booster loops 3.90 MHz /
