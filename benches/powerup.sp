@@ -38,8 +38,9 @@ rgn  0    gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
-* trtol 1, not 7: at ss_cold ngspice stopped at the power-on reset's release (timestep too small)
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+* trtol 1, not 7: at ss_cold ngspice stopped at the power-on reset's release (timestep too small);
+* chgtol 1e-16: the 10 ms ramp at ss_cold stopped at 57 ms with the default
+.options method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16
 
 .control
 echo "cfamp bench: powerup"

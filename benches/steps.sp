@@ -25,8 +25,9 @@ rgn  ct0  gain 10k noisy=0
 xdut vdd 0 vin vcm iref rst acq gain out cfamp
 
 .include nodeset.inc
-* trtol 1, as the overload bench's
-.options method=gear reltol=1e-4 abstol=1e-15 trtol=1
+* trtol 1 and chgtol 1e-16, as the overload bench's: with the default chgtol ngspice stopped at the
+* internal reset's edge (timestep too small)
+.options method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16
 
 .control
 echo "cfamp bench: steps"

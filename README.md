@@ -51,51 +51,62 @@ table: doc/design_review.rst.
 
 ## Results
 
-Run: `signoff run signoff/cfamp.toml` (the sign-off of `make test`, in `.ci/run` on a clean clone
-of this tree), 2026-12-26: every bench
-at the five corners of the specification (tt; ss and ff at -20 and 85 C, the supply at 1.08 V
-for ss and 1.32 V for ff), mismatch rows from fixed-seed samples at tt. Source: **X** core,
-fbnet, bias and pbias extracted (Magic, capacitance), ctl and cin schematic; **M** the model
-(model bench) on the same blocks. Its last line: `SIGNOFF PASS cfamp`; only SIGNOFF PASS is
-signed off. The whole table, every row with its limit: build/signoff/cfamp/spec/table.md after
-`make test`, and doc/characteristics.md (the datasheet's run).
+Run: `signoff run signoff/cfamp.toml -j 6` in the work tree, 2026-12-26 (revision three: the
+core's lean output branch, boost_p's larger pair, the supervisor in ctl; `.ci/run` on a clean
+clone of this tree was not run for it in this session): every bench at the five corners of the
+specification (tt; ss and ff at -20 and 85 C, the supply at 1.08 V for ss and 1.32 V for ff),
+mismatch rows from fixed-seed samples at tt. Source: **X** core, fbnet, bias and pbias extracted
+(Magic, capacitance), ctl and cin schematic; **M** the model (model bench) on the same blocks;
+**S** every block from its schematic (signoff/schematic.toml). Only SIGNOFF PASS is signed off;
+with rows in signoff/pending the verdict is SIGNOFF OPEN. The whole table, every row with its
+limit: build/signoff/cfamp/spec/table.md after `make test`.
 
 | row | limit | least | greatest | bench | source | status |
 |---|---|---|---|---|---|---|
-| a0: open-loop DC gain | >= 80 dB | 91.3 (ss_hot) | 97.1 (ff_cold) | openloop | X | met |
-| gain_err at 1 kHz | <= 2 % | 0.26 (ff_cold) | 0.45 (ss_hot) | closedloop | X | met |
-| main_tt / main: 1 kHz sine, gain against 100 | <= 2 % | 0.064 (ss_cold) | 0.87 (ff_hot) | sine | X | met (0.29 at tt) |
-| settle: 1 % of a 200 mV step | <= 8 us | 2.73 (ff_cold) | 5.13 (ss_hot) | step | X | met |
-| noise, input-referred, 10 Hz-10 MHz | <= 40 uV | 17.1 (ff_cold) | 21.3 (ss_hot) | noise | X | met |
-| pm: gain-100 loop | >= 60 deg | 90.9 (ff_hot) | 91.6 (ss_cold) | loop | X | met |
-| pm_boost_n / pm_boost_p | >= 60 deg | 71.4 / 90.2 (ff_cold) | 75.1 / 91.0 (ss_hot) | boostloop | X | met |
-| idd (at tt) | <= 45 uA | 34.4 | | supply | X | met |
-| swing: least gain at out_dc +-100 mV (at ss_cold) | >= 60 dB | 94.9 | | swing | X | met |
-| f_hp | <= 10 Hz | 2.96 (ss_hot) | 6.85 (ff_cold) | closedloop | X | met |
-| a0_mc, gain_err_mc (20 samples at tt) | >= 80 dB, <= 2 % | 94.1 dB, 0.018 % | 96.3 dB, 0.85 % | openloop, closedloop | X | met |
-| model: model against transistors | <= 0.3 pp | 0.0016 (ss_cold) | 0.0035 (ff_hot) | model | M against X | met |
-| stretch: a0 at tt; noise | >= 90 dB; <= 20 uV | 95.6; 17.1 (ff_cold) | 21.3 (ss_hot) | openloop; noise | X | met; missed at ss_hot and ff_hot (gates nothing) |
-| project: model_a0; model_mc (10 samples at tt) | >= 80 dB; <= 0.3 pp | 91.3 (ss_hot); 0.0013 | 97.1; 0.034 | model | M | met |
-| project: f_hp_band; f_hp_vcm (vcm +-20 mV) | 2-8 Hz | 2.96; 2.95 | 6.85; 6.85 | closedloop | X | met |
-| project: peak_pct | <= 1 % | 0.050 | 0.13 (ff_cold) | closedloop | X | met |
-| project: dc_shift, 200 ms of swing | <= 15 mV | 6.3 (tt) | 9.0 (ss_hot) | sine | X | met |
-| project: out_dc_mc (20 samples at tt) | 0.41-0.47 V | 0.4389 | 0.4411 | openloop | X | met |
-| project: cross_gain_err, cross_f_hp: slow-cold at 1.32 V, fast-hot at 1.08 V | <= 2 %, 2-8 Hz | 0.23 %, 5.52 Hz | 0.45 %, 6.78 Hz | closedloop | X | met |
-| project: boost_buys_db: A0 less A0 with fixed cascode gates | >= 20 dB | 33.1 (ss_hot) | 34.3 (ss_cold) | cascode | X | met |
-| project: gain_err_g50 / f_hp_g50 / peak_pct_g50 (gain 50) | <= 2 %, 2-8 Hz, <= 1 % | 0.13, 2.53 (ss_hot), 0.087 | 0.23, 6.82, 0.12 | closedloop | X | met |
-| project: f_hp_acq (acquire high) | >= 16 Hz | 21.0 (ss_cold) | 74.7 (ff_cold) | closedloop | X | met |
-| project: ready_powerup / final_powerup (sequenced) | <= 250 ms, <= 5 mV | 0.016 ms, 0.014 mV | 2.91 ms (ff_hot), 0.52 mV (ss_hot) | powerup | X | met |
-| project: ready_powerup_por / final_powerup_por (reset and acquire held low) | <= 250 ms, <= 5 mV | 0.016 ms, 0.014 mV | 14.1 ms, 0.52 mV (ss_hot) | powerup | X | met |
-| project: ready_overload / final_overload | <= 250 ms, <= 5 mV | 1.01 ms, 0.088 mV | 16.2 ms (ss_cold), 0.72 mV (ss_hot) | overload | X | met |
+| a0: open-loop DC gain | >= 80 dB | 90.2 (ff_hot) | 97.8 | openloop | X | met |
+| gain_err at 1 kHz | <= 2 % | 0.22 | 0.52 (ff_hot) | closedloop | X | met |
+| main_tt / main: 1 kHz sine, gain against 100 | <= 2 % | 0.020 | 0.63 (ff_hot) | sine | X | met (0.24 at tt) |
+| settle: 1 % of a 200 mV step | <= 8 us | 2.91 | 4.45 (ss_hot) | step | X | met |
+| noise, input-referred, 10 Hz-10 MHz | <= 40 uV | 13.7 | 16.7 (ff_hot) | noise | X | met |
+| pm: gain-100 loop | >= 60 deg | 90.1 (ff_hot) | 90.6 | loop | X | met |
+| pm_boost_n / pm_boost_p | >= 60 deg | 81.7 / 89.1 | 83.1 / 91.1 | boostloop | X | met |
+| idd (at tt) | <= 45 uA | 39.0 | | supply | X | met |
+| swing: least gain at out_dc +-100 mV (at ss_cold) | >= 60 dB | 96.8 | | swing | X | met |
+| f_hp | <= 10 Hz | 3.00 (ss_hot) | 6.93 (ff_cold) | closedloop | X | met |
+| a0_mc, gain_err_mc (20 samples at tt) | >= 80 dB, <= 2 % | 95.6 dB, 0.051 % | 96.6 dB, 1.12 % | openloop, closedloop | X | met |
+| model: model against transistors | <= 0.3 pp | 0.0012 | 0.0021 (ff_cold) | model | M against X | met |
+| stretch: a0 at tt; noise | >= 90 dB; <= 20 uV | 96.1; 13.7 | 16.7 (ff_hot) | openloop; noise | X | met at every corner |
+| project: swing_all, least gain at out_dc +-100 mV, every corner | >= 80 dB | 87.9 (ff_hot) | 97.1 | swing | X | met |
+| project: noise_mc (20 samples at tt) | <= 40 uV | 14.6 | 15.0 | noise | X | met; 200 samples: median 14.93, worst 15.25 uV (`make noise-mc`) |
+| project: noise_sch, every block from its schematic | <= 20 uV | 14.7 | 18.0 (ff_hot) | noise | S | met (`signoff run signoff/schematic.toml`, before the supervisor joined ctl; doc/attempts/noise-5.md) |
+| project: model_a0; model_mc (10 samples) | >= 80 dB; <= 0.3 pp | 90.3; 0.0002 | 97.8; 0.0066 | model | M | met |
+| project: f_hp_band; f_hp_vcm (vcm +-20 mV); peak_pct | 2-8 Hz; <= 1 % | 3.00; 0.018 % | 6.93; 0.094 % | closedloop | X | met |
+| project: dc_shift, 200 ms of swing | <= 15 mV | 6.5 | 9.1 (ss_hot) | sine | X | met |
+| project: out_dc_mc (20 samples) | 0.41-0.47 V | 0.4399 | 0.4414 | openloop | X | met |
+| project: cross_gain_err, cross_f_hp (crossings) | <= 2 %, 2-8 Hz | | | closedloop | X | not measured at fast-hot 1.08 V: no operating point (pending) |
+| project: boost_buys_db | >= 20 dB | 29.7 (ff_hot) | 34.3 | cascode | X | met |
+| project: gain 50: gain_err_g50 / f_hp_g50 / peak_pct_g50 | <= 2 %, 2-8 Hz, <= 1 % | 0.11, 2.58, 0.053 | 0.28, 6.90, 0.099 | closedloop | X | met |
+| project: f_hp_acq (acquire high) | >= 16 Hz | 21.4 (ss_cold) | 75.5 | closedloop | X | met |
+| project: ready / final, sequenced and pins low, 10 us ramp | <= 250 ms, <= 5 mV | 0.020 ms, 0.003 mV | 4.93 ms, 0.71 mV | powerup | X | met |
+| project: ready_overload / final_overload | <= 250 ms, <= 5 mV | 0.93 ms, 0.24 mV | 16.4 ms, 0.53 mV | overload | X | met |
+| project: ready_ramp / final_ramp (1 and 10 ms ramps, pins low) | <= 250 ms, <= 5 mV | 0.96 ms | 39.9 ms, 0.62 mV | powerup | X | see signoff/pending |
+| project: ready_pre / final_pre (vcm, iref first; 10 us-10 ms) | <= 250 ms, <= 5 mV | 0.018 ms | 33.2 ms, 0.65 mV | powerup | X | met |
+| project: ready_dip / final_dip (0.5 V for 1 ms) | <= 250 ms, <= 5 mV | 1.80 ms | 88.2 ms (ss_cold), 0.46 mV | powerup | X | met |
+| project: ready_step_small / final_step_small (1.2, 1.5 mV) | <= 250 ms, <= 5 mV | 87.1 ms | 221 ms (ss_hot), 0.56 mV | steps | X | met |
+| project: ready_step / final_step (2-20 mV) | <= 250 ms, <= 5 mV | 0.93 ms | 51.8 ms, 0.14 mV | steps | X | see signoff/pending |
+| project: sup_trip / sup_trip_acq / sup_ready | 0.3-2 ms, 1-3 ms, <= 50 ms | 0.91, 1.43, 15.4 | 1.09, 1.64, 33.9 | supervisor | X | met |
+| project: trips_sine, trips_g50, trips_acq, trips_step, trips_mc (20 samples) | 0 | 0 | 0 | trips, step | X | met |
 
 The drawn blocks alone (`signoff run` of signoff/core.toml, fbnet.toml, bias.toml, pbias.toml;
-extracted; each SIGNOFF PASS in the same `make test`): core a0 93.1 dB at tt, 93.5 at ss_cold,
-90.6 at ff_hot (89.9 dB at least at the crossings); fbnet's Cfb 20.00 fF at tt (40.00 fF with
-the gain-50 unit); bias's 200 nA for pbias 193-204 nA; pbias's sink unit 3.01-3.05 pA. Each is DRC
-clean (the kit's KLayout deck) and LVS matched (netgen); layout/rules.py measures LU.b and the
-wide-metal spacing rules that the deck misses. Planted faults, each caught: Cfb drawn at twice
-its area (fails main_tt), Cfb's plates turned back (fails lvs), boost_n's inputs swapped (fails
-the core's a0 and the model's A0, row model_a0). signoff/pending is empty: no row is open.
+extracted): the core redrawn for revision three, SIGNOFF PASS (DRC, LVS, its a0 88.6-94.8 dB
+with the crossings, its boost_n fault caught; run on the core's own branch before the merge);
+fbnet, bias and pbias are unchanged from revision two (fbnet's Cfb 20.00 fF at tt, 40.00 fF with
+the gain-50 unit; bias's 200 nA for pbias 193-204 nA; pbias's sink unit 3.01-3.05 pA). Each is
+DRC clean (the kit's KLayout deck) and LVS matched (netgen); layout/rules.py measures LU.b and
+the wide-metal spacing rules that the deck misses. Planted faults: Cfb drawn at twice its area
+(fails main_tt), Cfb's plates turned back (fails lvs), boost_n's inputs swapped (fails the
+core's a0 and the model's A0, row model_a0), the supervisor's requests left off the rstb and
+acqb gates (fails sup_ready). signoff/pending lists the rows still open.
 
 ## Two commands
 

@@ -261,7 +261,8 @@ waits for the last step: its hundred series resistors against the pA nodes defea
 - overload: **'timestep too small' at the second step** (tt, ss_hot, extracted): a 10 us
   ceiling; then ff_cold at 301.004 ms (node vcm): 100 us input edges (a sensor's 20 mV step is no
   faster), which alone stopped tt and ss_cold (maxord 2 did not help), and a 5 us ceiling. With
-  the thick pair ff_cold stopped there again: trtol 1, gear kept.
+  the thick pair ff_cold stopped there again: trtol 1, gear kept. With revision three's eight-unit well divider
+  ss_cold stopped at the step back from the low rail: chgtol 1e-16.
 - ngspice: one folder a concurrent run (two raced on .spiceinit, one ran without models); wrdata
   lands in the run folder; `{$p1}.tv`, not `$p1.tv`; `save all` before .noise; divide by
   `real(frequency)`.
@@ -375,12 +376,13 @@ three reaches 228-275 mV there (steps bench, 3 mV, ss_hot and ff_hot).
 
 **ngspice stops at the internal reset's edges with long time steps.** In the steps bench at a
 50 us ceiling, runs whose step trips the reset stopped with 'timestep too small ... trouble with
-node vcm' (tt at 20 mV, ss_cold at 2.5, 3 and 20 mV, ff_cold at 2 and 2.5 mV, ss_hot at 2 mV);
-20 us still stopped at ss_cold, 10 us passed at tt and ss_cold but took about one second of CPU
-for each simulated millisecond (242 s for 242 ms). reltol 1e-3, trtol 7 and vntol 1e-5 each
-stopped at the same edge. The overload bench met the same node at its reset (a 5 us ceiling
-there). The supervisor bench runs at 5 us over 105 ms. The steps bench stays at 50 us so that CI
-keeps its time; the runs that stop give no figure and their rows stand in signoff/pending.
+node vcm' (tt at 20 mV, ss_cold at 2.5, 3 and 20 mV, ff_cold at 2 and 2.5 mV, ss_hot at 2 mV),
+and the powerup bench's 10 ms ramp at ss_cold stopped at 57 ms (the sign-off run in the work
+tree); 20 us still stopped at ss_cold; 10 us passed at tt and ss_cold but took about one second
+of CPU for each simulated millisecond (242 s for 242 ms); reltol 1e-3, trtol 7 and vntol 1e-5
+each stopped at the same edge. Fix: chgtol 1e-16, as the overload bench has for the same stop at
+its reset: the 20 mV step at tt and the 2.5 mV steps at ss_cold and ff_cold pass at 50 us, and
+the ss_cold 10 ms ramp at 40 us (ready 10.1 ms). The supervisor bench keeps its 5 us ceiling.
 
 ## History: the first revision (a thin-oxide pair and a servo)
 
