@@ -88,6 +88,9 @@ SHIFTED = """\
 x1 vdd vss vin vcm iref reset acquire gain fb oa gn gn gp gp cfamp_open
 vsh fb oa dc {shift}
 .ends cfamp_shift
+* fbnet's side at vcm: without it ss_cold fell back to a transient operating point once ctl
+* watched out
+.nodeset v(xdut.fb)=0.44
 """
 
 PRINT_LINE = re.compile(r"^@(n\.\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")

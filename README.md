@@ -2,7 +2,7 @@
 
 cfamp is the readout front end of a low-power sensor chip: a capacitive-feedback amplifier with
 a closed-loop gain of -Cin/Cfb = -100 (2 pF over 20 fF, the kit's cap_cmim), untrimmed, at
-1.08-1.32 V and -20 to 85 C, drawing about 38 uA at tt. Its OTA is a folded cascode whose output
+1.08-1.32 V and -20 to 85 C, drawing 39.0 uA at tt. Its OTA is a folded cascode whose output
 cascodes are regulated by two booster amplifiers (the gain-boosting that sets it apart); the
 regulated cascodes and both boosters are sg13_lv MOS only. A current-set pseudo-resistor across
 Cfb sets the high-pass corner and holds the output's DC level at vcm. reset and acquire are

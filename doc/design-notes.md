@@ -159,6 +159,12 @@ supervisor: fbnet's replica sinks pull gl and gr to ~10 mV there, and the diode-
 them stopped Newton. Fix: step 1 is retried with the replica gates left to Newton
 (tools/nodeset.py); vns joins the pA nodes that the sets leave out.
 
+**The headroom report's shifted deck fell back at ss_cold once ctl watched out.** cfamp_shift
+(the core's output held 100 mV from fbnet's side, for boost_p's offset margins) found no operating
+point at ss_cold, even unshifted, with the supervisor in ctl (with revision two's ctl it
+converged): fbnet's side of the shift source, a node the starting guess does not name, started
+anywhere. Fix: a nodeset on it at vcm (tools/opreport.py); `make headroom` passes at every corner.
+
 ## Core: ota, boosters and bias
 
 First cut at tt (signoff sim, schematic, first revision): A0 92.2 dB, booster loops 3.90 MHz /
