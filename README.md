@@ -93,7 +93,7 @@ limit: build/signoff/cfamp/spec/table.md after `make test`.
 | project: ready_pre / final_pre (vcm, iref first; 10 us-10 ms) | <= 250 ms, <= 5 mV | 0.018 ms | 33.2 ms, 0.65 mV | powerup | X | met |
 | project: ready_dip / final_dip (0.5 V for 1 ms) | <= 250 ms, <= 5 mV | 1.80 ms | 88.2 ms (ss_cold), 0.46 mV | powerup | X | met |
 | project: ready_step_small / final_step_small (1.2, 1.5 mV) | <= 250 ms, <= 5 mV | 87.1 ms | 221 ms (ss_hot), 0.56 mV | steps | X | met |
-| project: ready_step / final_step (2-20 mV) | <= 250 ms, <= 5 mV | 0.93 ms | 51.8 ms, 0.14 mV | steps | X | see signoff/pending |
+| project: ready_step / final_step (2-20 mV) | <= 250 ms, <= 5 mV | 0.93 ms | 60.4 ms (ss_cold, 2.5 mV), 0.14 mV | steps | X | met (`signoff sim ... steps`, chgtol 1e-16, after the sign-off run) |
 | project: sup_trip / sup_trip_acq / sup_ready | 0.3-2 ms, 1-3 ms, <= 50 ms | 0.91, 1.43, 15.4 | 1.09, 1.64, 33.9 | supervisor | X | met |
 | project: trips_sine, trips_g50, trips_acq, trips_step, trips_mc (20 samples) | 0 | 0 | 0 | trips, step | X | met |
 

@@ -152,10 +152,15 @@ out_dc.
 |---|---|---|---|---|---|---|
 | 1.2 mV (out 120 mV off: no trip) | 159 | 120 | 199 | 98.9 | 87.1 | 250 |
 | 1.5 mV (150 mV: no trip) | 183 | 140 | 221 | 115 | 97.5 | 250 |
-| 2 mV | 23.3 | 51.8 | 34.4 | stop | stop | 250 |
-| 2.5 mV | 26.8 | stop | 39.1 | stop | 31.2 | 250 |
-| 3 mV | 29.0 | stop | 33.1 | 4.13 | 25.6 | 250 |
-| 20 mV (a rail) | stop | stop | 0.93 | 4.07 | 5.54 | 250 |
+| 2 mV | 23.3 | 51.8 | 34.4 | 15.5 | 27.4 | 250 |
+| 2.5 mV | 26.8 | 60.4 | 39.1 | 17.9 | 31.2 | 250 |
+| 3 mV | 29.0 | 1.37 | 33.1 | 4.16 | 25.6 | 250 |
+| 20 mV (a rail) | 0.94 | 11.7 | 0.93 | 4.08 | 5.55 | 250 |
+
+The 2-20 mV rows: `signoff sim signoff/cfamp.toml steps --samples 0` with the bench's chgtol
+1e-16, after revision three's run, in which ngspice had stopped at the reset's edge in seven of
+these runs (design notes, "Recovery by itself"). Out within 0.14 mV of out_dc at every
+segment's end.
 
 The supervisor bench (benches/supervisor.sp, 5 us steps, pins low) takes out 300 mV off (past
 the outer window), then 200 mV off (past the inner one only): reset after 0.92-1.09 ms (row

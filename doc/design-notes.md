@@ -387,8 +387,9 @@ and the powerup bench's 10 ms ramp at ss_cold stopped at 57 ms (the sign-off run
 tree); 20 us still stopped at ss_cold; 10 us passed at tt and ss_cold but took about one second
 of CPU for each simulated millisecond (242 s for 242 ms); reltol 1e-3, trtol 7 and vntol 1e-5
 each stopped at the same edge. Fix: chgtol 1e-16, as the overload bench has for the same stop at
-its reset: the 20 mV step at tt and the 2.5 mV steps at ss_cold and ff_cold pass at 50 us, and
-the ss_cold 10 ms ramp at 40 us (ready 10.1 ms). The supervisor bench keeps its 5 us ceiling.
+its reset: all twenty steps runs of 2-20 mV pass at 50 us at the five corners (ready at most
+60.4 ms, ss_cold at 2.5 mV), and the ss_cold 10 ms ramp at 40 us (ready 10.1 ms). The
+supervisor bench keeps its 5 us ceiling.
 
 ## History: the first revision (a thin-oxide pair and a servo)
 
