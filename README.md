@@ -89,8 +89,8 @@ limit: build/signoff/cfamp/spec/table.md after `make test`.
 | project: f_hp_acq (acquire high) | >= 16 Hz | 21.4 (ss_cold) | 75.5 | closedloop | X | met |
 | project: ready / final, sequenced and pins low, 10 us ramp | <= 250 ms, <= 5 mV | 0.020 ms, 0.003 mV | 4.93 ms, 0.71 mV | powerup | X | met |
 | project: ready_overload / final_overload | <= 250 ms, <= 5 mV | 0.93 ms, 0.24 mV | 16.4 ms, 0.53 mV | overload | X | met |
-| project: ready_ramp / final_ramp (1 and 10 ms ramps, pins low) | <= 250 ms, <= 5 mV | 0.96 ms | 39.9 ms, 0.62 mV | powerup | X | see signoff/pending |
-| project: ready_pre / final_pre (vcm, iref first; 10 us-10 ms) | <= 250 ms, <= 5 mV | 0.018 ms | 33.2 ms, 0.65 mV | powerup | X | met |
+| project: ready_ramp / final_ramp (1 and 10 ms ramps, pins low) | <= 250 ms, <= 5 mV | 0.98 ms | 39.9 ms (ss_hot), 0.63 mV | powerup | X | met (`signoff sim ... powerup`, chgtol 1e-16, after the sign-off run) |
+| project: ready_pre / final_pre (vcm, iref first; 10 us-10 ms) | <= 250 ms, <= 5 mV | 0.018 ms | 33.2 ms (ff_hot), 0.65 mV | powerup | X | met (both runs) |
 | project: ready_dip / final_dip (0.5 V for 1 ms) | <= 250 ms, <= 5 mV | 1.80 ms | 88.2 ms (ss_cold), 0.46 mV | powerup | X | met |
 | project: ready_step_small / final_step_small (1.2, 1.5 mV) | <= 250 ms, <= 5 mV | 87.1 ms | 221 ms (ss_hot), 0.56 mV | steps | X | met |
 | project: ready_step / final_step (2-20 mV) | <= 250 ms, <= 5 mV | 0.93 ms | 60.4 ms (ss_cold, 2.5 mV), 0.14 mV | steps | X | met (`signoff sim ... steps`, chgtol 1e-16, after the sign-off run) |

@@ -128,21 +128,24 @@ to 51.02 ms. Every other row holds reset and acquire low: the power-on reset and
 alone. Ready: the last time out was 5 mV off its final level (the mean of the run's last 10 ms),
 counted from the ramp's start or the dip; final: that level against the operating point's out_dc.
 The recovery runs end at 200 ms (the sequenced and 10 us runs at 300 ms), and out must be settled
-for the last 100 ms. "stop": ngspice stopped (timestep too small), no figure (signoff/pending).
+for the last 100 ms.
 
 | figure (powerup bench, ms; the sign-off run's spec runs of 2026-12-26) | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | sequenced: ready | 3.42 | 0.30 | 0.020 | 3.15 | 4.93 | 250 |
 | pins low, 10 us ramp: ready | 3.42 | 0.29 | 0.020 | 3.14 | 4.93 | 250 |
 | pins low, 1 ms ramp | 3.90 | 1.12 | 0.96 | 3.75 | 5.33 | 250 |
-| pins low, 10 ms ramp | 33.7 | stop | 39.9 | 10.2 | 14.0 | 250 |
+| pins low, 10 ms ramp | 33.7 | 10.1 | 39.9 | 10.2 | 13.9 | 250 |
 | references first, 10 us ramp | 3.27 | 0.16 | 0.018 | 3.15 | 4.77 | 250 |
 | references first, 1 ms ramp | 3.81 | 1.17 | 0.74 | 3.65 | 5.18 | 250 |
 | references first, 10 ms ramp | 15.1 | 9.19 | 15.4 | 13.5 | 33.2 | 250 |
 | brown-out to 0.5 V for 1 ms, from the dip | 10.5 | 88.2 | 1.80 | 4.69 | 6.43 | 250 |
 | the power-on reset's release, 10 us ramp | 3.03 | 3.28 | 2.97 | 3.00 | 2.78 | - |
 
-Final level against out_dc in every one of these runs: at most 0.71 mV (tt), limit 5 mV.
+Final level against out_dc in every one of these runs: at most 0.71 mV (tt), limit 5 mV. The
+ss_cold 10 ms ramp stopped ngspice (timestep too small) in revision three's run; its figure is
+from `signoff sim signoff/cfamp.toml powerup --samples 0` with the bench's chgtol 1e-16, which
+gave every other figure of this table again within 0.1 ms.
 
 Input steps (steps bench, benches/steps.sp): a step of 1.2-20 mV at vin with 100 us edges, held
 350 ms, then the step back, pins low; ready is the later of the two, from each step, against
