@@ -101,7 +101,7 @@ xschem).
 | reset | reset high, or the power-on reset, or the supervisor's reset request | an hv PMOS across fbnet joins out to inn; pbias puts 20 nA more into the vnpr diode (every replica sink at 100 times its current) | to start from a known level after an event the user knows of |
 | acquire | acquire high, or the supervisor's acquire request | pbias puts one 2 nA unit more into the vnpr diode: the pseudo-resistor's current 11 times higher, f_hp 21-75 Hz (row f_hp_acq) | a fast return of the output's DC level after an upset; no charge step at its end |
 | power-on reset | by itself, on the supply's ramp | ctl holds a capacitor at vdd through the ramp and asserts reset until pbias's vnpr sinks have discharged it, 1-3 ms after the supply and iref are up | every start-up with the pins low |
-| automatic recovery | by itself, with the pins low | the supervisor compares out with two windows about vcm, set as taps of a 22-unit rhigh string held at vcm (a ratio of vcm: 157 and 251 mV at vcm = 0.44 V at every corner). Out beyond the inner window for about 1.5 ms asks for acquire, held about 45 ms after out is back; beyond the outer window for about 0.9 ms it asks for reset, held about 3 ms after out is back, then acquire. Its current is in idd (39.0 uA at tt with it; its own share is not broken out by a bench) | any upset a user cannot see: a slow or out-of-order supply ramp, a brown-out, an input step that takes out off its range |
+| automatic recovery | by itself, with the pins low | the supervisor compares out with two windows about vcm, set as taps of a 22-unit rhigh string held at vcm (a ratio of vcm: 157 and 251 mV at vcm = 0.44 V at every corner). Out beyond the inner window for about 1.5 ms asks for acquire, held about 45 ms after out is back; beyond the outer window for about 0.9 ms it asks for reset, held about 3 ms after out is back, then acquire. Its current, about 0.2 uA, is in idd (supply bench at tt: 39.05 uA with it in revision three's run, 38.86 uA without it on the core's branch, both extracted) | any upset a user cannot see: a slow or out-of-order supply ramp, a brown-out, an input step that takes out off its range |
 
 The control inputs and the power-on reset are ORed with the supervisor's requests in ctl
 (rstb = not (reset or por or srst), acqb = not (acquire or sacq)). The supervisor never trips in

@@ -206,6 +206,39 @@ operating point at tt ("op", tools/opreport.py's deck, schematic) unless a corne
   OTA's sinks keep 39-57 mV); vrp a quarter-size replica of top mirror and PMOS cascode (vrp
   0.947 V, xp 0.954 V). core brings gn_b/gn and gp_b/gp out apart, joined in cfamp, for boostloop.
 
+**Revision three's core (noise margin and linear swing).** The stretch noise row missed at the hot
+corners (21.3 uV ss_hot, 20.7 ff_hot, extracted): a 4.8 uA cascode branch, sinks at gm/ID 7.3, a
+short top mirror, noisy bias and well lines. The swing read 66 dB at ss_hot: xn sat at 0.297 V
+for sinks of Vdsat 0.251 V, leaving M6 43 mV of Vds at out_dc - 100 mV. Fix: a 2.3-3 uA cascode
+branch, sinks of 37.2u/8u at gm/ID ~12 with xn at 0.20-0.23 V, NMOS cascodes 72u/2u, the top
+mirror 8u/4u, the well divider a quarter of its resistance (eight units, ~3.2 uA), vbp's diode
+five units: noise 13.8-16.9 uV extracted, 14.7-18.0 on the schematic; swing_all 87.9 dB or more
+(doc/attempts/noise-5.md, swing-1.md; `signoff run signoff/cfamp.toml -j 2` on the core's
+branch). Tried and not kept: filtering vcn at the core (20.8 to 21.6 uV at tt: vcn reaches xnl
+through M5 and xn through the vrn replica, and the two cancel at out), a 12u/8u top mirror (18.5
+to 19.3 uV at ff_hot: its pole at a few kHz ends the common-mode cancellation of tail and sinks),
+20 uA in the pair (16.22 against 16.23 uV: its integrated thermal noise is kT/C-like) and a 3 pF
+MIM on wl.
+
+**The vrn replica's cascode XMRC runs in triode** at the sinks' new point (their Vgs ~0.30 V is
+less than their Vdsat and the replica cascode's): -58 mV at ss_hot, -108 mV at ff_hot (`make
+headroom`). Accepted: XMRS still sits at the sinks' Vds through boost_n, so the ratio holds.
+
+**boost_p's pair set the noise tail under mismatch** (52.9 uV in one of 200 samples). Larger pairs
+(2u/0.5u, 0.5u/2u, 0.3u/3u, 4u/0.25u) put its output device M2 36-94 mV into triode: M2's Vds is
+Vgs(M2) - Vsg(M10), and a longer L loses the reverse short-channel threshold. Fix: 1.2u/0.13u on a
+three-finger tail (one 11.16u finger carried 4.5 uA against 3.3 uA: the kit's model scales with
+finger width): 200 samples, worst 15.25 uV (`make noise-mc`); offset 42 mV at 3 sigma, M2 keeps
+27-49 mV (`make headroom`).
+
+**The fast-hot 1.08 V crossing found no operating point** with a 16-unit divider: its joins are
+unnamed nets in the extracted core, 14 nodes without a starting guess. Fix: eight units. With the
+supervisor in ctl the closedloop bench at that crossing fell back again (the sign-off run of
+revision three); it stands in signoff/pending.
+
+**Schematic-only power-up at ff_cold stops** (timestep too small at 1.1 ms) with every block from
+its schematic; it passes with the extracted core, and no configuration runs that case.
+
 ## Operating point and the starting guess (tools/nodeset.py)
 
 From ngspice's default guess the amplifier falls back to a transient operating point: gmin and
