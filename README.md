@@ -119,7 +119,8 @@ Other targets: `make layout` (core, fbnet, bias, pbias into build/layout), `make
 (layout/rules.py on them), `make op CORNER=tt` (operating-point report: region, saturation
 margin, gm/ID of every device; nodes inn, out, xn, xp, gn, gp, tail, wl), `make headroom` (the
 input pair's forward bias, wl - xn, and the tail's and the pair's margins at the five corners
-and fast-cold 1.08 V, the well as drawn and 50 mV low), `make gmid CORNER=tt` (gm/ID tables, not
+and fast-cold 1.08 V, the well as drawn and 50 mV low; the output stack's bottom at out_dc - 100 mV
+at ss_hot and ff_hot; boost_p's pair offset at 3 sigma and the margins it leaves), `make gmid CORNER=tt` (gm/ID tables, not
 committed), `make nodeset` (the benches' starting guess, after a circuit change), `make model
 CORNER=tt` (the Python model beside the
 transistors' gain error), `make datasheet` (doc/plots.py: every bench at the five corners,
