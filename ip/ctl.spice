@@ -94,7 +94,7 @@ XT1B nax  okli    vss vss sg13_hv_nmos w=0.3u l=2u
 XT1K vss  na      cap_cmim w=18u l=18u
 XT1P nai  na      vdd vdd sg13_hv_pmos w=0.3u l=2u
 XT1N nai  na      vss vss sg13_hv_nmos w=0.3u l=2u
-* reset timer: beyond the outer window, ~0.9 ms
+* reset timer: beyond the outer window, ~1 ms
 XT2C nr   inb     vdd vdd sg13_hv_pmos w=0.3u l=100u
 XT2A nr   okho    nrx vss sg13_hv_nmos w=0.3u l=2u
 XT2B nrx  oklo    vss vss sg13_hv_nmos w=0.3u l=2u
