@@ -144,6 +144,25 @@ MIM) ask for acquire after ~1.5 ms beyond the inner window and for reset after ~
 outer one; holds keep the reset ~3 ms and acquire ~45 ms after out is back (supervisor bench,
 five corners, schematic ctl: trip 0.9-1.1 ms, acquire's trip 1.4-1.6 ms, ready 15-34 ms).
 
+**Windows set by a current in a resistor drifted with the corners.** rhigh read +39 % at ss_cold
+and -34 % at ff_hot against tt (its corner sections and -0.23 %/K), and a weak-inversion
+width-ratio offset moves +-16 % from -20 to 85 C: neither holds 150 mV within +-25 mV. Fix: the
+taps of the string held at vcm, a ratio. DC sweeps of out (ctl, bias and pbias, scratch decks,
+five corners): inner +152.8 to +155.3 / -157.8 to -159.2 mV, outer +246.6 to +249.3 / -251.6 to
+-252.7 mV; 40 mismatch samples at tt: sigma 2.1-3.8 mV. The supervisor draws 145-323 nA with out
+at vcm (ss_cold to ff_hot).
+
+**The timer nodes floated up at ff_hot.** Hold nodes held low only by a pA sink, against short hv
+pull-ups (L = 1 um), settled at 0.61 V in the operating point, and 38 uA flowed through the
+inverters after them. Fix: the reset hold is charged from inb and pulled low while set, acquire's
+hold has its own line, and the pull-ups are long.
+
+**With vcm and iref already up at t = 0, ff_cold repeated its reset** every 9.25 ms for 300 ms
+(scratch deck, supply ramped after them): after each release out drifted up ~47 mV/ms, about
+0.9 pA leaving inn, whose source was not found. The powerup bench brings the references up from
+0 V 100 us before the supply (pre = 1), where every corner is met; the start with the references
+already up is not covered by a row.
+
 **A comparator whose second stage copied a half-tail source tripped 13 mV early at ff_hot**
 (DIBL of the mirror's output). Fix: the second stage's PMOS copies the mirror's diode at half
 the tail, so it trips at the pair's balance.
