@@ -2,7 +2,7 @@ Design review
 =============
 
 Findings of the design review of the plan (R1-R15), of the review of its revision of the DC
-path of inn (R16-R20), of the review of revision two (R21-R25), of the review of revision three (R27-R29; R26 belongs to the drawn Cin, not built yet), of the second review of the plan
+path of inn (R16-R20), of the review of revision two (R21-R25), of the review of revision three (R27-R29; R26 belongs to the drawn Cin, not built yet), of its datasheet (R30), of the second review of the plan
 (cases 1-4) and of the review of the first cut (1-5), each with its fix or the reason for none
 and the test or run that covers it. Figures: `signoff run signoff/cfamp.toml` of 2026-12-26 (revision two: `.ci/run` on a
 clean clone; revision three, R27-R29: `signoff run signoff/cfamp.toml -j 6` in the work tree) at the five corners, core, fbnet, bias and pbias extracted, unless a row says otherwise. Revision
@@ -228,7 +228,7 @@ cases stand in signoff/pending.
      - high
      - ctl's supervisor with two windows about vcm (157 and 251 mV, taps of a rhigh string held at vcm): acquire after ~1.5 ms beyond the inner one, the internal reset after ~0.9 ms beyond the outer one, ORed with the pin and the power-on reset
      - rows sup_trip (0.92-1.09 ms), sup_trip_acq (1.43-1.64 ms), sup_ready (15.4-33.9 ms), planted fault supervisor_open (sup_ready); ready_ramp, ready_pre, ready_dip, ready_step_small, ready_step and their final rows (powerup and steps benches); trips_sine, trips_g50, trips_acq, trips_step, trips_mc: zero trips
-     - done but for the runs where ngspice stops at the reset's edge (ready_step, final_step; ready_ramp, final_ramp at ss_cold, 10 ms): in signoff/pending
+     - done; ready_step, final_step, ready_ramp and final_ramp met in `signoff sim` runs (chgtol 1e-16) after revision three's run
    * - R28
      - the swing row at every corner and the noise levers compete for the output's bottom headroom
      - high
@@ -240,4 +240,10 @@ cases stand in signoff/pending.
      - high
      - boost_p's pair 1.2u/0.13u on a three-unit tail; its offset at 3 sigma from the kit's mismatch parameters in `make headroom`
      - row noise_mc (20 samples at tt, at most 40 uV); `make noise-mc`: 200 samples at tt, median 14.93 uV, worst 15.25 uV, none over 20 uV
+     - done
+   * - R30
+     - ngspice's plain op of cfamp ends in the power-on reset
+     - medium
+     - the datasheet, beside its pins, names the run-mode nodesets (`make nodeset`) or a power-up transient
+     - plain op, then with benches/nodeset.inc (schematic, tt, ss_cold; a deck outside the project)
      - done
