@@ -104,7 +104,7 @@ sees the amplifier in reset. Start instead from the run-mode nodesets that `make
 to benches/nodeset.inc: one set a supply, chosen by a parameter `vdd`, named for the benches'
 instance `xdut` with its output on net `out` (rename both to the chip's). Or run a power-up
 transient long enough for out to settle after the power-on reset's release (at most 4.93 ms
-after a 10 us ramp: "Power-up and recovery"). Seen on the schematic at tt and ss_cold, with the
+after a 10 us ramp, 39.9 ms after a 10 ms one: "Power-up and recovery"). Seen on the schematic at tt and ss_cold, with the
 benches' sources and 1 pF on out, in a deck outside the project: the plain `op` fell back and left
 out 51 and 300 mV below vcm; with benches/nodeset.inc included it converged in run mode, out
 within 0.9 mV of vcm.
@@ -231,9 +231,9 @@ where it did not. Revision two's whole table, with typical figures: doc/characte
 | model against transistors | gain error at 1 kHz (model bench) | 0.0012 | - | 0.0021 (ff_cold) | <= 0.3 pp | model |
 
 The specification's crossings (slow and cold at 1.32 V, fast and hot at 1.08 V; rows
-cross_gain_err, cross_f_hp, closedloop bench): in revision three's run the gain error at the
-slow-cold 1.32 V crossing met its row; the fast-hot 1.08 V crossing was not measured, and both
-rows stay open ("What is not met").
+cross_gain_err, cross_f_hp, closedloop bench): slow and cold at 1.32 V, gain error 0.20 % and
+f_hp 5.75 Hz (`.ci/run` on a clean clone, 2026-12-26); fast and hot at 1.08 V not measured, and
+both rows stay open ("What is not met").
 
 ### Noise over mismatch
 
@@ -262,7 +262,8 @@ supervisor joined ctl; revision three's run gave totals of 13.7-16.7 uV.
 ### Input pair headroom
 
 `make headroom` (tools/opreport.py --headroom; schematic, the operating point of each corner and
-of fast-cold at 1.08 V; run on revision three on 2026-12-26): the well's forward bias, the well above the pair's drains, and the
+of fast-cold at 1.08 V; run on revision three on 2026-12-26): the well's forward bias, the well
+above the pair's drains, and the
 tail's and the pair's margins above their Vds,sat, with the divider as drawn and with the well
 held 50 mV nearer the tail by a bench source.
 
@@ -333,15 +334,15 @@ times the 2 % limit; with the boosters revision three's gain error is 0.22-0.52 
 | bias | layout/column.py, a column of devices from the schematic | 10192 um2 | - |
 | pbias | layout/column.py | 8667 um2 | - |
 
-Areas: the bounding box of each cell as `make layout` draws it on revision three (build/layout, read
-with gdstk on 2026-12-26). Each cell passes DRC with the kit's KLayout deck, netgen LVS, extraction
-and its own rows in `signoff run` of signoff/core.toml, fbnet.toml, bias.toml and pbias.toml (`make
-test`). In the core the thick-oxide pair stands in two rows of 40 fingers of 10u/0.5u, A B B A below
-and B A A B above, with a dummy at each row's end, in its own NWell (wl) and tie ring under
-ThickGateOx; the 8 rhigh units of its well divider stand beside it, and no out route crosses its
-well. The columns of bias and pbias are a first drawing: each device in its own ring, several times
-the area a hand layout would take. ctl and cin are not drawn; their MIM alone takes about 2600 um2
-(Cin 100 x 12.96 um2, the power-on reset's 36.5 x 36.5 um).
+Areas as `signoff run` reports them in `make test` (signoff/core.toml, fbnet.toml, bias.toml,
+pbias.toml; `.ci/run` on a clean clone, 2026-12-26, revision three); each also passes DRC with the
+kit's KLayout deck, netgen LVS, extraction and its own rows. In the core the thick-oxide pair stands
+in two rows of 40 fingers of 10u/0.5u, A B B A below and B A A B above, with a dummy at each row's
+end, in its own NWell (wl) and tie ring under ThickGateOx; the 8 rhigh units of its well divider
+stand beside it, and no out route crosses its well. The columns of bias and pbias are a first
+drawing: each device in its own ring, several times the area a hand layout would take. ctl and cin
+are not drawn; their MIM alone takes about 2600 um2 (Cin 100 x 12.96 um2, the power-on reset's 36.5
+x 36.5 um).
 
 ![core](img/core.png)
 
@@ -385,11 +386,10 @@ transistors' 0.001-1.12 % (mean 0.34 %), all under the 2 % limit; their differen
 
 ## What is not met
 
-signoff/pending lists the specification's crossing rows cross_gain_err and cross_f_hp: in revision
-three's run the fast-hot 1.08 V crossing was not measured, because the closedloop bench's operating
-point fell back to a transient one there (gmin and source stepping failed from the 1.08 V starting
-guess, which tools/nodeset.py solves slow and cold). That run's verdict was therefore SIGNOFF OPEN.
-Every other row was met at the five corners, four of them (ready_ramp, final_ramp, ready_step,
-final_step) in `signoff sim` runs after it ("Power-up and recovery"); the stretch rows too (A0 96.1
-dB at tt against 90, noise 13.7-16.7 uV against 20). The well divider's share of the noise, 3.4-3.7
-uV in noise attempt 5's run, is over the 3 uV line of the noise budget.
+signoff/pending lists the specification's crossing rows cross_gain_err and cross_f_hp: the fast-hot
+1.08 V crossing was not measured, because the closedloop bench's operating point fell back to a
+transient one there; revision three's run was therefore SIGNOFF OPEN. Every other row was met, four
+of them (ready_ramp, final_ramp, ready_step, final_step) in `signoff sim` runs after it ("Power-up
+and recovery"); the stretch rows too (A0 96.1 dB at tt against 90, noise 13.7-16.7 uV against 20).
+The well divider's share of the noise, 3.4-3.7 uV in noise attempt 5's run, is over the 3 uV line of
+the noise budget.
